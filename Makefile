@@ -1,0 +1,52 @@
+# nipali build: netlists, benches, tests
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+NETLIST := build/netlist
+CORNER ?= tt
+
+LEAVES := tspc_dff ali_chain quadgen modulator pa_slice bias
+NETLISTS := $(patsubst %,$(NETLIST)/%.spice,$(LEAVES)) $(NETLIST)/slices.spice
+
+.PHONY: all netlist tools test typical clean
+.DELETE_ON_ERROR:
+
+all: tools netlist
+
+tools:
+	@for tool in xschem ngspice tclsh signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@test -f $(XSCHEMRC) || { echo "missing kit: $(KIT)" >&2; exit 1; }
+
+netlist: $(NETLISTS)
+
+# xschem wants its own folder in HOME, and parallel runs keep undo in memory.
+# ngspice takes no m on a subcircuit call, so every cell gets a parameter m
+# that its devices and child cells take as m='m'.
+$(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p $(NETLIST) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" \
+	  -o $(CURDIR)/$(NETLIST) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@" >&2; exit 1; }
+	sed -i -E '/^\.subckt [^=]*$$/ s/$$/ m=1/' $@
+
+# slices is hand-written SPICE over two leaf cells
+$(NETLIST)/slices.spice: spice/slices.spice $(NETLIST)/modulator.spice $(NETLIST)/pa_slice.spice
+	cat $^ > $@
+
+typical: all
+	signoff sim signoff/nipali.toml pa_full --corner tt
+
+test: all
+	tclsh tests/all.tcl
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by readings that hunted for ordinary-operation faults, limit and mode-change faults and budget faults. A second reading of the plan later added the cases N1 to N3. Each row below gives the failing case, how bad it was, the fix taken into the design, and the bench or run that covers it. A bench named as planned belongs to a part that is not built yet, and that part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Full code +15 reversed to -15 in one sample selects all four windows for one cycle, and the cascode sees 3.0 to 4.0 V after the next turn-off. Codes such as +2 to -1 reverse at nonzero magnitude too.
+     - blocks cascode_vds
+     - A sign never changes while both magnitudes are nonzero. The input path inserts one zero-magnitude sample with the old sign.
+     - ``stress`` at every corner (cascode_vds, switch_vds) runs the reversal through that zero sample. Planned: a logic bench case for the inserted zero, and a recorded make target of the direct reversal, reported as outside the operating conditions.
+   * - R2
+     - The replica run starts the model from rest, so the first sample ramps from zero and reads about -58 dBc at k = 1 against -84 dBc for a settled ramp.
+     - blocks replicas
+     - One baseband period of lead-in, then the next period is recorded. The measurement refuses a record whose two periods disagree.
+     - Planned: the replicas row, and a measurement test with a record started from rest, which must fail. ``measure::settled`` already exists for it.
+   * - R3
+     - At slow_cold a slice alone has only about 0.2 V of cascode overdrive, so a 25 um2 cascode gives 1.2 to 2 % rms per slice and many seed sets fail the 3 % row.
+     - blocks slice_match
+     - Divider ratio 0.97 or more, a cascode of about 30 um2, a switch of 0.3 um length or more with gm Rs near 0.9.
+     - ``slices`` at every corner over six samples, printing each slice's deviation. The hv threshold at slow_cold was measured first (doc/output_stage.rst).
+   * - R4
+     - At slow_cold the resonated drain asks 85 to 140 mA of switch current at turn-off, more than the stage can pass, so it current-limits and a conductance-only model reads 3 to 7 dB high.
+     - blocks pout, drain_efficiency and model_agreement at slow_cold
+     - A current line in the budget (120 slice-alone currents cover 1.3 times the peak switch current), vcas close to vdd, and a model that limits each slice to its slice-alone current.
+     - ``pa_full`` at every corner prints the stack's peak current, the cascode's Vds and its overdrive at turn-off. Planned: model_agreement at slow_cold.
+   * - R5
+     - Data launched on the 270 degree sample edge arrives within a few ps of a chain clock edge, so placement decides the capture cycle, and an ideal launch hides it.
+     - blocks ali_steps on silicon
+     - Output flops last in the input path, sclk at 25 degrees, the flow constrains the output-delay window, and the step benches launch through the kit's flop and buffer netlists.
+     - ``ali_step`` at every corner prints the data-to-clock time at the first stage of both chains (setup_i_ps, hold_i_ps, setup_q_ps, hold_q_ps). Planned: the flow's output-delay check.
+   * - R6
+     - At (+-7, +-7) the four quadrants are one waveform shifted by a quarter period, so an exchanged I and Q path reads zero error.
+     - voids function_typical and function
+     - The four rotations of (11, 4), judged against one fitted complex gain.
+     - ``function`` rows; the planted quadgen fault (``tests/faults/quadgen_sign_mux.patch``) fails function_typical.
+   * - R7
+     - At slow_hot a TSPC stage takes up to 145 ps, so a negative-I tap settles after W2 opens and clips the first W2 pulse.
+     - costs margin
+     - ck_i and ck_q pass a delay stage built like a TSPC stage, so the offset between windows and taps tracks the corner.
+     - ``ali_step`` steps I from -7 to -8 and prints the tap's margins against the W2 windows (tap_after_close_ps, tap_before_open_ps) at every corner.
+   * - R8
+     - No planted circuit fault moved a model figure, and the CPU table was summed wrongly.
+     - costs margin
+     - A slice sizing slip run through the model must move the replica figure. The CPU cap is 200 minutes.
+     - Planned with the model: the fault's command. The README reports the CPU minutes of each bench.
+   * - N1
+     - With a dead divide-by-two at fs = 150 MHz every slice still turns on in a cycle of its own, so a count of distinct cycles passes while replica 1 rises to about -46 dBc. The bench stepped only I.
+     - voids ali_steps_150
+     - A slice counts only if it turns on exactly k (300 MHz) or 2k (150 MHz) carrier cycles after slice 0. Q steps in the same run and the lower count is reported.
+     - ``ali_step`` through ``measure::steps_in_cycle``, whose tests include a dead divider.
+   * - N2
+     - The hand-off window from the input path is 179 to 492 ps after sclk, and flop and buffer take 200 to 455 ps. The late side leaves no room for the derate and the clock tree, and on the early side the Q chains can catch a new code a cycle early once LO buffer and driver delay is counted.
+     - blocks ali_steps on silicon
+     - Not fixed yet. The input path is not built, and ``ali_step`` shows the margins at every corner.
+     - ``ali_step`` (setup_q_ps and hold_q_ps at fast_cold); the case stays in ``signoff/pending``.
+   * - N3
+     - The function figure fits one complex gain to rotations of one code, so an array that saturates (4 units as strong as 11) still reads 0 %.
+     - voids function
+     - The function bench adds (4, 11), whose phasor must lie 50 degrees from that of (11, 4) under the same fitted gain. A low code judged against the model's phasor waits for the model.
+     - ``function`` rows; the low-code part stands in ``signoff/pending``.

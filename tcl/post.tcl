@@ -1,0 +1,299 @@
+# Figures from the records a bench deck leaves in $SIGNOFF_DIR: tclsh tcl/post.tcl BENCH
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval post {
+    variable folder
+    variable carrier 2.4e9
+}
+
+# Segment files: one record a line, blank lines and # or * comments skipped.
+# Returns a list of {line_number fields}.
+
+proc post::records {name} {
+    variable folder
+    set path [file join $folder $name]
+    if {![file isfile $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] in {# *}} {
+            continue
+        }
+        lappend result [list $number [regexp -all -inline {\S+} $line]]
+    }
+    if {[llength $result] == 0} {
+        error "$path holds no records"
+    }
+    return $result
+}
+
+# Plain numbers, or with a SPICE scale suffix (5n, 2.4g, 1meg)
+
+proc post::value {text what} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {[regexp -nocase {^(.*\d\.?)(meg|[fpnumkgt])$} $text -> mantissa suffix]} {
+        set scale [dict get $scales [string tolower $suffix]]
+        return [expr {[measure::number $mantissa $what] * $scale}]
+    }
+    return [measure::number $text $what]
+}
+
+proc post::fields {name number fields count} {
+    if {[llength $fields] != $count} {
+        error "$name line $number: [llength $fields] fields, expected $count"
+    }
+}
+
+proc post::whole {text what} {
+    if {![string is integer -strict $text] || $text < 0} {
+        error "$what is not a whole number: \"$text\""
+    }
+    return $text
+}
+
+# The one waveform of a record besides time
+
+proc post::waveform {name} {
+    variable folder
+    set record [measure::read_wrdata [file join $folder $name]]
+    set names [lrange [dict keys $record] 1 end]
+    if {[llength $names] != 1} {
+        error "$name must hold time and one waveform, found: $names"
+    }
+    return [list [dict get $record time] [dict get $record [lindex $names 0]]]
+}
+
+proc post::say {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# slices
+#
+# slices.txt: wrdata of time and one waveform (the drain current or v(rfout)).
+# slices.seg: one line "t_start period cycles settle". Slice k is switched
+# alone from t_start + k*cycles*period for cycles periods. Its first settle
+# periods are skipped and the rest is measured.
+#
+#   wrdata slices.txt v(rfout)
+#   echo "5n 4.1666667e-10 7 3" > slices.seg
+
+proc post::slices {} {
+    set records [records slices.seg]
+    if {[llength $records] != 1} {
+        error "slices.seg must hold one line"
+    }
+    lassign [lindex $records 0] number line
+    fields slices.seg $number $line 4
+    lassign $line start period cycles settle
+    set start [value $start "slices.seg t_start"]
+    set period [value $period "slices.seg period"]
+    whole $cycles "slices.seg cycles"
+    whole $settle "slices.seg settle"
+    if {$period <= 0 || $settle >= $cycles} {
+        error "slices.seg: needs a positive period and settle below cycles"
+    }
+
+    lassign [waveform slices.txt] time values
+    set amplitudes {}
+    for {set k 0} {$k < 8} {incr k} {
+        set t0 [expr {$start + ($k * $cycles + $settle) * $period}]
+        set t1 [expr {$start + ($k + 1) * $cycles * $period}]
+        if {[catch {measure::phasor $time $values $t0 $t1 [expr {1.0 / $period}]} phasor]} {
+            error "slice $k: $phasor"
+        }
+        lappend amplitudes [measure::amplitude $phasor]
+    }
+
+    say deviation_pct [measure::deviation_pct $amplitudes]
+    set k 0
+    foreach deviation [measure::deviations_pct $amplitudes] {
+        say slice${k}_pct $deviation
+        incr k
+    }
+}
+
+# function
+#
+# function.txt: wrdata of time and v(rfout).
+# function.seg: one line "label i q t0 t1 [aside]" per code, with the ideal I
+# and Q and a window of whole carrier periods, and an optional "freq F" line
+# (2.4e9 if absent). Labels are letters, digits and underscores. Codes marked
+# aside are measured but left out of phasor_error_pct. A line "pair A B"
+# prints the angle from code A's phasor to code B's (pair_angle_deg, in the
+# I + jQ sense) and the ratio of their amplitudes (pair_ratio).
+#
+#   wrdata function.txt v(rfout)
+#   echo "a 11 4 12.5n 15n" > function.seg
+#   echo "b -4 11 22.5n 25n" >> function.seg
+#   echo "c 4 11 32.5n 35n aside" >> function.seg
+#   echo "pair a c" >> function.seg
+
+proc post::function {} {
+    variable carrier
+    set freq $carrier
+    set labels {}
+    set ideal {}
+    set windows {}
+    set aside {}
+    set pair {}
+    foreach record [records function.seg] {
+        lassign $record number line
+        switch -- [lindex $line 0] {
+            freq {
+                fields function.seg $number $line 2
+                set freq [value [lindex $line 1] "function.seg line $number freq"]
+                continue
+            }
+            pair {
+                fields function.seg $number $line 3
+                if {$pair ne ""} {
+                    error "function.seg line $number: a second pair line"
+                }
+                set pair [lrange $line 1 2]
+                continue
+            }
+        }
+        if {[llength $line] == 6 && [lindex $line 5] eq "aside"} {
+            set line [lrange $line 0 4]
+            lappend aside [lindex $line 0]
+        }
+        fields function.seg $number $line 5
+        lassign $line label i q t0 t1
+        if {![regexp {^\w+$} $label] || $label in $labels || $label in {freq pair}} {
+            error "function.seg line $number: bad or repeated label \"$label\""
+        }
+        lappend labels $label
+        # The Q window lags the I window by a quarter period, so +Q reads
+        # at -90 degrees against +I and the ideal phasor is I - jQ.
+        lappend ideal [list [value $i "function.seg line $number i"] \
+            [expr {-[value $q "function.seg line $number q"]}]]
+        lappend windows [list [value $t0 "function.seg line $number t0"] \
+            [value $t1 "function.seg line $number t1"]]
+    }
+
+    lassign [waveform function.txt] time values
+    set measured [dict create]
+    foreach label $labels window $windows {
+        if {[catch {measure::phasor $time $values {*}$window $freq} phasor]} {
+            error "code $label: $phasor"
+        }
+        dict set measured $label $phasor
+    }
+
+    set fitted_ideal {}
+    set fitted_measured {}
+    foreach label $labels code $ideal {
+        if {$label ni $aside} {
+            lappend fitted_ideal $code
+            lappend fitted_measured [dict get $measured $label]
+        }
+    }
+    if {[llength $fitted_ideal] < 2} {
+        error "function.seg needs two or more codes that are not aside"
+    }
+    say phasor_error_pct [measure::phasor_error_pct $fitted_ideal $fitted_measured]
+
+    if {$pair ne ""} {
+        foreach label $pair {
+            if {![dict exists $measured $label]} {
+                error "function.seg: pair names an unknown code \"$label\""
+            }
+        }
+        lassign $pair first second
+        set first [dict get $measured $first]
+        set second [dict get $measured $second]
+        # back to the I + jQ sense, in which a delay is a negative angle
+        set angle [expr {[measure::phase_deg $first] - [measure::phase_deg $second]}]
+        set angle [expr {$angle - 360.0 * round($angle / 360.0)}]
+        say pair_angle_deg $angle
+        say pair_ratio [expr {[measure::amplitude $second] / [measure::amplitude $first]}]
+    }
+    foreach label $labels {
+        set phasor [dict get $measured $label]
+        say code_${label}_amp [measure::amplitude $phasor]
+        say code_${label}_deg [measure::phase_deg $phasor]
+    }
+}
+
+# ali_step
+#
+# ali_step.seg: one line per path, "path stride period t0 ... t7", with path
+# i or q, stride 2 at fs = 150 MHz and 1 at 300 MHz, and the first turn-on
+# time of sub-switches 0..7 (nan for one that never turned on).
+#
+#   echo "i 2 4.1666667e-10 $s0 $s1 $s2 $s3 $s4 $s5 $s6 $s7" > ali_step.seg
+
+proc post::ali_step {} {
+    global env
+    set steps [dict create]
+    foreach record [records ali_step.seg] {
+        lassign $record number line
+        fields ali_step.seg $number $line 11
+        set times [lassign $line path stride period]
+        if {$path ni {i q} || [dict exists $steps $path]} {
+            error "ali_step.seg line $number: bad or repeated path \"$path\""
+        }
+
+        # A stride that disagrees with the row's fs would hide a dead divider
+        if {[info exists env(SIGNOFF_FS_MHZ)]} {
+            set fs [measure::number $env(SIGNOFF_FS_MHZ) "SIGNOFF_FS_MHZ"]
+            set expected [expr {round(300.0 / $fs)}]
+            if {$stride != $expected} {
+                error "ali_step.seg line $number: stride $stride at fs = [format %g $fs] MHz, expected $expected"
+            }
+        }
+
+        set onsets {}
+        foreach text $times {
+            if {[regexp -nocase {^[-+]?nan$} $text]} {
+                lappend onsets nan
+            } else {
+                lappend onsets [value $text "ali_step.seg line $number time"]
+            }
+        }
+        set period [value $period "ali_step.seg line $number period"]
+        if {[catch {measure::steps_in_cycle $onsets $period $stride} count]} {
+            error "ali_step.seg line $number: $count"
+        }
+        dict set steps $path $count
+    }
+    foreach path {i q} {
+        if {![dict exists $steps $path]} {
+            error "ali_step.seg has no line for path $path"
+        }
+    }
+
+    puts "steps_i = [dict get $steps i]"
+    puts "steps_q = [dict get $steps q]"
+    puts "steps_in_cycle = [expr {min([dict get $steps i], [dict get $steps q])}]"
+}
+
+# Main
+
+proc post::main {arguments} {
+    global env
+    variable folder
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {slices function ali_step}} {
+        error "usage: tclsh tcl/post.tcl slices|function|ali_step"
+    }
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set folder $env(SIGNOFF_DIR)
+    [lindex $arguments 0]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {post::main $argv} message]} {
+        puts stderr "post: $message"
+        exit 1
+    }
+}

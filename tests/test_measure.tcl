@@ -1,0 +1,701 @@
+# Tests of the waveform measurements and the bench post-processing
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+set post [file join $root tcl post.tcl]
+source [file join $root tcl measure.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure_test_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+set pi [expr {acos(-1.0)}]
+set carrier 2.4e9
+set period [expr {1.0 / $carrier}]
+
+# One value within a tolerance
+customMatch near near
+proc near {expected actual} {
+    lassign $expected value tolerance
+    expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance}
+}
+
+# Every value within 1e-3
+customMatch all_near all_near
+proc all_near {expected actual} {
+    foreach value $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $value) > 1e-3} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Waveform helpers
+
+# Jittered grid of about steps points a period, fixed seed
+proc grid {start stop steps seed} {
+    global period
+    expr {srand($seed)}
+    set times {}
+    set t $start
+    while {$t < $stop} {
+        lappend times $t
+        set t [expr {$t + $period / $steps * (0.5 + rand())}]
+    }
+    lappend times $stop
+    return $times
+}
+
+# a cos(wt + phase) sampled on times, phase in degrees
+proc tone {times amplitude phase {freq 2.4e9}} {
+    global pi
+    set values {}
+    foreach t $times {
+        lappend values [expr {$amplitude * cos(2 * $pi * $freq * $t + $phase * $pi / 180)}]
+    }
+    return $values
+}
+
+proc write_wrdata {path names args} {
+    set channel [open $path w]
+    puts $channel " [join [lmap name $names {format %-17s $name}] {}]"
+    set count [llength [lindex $args 0]]
+    for {set i 0} {$i < $count} {incr i} {
+        set row {}
+        foreach column $args {
+            append row [format " % .10e" [lindex $column $i]]
+        }
+        puts $channel "$row "
+    }
+    close $channel
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc folder {name} {
+    global scratch
+    set path [file join $scratch $name]
+    file mkdir $path
+    return $path
+}
+
+# Phasor of code i + jq through a complex gain
+proc rotate {i q magnitude degrees} {
+    global pi
+    set angle [expr {$degrees * $pi / 180}]
+    list [expr {$magnitude * ($i * cos($angle) - $q * sin($angle))}] \
+        [expr {$magnitude * ($i * sin($angle) + $q * cos($angle))}]
+}
+
+# post.tcl in a child process: {exit_code figures stderr}
+proc run_post {bench directory {fs ""}} {
+    global env post
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+    set env(SIGNOFF_DIR) $directory
+    if {$fs ne ""} {
+        set env(SIGNOFF_FS_MHZ) $fs
+    }
+    set errors [file join $directory post.err]
+    set code [catch {exec [info nameofexecutable] $post {*}$bench 2> $errors} output]
+    array unset env SIGNOFF_*
+    array set env $saved
+    set channel [open $errors r]
+    set message [read $channel]
+    close $channel
+    set figures [dict create]
+    if {$code == 0} {
+        foreach line [split $output \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                dict set figures $name $value
+            }
+        }
+    }
+    return [list $code $figures $message]
+}
+
+# read_wrdata
+
+set sine_case [file join $cases wrdata_sine.txt]
+
+test read-1.1 {ngspice wrdata: header names and row count} -body {
+    set record [measure::read_wrdata $sine_case]
+    list [dict keys $record] [llength [dict get $record time]] \
+        [lindex [dict get $record time] end] [lindex [dict get $record v(in)] 0]
+} -result {{time v(rfout) v(in)} 133 1.25e-9 0.35}
+
+test read-1.2 {missing file fails} -body {
+    measure::read_wrdata [file join $scratch no_such.txt]
+} -returnCodes error -match glob -result {no waveform file *}
+
+set good " time              v(rfout)\n 0.0e+00  1.0e-01\n 1.0e-12  2.0e-01\n 2.0e-12  3.0e-01\n"
+
+test read-1.3 {well-formed small record reads} -body {
+    write_text [file join $scratch good.txt] $good
+    measure::read_wrdata [file join $scratch good.txt]
+} -result {time {0.0 1e-12 2e-12} v(rfout) {0.1 0.2 0.3}}
+
+foreach {name text pattern} {
+    garbled   " time v(rfout)\n 0.0e+00 1.0e-01\n 1.0e-12 2.0x-01\n 2.0e-12 3.0e-01\n" {*line 3 column v(rfout) is not a number*}
+    empty_row " time v(rfout)\n 0.0e+00 1.0e-01\n\n 2.0e-12 3.0e-01\n"                  {*line 3: empty row*}
+    short_row " time v(rfout)\n 0.0e+00 1.0e-01\n 1.0e-12 2.0e-01\n 2.0e-12\n"         {*line 4: 1 fields, the header has 2*}
+    long_row  " time v(rfout)\n 0.0e+00 1.0e-01 5\n 1.0e-12 2.0e-01\n"                   {*line 2: 3 fields*}
+    backwards " time v(rfout)\n 0.0e+00 1.0e-01\n 2.0e-12 2.0e-01\n 1.0e-12 3.0e-01\n" {*line 4: time * does not increase*}
+    repeated  " time v(rfout)\n 0.0e+00 1.0e-01\n 1.0e-12 2.0e-01\n 1.0e-12 3.0e-01\n" {*line 4: time * does not increase*}
+    nan       " time v(rfout)\n 0.0e+00 1.0e-01\n 1.0e-12 nan\n 2.0e-12 3.0e-01\n"     {*line 3 column v(rfout) is NaN*}
+    no_time   " v(rfout) v(in)\n 0.0e+00 1.0e-01\n 1.0e-12 2.0e-01\n"                   {*must start with the column time*}
+    one_row   " time v(rfout)\n 0.0e+00 1.0e-01\n"                                      {*fewer than two rows*}
+    blank     ""                                                                         {*is empty}
+} {
+    test read-2.$name "read_wrdata fails on $name input" -body {
+        set path [file join $scratch $name.txt]
+        write_text $path $text
+        measure::read_wrdata $path
+    } -returnCodes error -match glob -result $pattern
+}
+
+# phasor
+
+set times [grid 0 [expr {12 * $period}] 100 11]
+
+test phasor-1.1 {amplitude 0.7 at 30 degrees on a jittered grid} -body {
+    set phasor [measure::phasor $times [tone $times 0.7 30] [expr {2.37 * $period}] [expr {9.37 * $period}] $carrier]
+    list [measure::amplitude $phasor] [measure::phase_deg $phasor]
+} -match all_near -result {0.7 30}
+
+test phasor-1.2 {a cosine reads 0 degrees and a sine -90 degrees} -body {
+    set sine [lmap t $times {expr {sin(2 * $pi * $carrier * $t)}}]
+    set cosine [tone $times 1.0 0]
+    set window [list [expr {$period}] [expr {5 * $period}]]
+    concat [measure::phasor $times $cosine {*}$window $carrier] \
+        [measure::phasor $times $sine {*}$window $carrier]
+} -match all_near -result {1.0 0.0 0.0 -1.0}
+
+test phasor-1.3 {offset and second harmonic do not leak into the fundamental} -body {
+    set values [lmap v [tone $times 0.7 -120] h [tone $times 0.3 45 4.8e9] {expr {0.4 + $v + $h}}]
+    set phasor [measure::phasor $times $values [expr {3 * $period}] [expr {11 * $period}] $carrier]
+    list [measure::amplitude $phasor] [measure::phase_deg $phasor]
+} -match all_near -result {0.7 -120}
+
+test phasor-1.4 {ngspice sine source at 30 degrees through a 50 ohm divider} -body {
+    set record [measure::read_wrdata $sine_case]
+    set phasor [measure::phasor [dict get $record time] [dict get $record v(rfout)] 0 [expr {3 * $period}] $carrier]
+    list [format %.4f [measure::amplitude $phasor]] [format %.2f [measure::phase_deg $phasor]]
+} -result {0.3500 -60.00}
+
+test phasor-1.5 {window may start exactly on the first sample and end on the last} -body {
+    measure::amplitude [measure::phasor $times [tone $times 0.5 10] 0 [expr {12 * $period}] $carrier]
+} -match near -result {0.5 1e-3}
+
+test phasor-2.1 {window that is not a whole number of periods fails} -body {
+    measure::phasor $times [tone $times 0.7 30] 0 [expr {3.01 * $period}] $carrier
+} -returnCodes error -match glob -result {*not a whole number*}
+
+test phasor-2.2 {truncated waveform fails} -body {
+    set cut [lrange $times 0 [expr {[llength $times] * 3 / 4}]]
+    measure::phasor $cut [tone $cut 0.7 30] [expr {2 * $period}] [expr {11 * $period}] $carrier
+} -returnCodes error -match glob -result {*the record covers*}
+
+test phasor-2.3 {record that starts after the window fails} -body {
+    set late [lrange $times 200 end]
+    measure::phasor $late [tone $late 0.7 30] [expr {1 * $period}] [expr {5 * $period}] $carrier
+} -returnCodes error -match glob -result {*the record covers*}
+
+test phasor-2.4 {values shorter than times fail} -body {
+    measure::phasor $times [lrange [tone $times 0.7 30] 1 end] 0 $period $carrier
+} -returnCodes error -match glob -result {*values for*}
+
+test phasor-2.5 {empty window fails} -body {
+    measure::phasor $times [tone $times 0.7 30] $period $period $carrier
+} -returnCodes error -match glob -result {*not a whole number*}
+
+# settled
+
+test settled-1.1 {steady tone is settled} -body {
+    measure::settled $times [tone $times 0.7 30] $period $period 8 0.01
+} -result 1
+
+test settled-1.2 {record started from rest is not settled} -body {
+    set values [lmap t $times v [tone $times 0.7 30] {expr {$v * (1 - exp(-$t / (4 * $period)))}}]
+    measure::settled $times $values $period $period 8 0.01
+} -result 0
+
+test settled-2.1 {record too short for the cycles asked fails} -body {
+    measure::settled $times [tone $times 0.7 30] $period $period 12 0.01
+} -returnCodes error -match glob -result {*the record covers*}
+
+# fit_gain and phasor_error_pct
+
+set rotations {{11 4} {-4 11} {-11 -4} {4 -11}}
+set both_codes {{11 4} {4 11} {-4 11} {-11 4} {-11 -4} {-4 -11} {4 -11} {11 -4}}
+
+test fit-1.1 {gain 0.5 at 40 degrees is recovered} -body {
+    set measured [lmap code $rotations {rotate {*}$code 0.5 40}]
+    set gain [measure::fit_gain $rotations $measured]
+    list [measure::amplitude $gain] [measure::phase_deg $gain]
+} -match all_near -result {0.5 40}
+
+test fit-2.1 {unequal lists fail} -body {
+    measure::fit_gain $rotations [lrange $rotations 1 end]
+} -returnCodes error -match glob -result {*4 ideal and 3 measured*}
+
+test fit-2.2 {all-zero ideal fails} -body {
+    measure::fit_gain {{0 0} {0 0}} {{1 0} {0 1}}
+} -returnCodes error -match glob -result {*every ideal phasor is zero*}
+
+test error-1.1 {exact rotations of (11, 4) read zero} -body {
+    measure::phasor_error_pct $rotations [lmap code $rotations {rotate {*}$code 0.02 -35}]
+} -match near -result {0 1e-9}
+
+test error-1.2 {one code 5% high reads 3.7029% whichever place it has} -body {
+    set results {}
+    foreach place {0 3} {
+        set measured [lmap code $rotations {rotate {*}$code 0.02 -35}]
+        lset measured $place [lmap part [lindex $measured $place] {expr {1.05 * $part}}]
+        lappend results [format %.4f [measure::phasor_error_pct $rotations $measured]]
+    }
+    set results
+} -result {3.7029 3.7029}
+
+test error-2.1 {exchanged I and Q paths read 100%} -body {
+    set measured [lmap code $rotations {lassign $code i q; rotate $q $i 0.02 -35}]
+    format %.2f [measure::phasor_error_pct $rotations $measured]
+} -result 100.00
+
+test error-2.2 {wrong sign in the I path reads 100%} -body {
+    set measured [lmap code $rotations {lassign $code i q; rotate [expr {-$i}] $q 0.02 -35}]
+    format %.2f [measure::phasor_error_pct $rotations $measured]
+} -result 100.00
+
+test error-2.3 {wrong sign in the Q path reads 100%} -body {
+    set measured [lmap code $rotations {lassign $code i q; rotate $i [expr {-$q}] 0.02 -35}]
+    format %.2f [measure::phasor_error_pct $rotations $measured]
+} -result 100.00
+
+test error-2.4 {saturated array: (11, 4) and (4, 11) alike at 45 degrees read 42.3%} -body {
+    set measured [lmap code $both_codes {
+        lassign $code i q
+        rotate [expr {$i > 0 ? 1 : -1}] [expr {$q > 0 ? 1 : -1}] 0.1 -35
+    }]
+    format %.1f [measure::phasor_error_pct $both_codes $measured]
+} -result 42.3
+
+# The four rotations alone are an exact rotation of the saturated phasors
+test error-2.5 {saturation is invisible to the four rotations of (11, 4) alone} -body {
+    set measured [lmap code $rotations {
+        lassign $code i q
+        rotate [expr {$i > 0 ? 1 : -1}] [expr {$q > 0 ? 1 : -1}] 0.1 -35
+    }]
+    measure::phasor_error_pct $rotations $measured
+} -match near -result {0 1e-9}
+
+test error-3.1 {a single code fails} -body {
+    measure::phasor_error_pct {{11 4}} {{0.2 0.1}}
+} -returnCodes error -match glob -result {*two or more codes*}
+
+test error-3.2 {a zero ideal code fails} -body {
+    measure::phasor_error_pct {{11 4} {0 0}} {{0.2 0.1} {0.0 0.0}}
+} -returnCodes error -match glob -result {*code 1 is zero*}
+
+test error-3.4 {an all-zero output fails} -body {
+    measure::phasor_error_pct $rotations {{0 0} {0 0} {0 0} {0 0}}
+} -returnCodes error -match glob -result {*every measured phasor is zero*}
+
+test error-3.3 {a NaN phasor fails} -body {
+    measure::phasor_error_pct $rotations {{0.2 0.1} {nan 0.1} {0.2 0.1} {0.2 0.1}}
+} -returnCodes error -match glob -result {*NaN*}
+
+# deviation_pct
+
+test deviation-1.1 {worst deviation is the low value, in both orders} -body {
+    list [measure::deviation_pct {1.02 0.97 1.0 1.01}] [measure::deviation_pct {1.01 1.0 0.97 1.02}]
+} -match all_near -result {3.0 3.0}
+
+test deviation-1.2 {worst deviation is the high value, in both orders} -body {
+    list [measure::deviation_pct {0.98 1.03 1.0 0.99}] [measure::deviation_pct {0.99 1.0 1.03 0.98}]
+} -match all_near -result {3.0 3.0}
+
+test deviation-1.3 {signed deviations keep their order and sign} -body {
+    measure::deviations_pct {1.02 0.97 1.0 1.01}
+} -match all_near -result {2.0 -3.0 0.0 1.0}
+
+test deviation-1.4 {scale does not matter} -body {
+    measure::deviation_pct {2e-3 2.1e-3 1.9e-3 2e-3}
+} -match near -result {5.0 1e-9}
+
+test deviation-2.1 {one value fails} -body {
+    measure::deviation_pct {1.0}
+} -returnCodes error -match glob -result {*two or more*}
+
+test deviation-2.2 {zero mean fails} -body {
+    measure::deviation_pct {1.0 -1.0}
+} -returnCodes error -match glob -result {*mean is zero*}
+
+test deviation-2.3 {NaN fails} -body {
+    measure::deviation_pct {1.0 nan 1.0}
+} -returnCodes error -match glob -result {*NaN*}
+
+# steps_in_cycle
+
+# First turn-ons of a ramp stepping every stride periods, with a delay
+# that wanders by up to 0.3 of a period
+proc ramp {stride {start 3.1e-9}} {
+    global period
+    expr {srand(5)}
+    lmap k {0 1 2 3 4 5 6 7} {
+        expr {$start + $k * $stride * $period + (rand() - 0.5) * 0.6 * $period}
+    }
+}
+
+test steps-1.1 {correct 300 MHz ramp gives 8} -body {
+    measure::steps_in_cycle [ramp 1] $period 1
+} -result 8
+
+test steps-1.2 {correct 150 MHz ramp gives 8} -body {
+    measure::steps_in_cycle [ramp 2] $period 2
+} -result 8
+
+test steps-1.3 {dead divider: stride-1 ramp judged at 150 MHz gives 1} -body {
+    measure::steps_in_cycle [ramp 1] $period 2
+} -result 1
+
+test steps-1.4 {150 MHz ramp judged at 300 MHz gives 1} -body {
+    measure::steps_in_cycle [ramp 2] $period 1
+} -result 1
+
+test steps-1.5 {sub-switches 4 to 7 one cycle late give 4} -body {
+    set times [ramp 1]
+    for {set k 4} {$k < 8} {incr k} {
+        lset times $k [expr {[lindex $times $k] + $period}]
+    }
+    measure::steps_in_cycle $times $period 1
+} -result 4
+
+test steps-1.6 {one sub-switch that never turned on is one miss} -body {
+    set nan [lreplace [ramp 2] 5 5 nan]
+    set empty [lreplace [ramp 2] 2 2 {}]
+    list [measure::steps_in_cycle $nan $period 2] [measure::steps_in_cycle $empty $period 2]
+} -result {7 7}
+
+test steps-1.7 {sub-switch 0 that never turned on leaves nothing to count from} -body {
+    measure::steps_in_cycle [lreplace [ramp 1] 0 0 NaN] $period 1
+} -result 0
+
+test steps-1.8 {turn-on rounds to the nearest period} -body {
+    set times {0 1 2 3 4 5 6 7}
+    set early [lmap k $times {expr {($k + ($k == 3 ? 0.45 : 0)) * $period}}]
+    set late [lmap k $times {expr {($k + ($k == 3 ? 0.55 : 0)) * $period}}]
+    list [measure::steps_in_cycle $early $period 1] [measure::steps_in_cycle $late $period 1]
+} -result {8 7}
+
+test steps-2.1 {seven times fail} -body {
+    measure::steps_in_cycle [lrange [ramp 1] 0 6] $period 1
+} -returnCodes error -match glob -result {*7 turn-on times, not 8*}
+
+test steps-2.2 {garbled time fails} -body {
+    measure::steps_in_cycle [lreplace [ramp 1] 3 3 3.1e-9x] $period 1
+} -returnCodes error -match glob -result {*time 3 is not a number*}
+
+test steps-2.3 {stride 0 fails} -body {
+    measure::steps_in_cycle [ramp 1] $period 0
+} -returnCodes error -match glob -result {*stride*}
+
+# post.tcl: slices
+
+# Slice k alone for 7 periods from 1 ns, on an offset with a second
+# harmonic. Its first 3 periods settle from the previous slice's amplitude
+# with a bump of the slice's own amplitude, so the record stays continuous.
+proc slices_case {name amplitudes} {
+    global period pi
+    set directory [folder $name]
+    set start 1e-9
+    set times [grid 0 [expr {$start + 57 * $period}] 100 3]
+    set values {}
+    foreach t $times {
+        set position [expr {($t - $start) / $period}]
+        set slice [expr {min(max(int(floor($position / 7)), 0), 7)}]
+        set amplitude [lindex $amplitudes $slice]
+        set settling [expr {($position - 7 * $slice) / 3}]
+        if {$position < 0} {
+            set amplitude 0
+        } elseif {$settling < 1} {
+            set previous [expr {$slice == 0 ? 0 : [lindex $amplitudes $slice-1]}]
+            set amplitude [expr {$previous + ($amplitude - $previous) * $settling + $amplitude * sin($pi * $settling)}]
+        }
+        lappend values [expr {0.3 + [lindex [tone [list $t] $amplitude 20] 0] + [lindex [tone [list $t] 0.05 0 4.8e9] 0]}]
+    }
+    write_wrdata [file join $directory slices.txt] {time i(vdrain)} $times $values
+    write_text [file join $directory slices.seg] "1n 4.1666667e-10 7 3\n"
+    return $directory
+}
+
+set amplitudes {1.00 1.02 0.99 1.00 1.035 0.985 0.97 1.00}
+
+test post-slices-1.1 {slices case gives each slice's deviation} -body {
+    lassign [run_post slices [slices_case slices $amplitudes]] code figures message
+    if {$code} {
+        return $message
+    }
+    set wanted {deviation_pct 3.5 slice0_pct 0 slice1_pct 2 slice2_pct -1 slice3_pct 0
+        slice4_pct 3.5 slice5_pct -1.5 slice6_pct -3 slice7_pct 0}
+    set wrong {}
+    dict for {name value} $wanted {
+        if {![dict exists $figures $name] || abs([dict get $figures $name] - $value) > 0.01} {
+            lappend wrong $name [expr {[dict exists $figures $name] ? [dict get $figures $name] : "none"}]
+        }
+    }
+    set wrong
+} -result {}
+
+test post-slices-1.2 {slices case in reverse order gives the same worst} -body {
+    lassign [run_post slices [slices_case reversed [lreverse $amplitudes]]] code figures message
+    list $code [format %.2f [dict get $figures deviation_pct]] [format %.2f [dict get $figures slice1_pct]]
+} -result {0 3.50 -3.00}
+
+test post-slices-2.1 {missing waveform fails} -body {
+    set directory [folder slices_no_txt]
+    write_text [file join $directory slices.seg] "1n 4.1666667e-10 7 3\n"
+    lassign [run_post slices $directory] code figures message
+    list $code [string match "*no waveform file*slices.txt*" $message]
+} -result {1 1}
+
+test post-slices-2.2 {missing segment file fails} -body {
+    set directory [slices_case slices_no_seg $amplitudes]
+    file delete [file join $directory slices.seg]
+    lassign [run_post slices $directory] code figures message
+    list $code [string match "*no file*slices.seg*" $message]
+} -result {1 1}
+
+test post-slices-2.3 {settle not below cycles fails} -body {
+    set directory [slices_case slices_settle $amplitudes]
+    write_text [file join $directory slices.seg] "1n 4.1666667e-10 7 7\n"
+    lindex [run_post slices $directory] 0
+} -result 1
+
+test post-slices-2.4 {record shorter than eight slices fails} -body {
+    set directory [slices_case slices_short $amplitudes]
+    write_text [file join $directory slices.seg] "1n 4.1666667e-10 8 3\n"
+    lassign [run_post slices $directory] code figures message
+    list $code [string match "*slice 7*covers*" $message]
+} -result {1 1}
+
+test post-slices-2.5 {two waveform columns fail} -body {
+    set directory [folder slices_two]
+    write_wrdata [file join $directory slices.txt] {time a b} {0 1e-9} {0 1} {0 1}
+    write_text [file join $directory slices.seg] "0 1e-10 1 0\n"
+    lassign [run_post slices $directory] code figures message
+    list $code [string match "*one waveform*" $message]
+} -result {1 1}
+
+# post.tcl: function
+
+# Each code for 8 periods, periods 3 to 7 measured, through a gain of 0.02 at
+# -35 degrees, with the code at index scaled by 1.05
+proc function_case {name codes high {frequency_line ""}} {
+    global period pi
+    set directory [folder $name]
+    set times [grid 0 [expr {8 * [llength $codes] * $period}] 100 9]
+    set values {}
+    foreach t $times {
+        set index [expr {min(int($t / $period) / 8, [llength $codes] - 1)}]
+        # as the circuit gives it: Q lags I by a quarter period
+        lassign [lindex $codes $index] code_i code_q
+        lassign [rotate $code_i [expr {-$code_q}] 0.02 -35] re im
+        set scale [expr {$index == $high ? 1.05 : 1.0}]
+        set angle [expr {2 * $pi * 2.4e9 * $t}]
+        lappend values [expr {0.1 + $scale * ($re * cos($angle) - $im * sin($angle))}]
+    }
+    write_wrdata [file join $directory function.txt] {time v(rfout)} $times $values
+    set text $frequency_line
+    set index 0
+    foreach code $codes label [lrange {a b c d e f g h} 0 [llength $codes]-1] {
+        set t0 [expr {(8 * $index + 3) * $period}]
+        set t1 [expr {(8 * $index + 7) * $period}]
+        append text [format "%s %d %d %.6e %.6e\n" $label {*}$code $t0 $t1]
+        incr index
+    }
+    write_text [file join $directory function.seg] $text
+    return $directory
+}
+
+test post-function-1.1 {rotations of (11, 4) with one code 5% high} -body {
+    lassign [run_post function [function_case function $rotations 2]] code figures message
+    if {$code} {
+        return $message
+    }
+    list [format %.2f [dict get $figures phasor_error_pct]] \
+        [format %.4f [dict get $figures code_a_amp]] [format %.2f [dict get $figures code_a_deg]] \
+        [format %.4f [dict get $figures code_c_amp]] [format %.2f [dict get $figures code_c_deg]]
+} -result {3.70 0.2341 -54.98 0.2458 125.02}
+
+test post-function-1.2 {a freq line with a SPICE suffix is read} -body {
+    lassign [run_post function [function_case function_freq $rotations -1 "freq 2.4g\n"]] code figures message
+    list $code [expr {[dict get $figures phasor_error_pct] < 0.01}]
+} -result {0 1}
+
+test post-function-1.3 {a wrong carrier frequency fails on the whole-period rule} -body {
+    lassign [run_post function [function_case function_wrong $rotations -1 "freq 2.5e9\n"]] code figures message
+    list $code [string match "*code a*whole number*" $message]
+} -result {1 1}
+
+test post-function-2.1 {garbled segment line fails} -body {
+    set directory [function_case function_garbled $rotations -1]
+    write_text [file join $directory function.seg] "a 11 4 1.25e-9\n"
+    lassign [run_post function $directory] code figures message
+    list $code [string match "*line 1: 4 fields*" $message]
+} -result {1 1}
+
+test post-function-2.2 {truncated waveform fails} -body {
+    set directory [function_case function_cut $rotations -1]
+    set path [file join $directory function.txt]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    write_text $path [join [lrange $lines 0 end-150] \n]\n
+    lassign [run_post function $directory] code figures message
+    list $code [string match "*code d*covers*" $message]
+} -result {1 1}
+
+test post-function-2.3 {missing waveform fails} -body {
+    set directory [function_case function_missing $rotations -1]
+    file delete [file join $directory function.txt]
+    lindex [run_post function $directory] 0
+} -result 1
+
+test post-function-2.4 {repeated label fails} -body {
+    set directory [function_case function_repeat $rotations -1]
+    write_text [file join $directory function.seg] \
+        "a 11 4 1.25e-9 3.333333e-9\na -4 11 4.583333e-9 6.666667e-9\n"
+    lindex [run_post function $directory] 0
+} -result 1
+
+# A fifth code set aside and paired with the first: seg line 5 is rewritten
+# to (4, 11) whatever the waveform holds
+proc function_pair_case {name codes} {
+    set directory [function_case $name $codes -1]
+    set path [file join $directory function.seg]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    lassign [lindex $lines 4] label i q t0 t1
+    lset lines 4 "$label 4 11 $t0 $t1 aside"
+    lappend lines "pair a $label"
+    write_text $path [join $lines \n]\n
+    return $directory
+}
+
+test post-function-3.1 {(4, 11) aside and paired with (11, 4)} -body {
+    lassign [run_post function [function_pair_case function_pair [concat $rotations {{4 11}}]]] code figures message
+    if {$code} {
+        return $message
+    }
+    list [expr {[dict get $figures phasor_error_pct] < 0.01}] \
+        [format %.2f [dict get $figures pair_angle_deg]] [format %.4f [dict get $figures pair_ratio]]
+} -result {1 50.03 1.0000}
+
+test post-function-3.2 {a saturated array gives (4, 11) the phasor of (11, 4)} -body {
+    lassign [run_post function [function_pair_case function_saturated [concat $rotations {{11 4}}]]] code figures message
+    if {$code} {
+        return $message
+    }
+    list [expr {abs([dict get $figures pair_angle_deg]) < 0.01}] [format %.4f [dict get $figures pair_ratio]]
+} -result {1 1.0000}
+
+test post-function-3.3 {an aside code stays out of the error figure} -body {
+    lassign [run_post function [function_pair_case function_aside [concat $rotations {{-11 4}}]]] code figures message
+    if {$code} {
+        return $message
+    }
+    list [expr {[dict get $figures phasor_error_pct] < 0.01}] [expr {abs([dict get $figures pair_angle_deg]) > 100}]
+} -result {1 1}
+
+test post-function-3.4 {a pair naming an unknown code fails} -body {
+    set directory [function_pair_case function_unknown [concat $rotations {{4 11}}]]
+    set path [file join $directory function.seg]
+    set channel [open $path a]
+    puts $channel "pair a z"
+    close $channel
+    lassign [run_post function $directory] code figures message
+    list $code [string match "*second pair*" $message]
+} -result {1 1}
+
+# post.tcl: ali_step
+
+proc ali_step_case {name text} {
+    set directory [folder $name]
+    write_text [file join $directory ali_step.seg] $text
+    return $directory
+}
+
+test post-ali-1.1 {ramps with a missing sub-switch in Q} -body {
+    set i [ramp 2]
+    set q [lreplace [ramp 2] 6 6 nan]
+    lassign [run_post ali_step [ali_step_case ali "i 2 4.1666667e-10 $i\nq 2 4.1666667e-10 $q\n"] 150] code figures message
+    list $code $figures $message
+} -result {0 {steps_i 8 steps_q 7 steps_in_cycle 7} {}}
+
+test post-ali-1.2 {times with SPICE suffixes} -body {
+    set text "q 1 416.66667p 2n 2.4167n 2.8333n 3.25n 3.6667n 4.0833n 4.5n 4.9167n\ni 1 4.1666667e-10 [ramp 1]\n"
+    lassign [run_post ali_step [ali_step_case ali_suffix $text] 300] code figures message
+    list $code $figures
+} -result {0 {steps_i 8 steps_q 8 steps_in_cycle 8}}
+
+test post-ali-2.1 {stride 1 at fs = 150 MHz fails} -body {
+    set text "i 1 4.1666667e-10 [ramp 1]\nq 1 4.1666667e-10 [ramp 1]\n"
+    lassign [run_post ali_step [ali_step_case ali_stride $text] 150] code figures message
+    list $code [string match "*stride 1 at fs = 150 MHz*" $message]
+} -result {1 1}
+
+test post-ali-2.2 {missing Q line fails} -body {
+    lassign [run_post ali_step [ali_step_case ali_no_q "i 2 4.1666667e-10 [ramp 2]\n"]] code figures message
+    list $code [string match "*no line for path q*" $message]
+} -result {1 1}
+
+test post-ali-2.3 {seven times fail} -body {
+    set text "i 2 4.1666667e-10 [lrange [ramp 2] 0 6]\nq 2 4.1666667e-10 [ramp 2]\n"
+    lassign [run_post ali_step [ali_step_case ali_seven $text]] code figures message
+    list $code [string match "*10 fields, expected 11*" $message]
+} -result {1 1}
+
+test post-ali-2.4 {missing segment file fails} -body {
+    lindex [run_post ali_step [folder ali_none]] 0
+} -result 1
+
+# post.tcl: usage
+
+test post-usage-1.1 {unknown bench fails} -body {
+    lindex [run_post pa_full [folder usage]] 0
+} -result 1
+
+test post-usage-1.2 {unset SIGNOFF_DIR fails} -body {
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+    set code [catch {exec [info nameofexecutable] $post slices 2>@1} output]
+    array set env $saved
+    list $code [string match "*SIGNOFF_DIR is not set*" $output]
+} -result {1 1}
+
+# ngspice writes the segment file that post.tcl reads
+
+test post-deck-1.1 {ali_step.seg from an ngspice control block} -body {
+    set directory [folder deck]
+    file copy -force [file join $cases ali_step_seg.sp] $directory
+    set code [catch {exec sh -c "cd '$directory' && ngspice -b ali_step_seg.sp" > [file join $directory ngspice.log] 2>@1} message]
+    if {$code} {
+        return "ngspice: $message"
+    }
+    lassign [run_post ali_step $directory 150] code figures message
+    list $code $figures
+} -result {0 {steps_i 7 steps_q 8 steps_in_cycle 7}}
+
+file delete -force $scratch
+cleanupTests
