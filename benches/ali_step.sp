@@ -65,39 +65,6 @@ let half = v(vdd)[0]/2
 let low10 = v(vdd)[0]*0.1
 let high90 = v(vdd)[0]*0.9
 
-* data to chain clock at the first stage of both chains
-meas tran t_data_i when v(ti_step)=$&half rise=1 td=$&t_step
-meas tran t_data_q when v(tq_step)=$&half rise=1 td=$&t_step
-meas tran t_cka_i when v(cka_i)=$&half rise=1 td=$&t_data_i
-meas tran t_cka_q when v(cka_q)=$&half rise=1 td=$&t_data_q
-let setup_i_ps = (t_cka_i - t_data_i)*1e12
-let setup_q_ps = (t_cka_q - t_data_q)*1e12
-let hold_i_ps = (t_data_i - t_cka_i + stride*period)*1e12
-let hold_q_ps = (t_data_q - t_cka_q + stride*period)*1e12
-print setup_i_ps hold_i_ps setup_q_ps hold_q_ps
-
-* negative-I tap 0 against the W2 windows at the modulator input
-meas tran t_tap_start when v(xstep_i.i0)=$&low10 rise=1 td=$&t_data_i
-meas tran t_tap_end when v(xstep_i.i0)=$&high90 rise=1 td=$&t_data_i
-meas tran t_open when v(cki)=$&half rise=1 td=$&t_tap_end
-meas tran t_close when v(cki)=$&half fall=1 td=$&t_tap_start
-let t_close_before = t_close - period
-if t_close < t_open
-  let t_close_before = t_close
-end
-let tap_after_close_ps = (t_tap_start - t_close_before)*1e12
-let tap_before_open_ps = (t_open - t_tap_end)*1e12
-print tap_after_close_ps tap_before_open_ps
-
-* first W2 pulse of slice 0 against its fourth
-meas tran first_on when v(xstep_i.xslices.g0)=$&half rise=1 td=$&t_step
-meas tran first_off when v(xstep_i.xslices.g0)=$&half fall=1 td=$&t_step
-meas tran later_on when v(xstep_i.xslices.g0)=$&half rise=4 td=$&t_step
-meas tran later_off when v(xstep_i.xslices.g0)=$&half fall=4 td=$&t_step
-let first_pulse_ps = (first_off - first_on)*1e12
-let later_pulse_ps = (later_off - later_on)*1e12
-print first_pulse_ps later_pulse_ps
-
 * first turn-on of each sub-switch gate after the step, nan for none
 echo "* path stride period t0 ... t7" > ali_step.seg
 foreach path i q
@@ -113,6 +80,64 @@ foreach path i q
     end
   end
   echo "$line" >> ali_step.seg
+end
+
+* Diagnostics follow. A measure that finds nothing leaves its zero, and the
+* figures that rest on it are not printed.
+foreach name t_data_i t_data_q t_cka_i t_cka_q t_tap_start t_tap_end t_open t_close first_on first_off later_on later_off
+  let $name = 0
+end
+
+* data to chain clock at the first stage of both chains
+meas tran t_data_i when v(ti_step)=$&half rise=1 td=$&t_step
+meas tran t_data_q when v(tq_step)=$&half rise=1 td=$&t_step
+if t_data_i > 0
+  meas tran t_cka_i when v(cka_i)=$&half rise=1 td=$&t_data_i
+end
+if t_data_q > 0
+  meas tran t_cka_q when v(cka_q)=$&half rise=1 td=$&t_data_q
+end
+if t_cka_i > 0
+  let setup_i_ps = (t_cka_i - t_data_i)*1e12
+  let hold_i_ps = (t_data_i - t_cka_i + stride*period)*1e12
+  print setup_i_ps hold_i_ps
+end
+if t_cka_q > 0
+  let setup_q_ps = (t_cka_q - t_data_q)*1e12
+  let hold_q_ps = (t_data_q - t_cka_q + stride*period)*1e12
+  print setup_q_ps hold_q_ps
+end
+
+* negative-I tap 0 against the W2 windows at the modulator input
+if t_data_i > 0
+  meas tran t_tap_start when v(xstep_i.i0)=$&low10 rise=1 td=$&t_data_i
+  meas tran t_tap_end when v(xstep_i.i0)=$&high90 rise=1 td=$&t_data_i
+end
+if t_tap_end > 0
+  meas tran t_open when v(cki)=$&half rise=1 td=$&t_tap_end
+  meas tran t_close when v(cki)=$&half fall=1 td=$&t_tap_start
+end
+if t_open > 0
+  if t_close > 0
+    let t_close_before = t_close - period
+    if t_close < t_open
+      let t_close_before = t_close
+    end
+    let tap_after_close_ps = (t_tap_start - t_close_before)*1e12
+    let tap_before_open_ps = (t_open - t_tap_end)*1e12
+    print tap_after_close_ps tap_before_open_ps
+  end
+end
+
+* first W2 pulse of slice 0 against its fourth
+meas tran first_on when v(xstep_i.xslices.g0)=$&half rise=1 td=$&t_step
+meas tran first_off when v(xstep_i.xslices.g0)=$&half fall=1 td=$&t_step
+meas tran later_on when v(xstep_i.xslices.g0)=$&half rise=4 td=$&t_step
+meas tran later_off when v(xstep_i.xslices.g0)=$&half fall=4 td=$&t_step
+if later_off > 0
+  let first_pulse_ps = (first_off - first_on)*1e12
+  let later_pulse_ps = (later_off - later_on)*1e12
+  print first_pulse_ps later_pulse_ps
 end
 .endc
 .end

@@ -52,12 +52,17 @@ meas tran vcas_avg avg v(vcas) from=$&t1 to=$&t2
 meas tran vth_hv avg v(vth_ref) from=$&t1 to=$&t2
 
 * cascode at the turn-off of slice 0, last cycle of the window
+* A gate that never switches leaves t_off at zero, and the two figures unprinted.
 let half = v(vdd)[0]/2
+let t_off = 0
 meas tran t_off when v(xunits.xslices.g0)=$&half fall=last
-let vds_cascode = v(drain) - v(xunits.xslices.xpa0.mid)
-let vov_cascode = v(vcas) - v(xunits.xslices.xpa0.mid) - v(vth_ref)
-meas tran cascode_vds_off find vds_cascode at=$&t_off
-meas tran cascode_vov_off find vov_cascode at=$&t_off
+if t_off > 0
+  let vds_cascode = v(drain) - v(xunits.xslices.xpa0.mid)
+  let vov_cascode = v(vcas) - v(xunits.xslices.xpa0.mid) - v(vth_ref)
+  meas tran cascode_vds_off find vds_cascode at=$&t_off
+  meas tran cascode_vov_off find vov_cascode at=$&t_off
+  print cascode_vds_off cascode_vov_off
+end
 
 let pout_dbm = 10*log10(p_load/1e-3)
 let p_vddpa = -i_vddpa*v_pa
@@ -67,6 +72,6 @@ let pdc_mw = 1e3*(p_vddpa + p_vdd)
 let pvddpa_mw = 1e3*p_vddpa
 let pvdd_mw = 1e3*p_vdd
 let peak_current_ma = 1e3*i_peak
-print pout_dbm efficiency_pct pdc_mw pvddpa_mw pvdd_mw peak_current_ma drain_max vcas_avg vth_hv cascode_vds_off cascode_vov_off
+print pout_dbm efficiency_pct pdc_mw pvddpa_mw pvdd_mw peak_current_ma drain_max vcas_avg vth_hv
 .endc
 .end

@@ -46,7 +46,7 @@ The plan was reviewed before design work started, by readings that hunted for or
      - At slow_hot a TSPC stage takes up to 145 ps, so a negative-I tap settles after W2 opens and clips the first W2 pulse.
      - costs margin
      - ck_i and ck_q pass a delay stage built like a TSPC stage, so the offset between windows and taps tracks the corner.
-     - ``ali_step`` steps I from -7 to -8 and prints the tap's margins against the W2 windows (tap_after_close_ps, tap_before_open_ps) at every corner.
+     - ``ali_step`` steps I from -7 to -8 and prints the tap's margins against the W2 windows (tap_after_close_ps, tap_before_open_ps) at every corner. At tt the tap settles 20 ps before W2 opens at fs = 300 MHz but only 4.8 ps at 150 MHz, which stands in ``signoff/pending``.
    * - R8
      - No planted circuit fault moved a model figure, and the CPU table was summed wrongly.
      - costs margin
@@ -65,5 +65,5 @@ The plan was reviewed before design work started, by readings that hunted for or
    * - N3
      - The function figure fits one complex gain to rotations of one code, so an array that saturates (4 units as strong as 11) still reads 0 %.
      - voids function
-     - The function bench adds (4, 11), whose phasor must lie 50 degrees from that of (11, 4) under the same fitted gain. A low code judged against the model's phasor waits for the model.
-     - ``function`` rows; the low-code part stands in ``signoff/pending``.
+     - The function bench adds (4, 11). It stays out of the rotations' error figure, and the project's row function_pair holds the angle from the phasor of (11, 4) to that of (4, 11) at 25 degrees or more (50 for a linear array, 0 for a saturated one). Judging (4, 11) and a low code against the model's phasors waits for the model.
+     - ``function`` at every corner (function_pair); measurement tests post-function-3.1 to 3.4 include a saturated array. The model comparison stands in ``signoff/pending``.

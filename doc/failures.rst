@@ -47,3 +47,28 @@ TSPC falling clock-to-q
 -----------------------
 
 The flop's falling clock-to-q was 122 ps against 69 ps rising, because the qb pull-up fights the qb pull-down stack while b falls. A wider evaluate stack and pull-up brought it to 107 and 81 ps. The remaining asymmetry costs tap-to-window margin.
+
+Narrow negative windows
+-----------------------
+
+In the first whole-circuit run at tt (function bench) the codes with negative signs gave phasors up to 30 % weaker than (11, 4), with amplitudes from 0.51 to 0.74 V. The negative windows W2 and W3 came out 15 to 18 ps narrower than W0 and W1 at the spines, because they start on the falling LO edge, which reaches the window gates later, and the sign mux had them at the slow bottom of its pull-down stack. Moving them to the top of the stack brought all four windows within 3 ps of each other at tt (bench windows) and the four rotations within 0.66 to 0.70 V. The function figure over the four rotations is now 4.9 % at tt.
+
+Phasor convention
+-----------------
+
+The Q window lags the I window by a quarter period, so a positive Q reads at -90 degrees against a positive I. The function measurement first compared the phasors with I + jQ, which no single complex gain can map onto the circuit's I - jQ. The ideal phasor is now I - jQ, and the measurement tests generate their waveforms the same way.
+
+Operating point at slow_cold
+----------------------------
+
+At -20 C the operating point of quadgen did not converge (gmin and source stepping both failed), because the TSPC flops leave dynamic nodes with no DC path while their clock is static and the junction leakage is tiny. Every simulation now gets ``rshunt=1e10`` from the sign-off configuration, which is 0.12 nA at 1.2 V and moves a 2 fF dynamic node by less than 0.1 mV in a nanosecond.
+
+Windows lost at the slow corners
+--------------------------------
+
+At slow_cold and slow_hot no window reaches the spines (bench windows), so the array never conducts there. At slow_cold the splitter outputs have 120 ps edges on a 208 ps half period, and the window NAND sees its two inputs above threshold together for only about 60 ps. Doubling the LO buffers and the window gates restored a full 120 ps pulse at the window gate, but the pulse was still lost in the six stages that follow, and at tt the W1 and W2 windows shrank to 53 and 58 ps. That attempt was not kept. The next step is to form the 25 % windows in the last stage before the spines and to carry only 50 % signals, which survive the slow corners, through the buffers and the sign selection. Until then every row that needs the windows stays open at slow_cold and slow_hot.
+
+I and Q order at full scale
+---------------------------
+
+With (11, 4) and its rotations the larger component always conducts first in the cycle. In (4, 11) the smaller one does, and its phasor lies 31 degrees from that of (11, 4) at tt instead of 50 (function bench, pair_angle_deg). The second window of a cycle conducts into a drain that the first has already pulled down, so the two windows do not add linearly. The model must carry this before the low-code and (4, 11) comparisons can be judged against it.

@@ -17,7 +17,24 @@ nipali is a 2.4 GHz Cartesian class-E RF DAC with 8x analog linear interpolation
 
 ## Results
 
-@@RESULTS@@
+Every figure below comes from the schematic netlists (no layout is extracted yet), simulated by `signoff run signoff/nipali.toml` on this revision. The bench that prints it is named in the last column. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C. Rows marked open stand in `signoff/pending` with their reason.
+
+| Figure | Specification | tt | Over the four corners | Bench |
+|---|---|---|---|---|
+| Peak output power | +6 dBm or more | +10.1 dBm | open: no output at slow_cold and slow_hot, +12.4 dBm at fast_cold | pa_full |
+| Drain efficiency | 20 % or more | 32.1 % | open: as output power, 29.0 % at fast_cold | pa_full |
+| DC power, full code, fs = 300 MHz | 80 mW or less at tt | 99.3 mW (open) | tt only | pa_full |
+| Cascode peak Vds | 3.3 V or less | 1.52 V | met, 1.88 V at fast_cold | stress |
+| Switch peak Vds | 1.32 V or less | 0.61 V | met, 0.71 V at fast_cold | stress |
+| Slice deviation from the mean, six mismatch samples | 3 % or less | 2.80 % | open: 5.12 % at slow_hot, 4.06 % at slow_cold | slices |
+| Sub-switches on in their own cycle, fs = 150 MHz | 8 | 8 | open: none at slow_cold and slow_hot, 8 at fast_cold | ali_step |
+| Sub-switches on in their own cycle, fs = 300 MHz | 8 | 8 | open: as at 150 MHz | ali_step |
+| Phasor error, four rotations of (11, 4) | 10 % or less | 4.9 % | open: 127 % at slow_cold and slow_hot, 4.6 % at fast_cold | function |
+| Angle from (11, 4) to (4, 11), project row | 25 degrees or more | 30.8 degrees | open: as the phasor error, 36.5 degrees at fast_cold | function |
+
+At the slow corners quadgen's windows do not reach the spines, so nothing that needs them works there yet (see doc/failures.rst). The model, the input path logic and the layout of slices are not built yet, and their rows stand in `signoff/pending`.
+
+The sign-off run took 31 minutes on 8 cores and 152 CPU minutes. CPU minutes by bench, summed over its runs: pa_full 10.5 (4 runs), stress 18.4 (4), slices 24.8 (24), ali_step 56.3 (8), function 34.5 (4), and the planted quadgen fault 7.6 (one function run at tt). The longest single run is ali_step at about 10 minutes.
 
 ## Commands
 
@@ -28,6 +45,21 @@ Build the netlists and run the main bench (pa_full) at the typical corner:
 Run the project's tests and the sign-off of every configuration in signoff/:
 
     make test
+
+`make` netlists the xschem leaf cells into build/netlist/ and assembles slices from its SPICE and its two leaf cells. `signoff sim signoff/nipali.toml BENCH --corner CORNER` runs one bench at one corner while designing.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: quadgen, tspc_dff, ali_chain, modulator, pa_slice, bias |
+| spice/ | slices, unit, the front end and nipali, and the lumped match |
+| benches/ | ngspice decks: pa_full, stress, slices, ali_step, function, windows, and the bench stimulus |
+| tcl/ | the measurement procedures and the post-processing that signoff runs after a deck |
+| tests/ | tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design of each part, the design review and the design failures |
+| runs/ | decks and printed figures of the design runs that the documents cite |
 
 ## Tools
 
