@@ -34,7 +34,7 @@ Every figure below comes from the schematic netlists (no layout is extracted yet
 
 At the slow corners quadgen's windows do not reach the spines, so nothing that needs them works there yet (see doc/failures.rst). The model, the input path logic and the layout of slices are not built yet, and their rows stand in `signoff/pending`.
 
-The sign-off run took 31 minutes on 8 cores and 152 CPU minutes. CPU minutes by bench, summed over its runs: pa_full 10.5 (4 runs), stress 18.4 (4), slices 24.8 (24), ali_step 56.3 (8), function 34.5 (4), and the planted quadgen fault 7.6 (one function run at tt). The longest single run is ali_step at about 10 minutes.
+`.ci/run` on a clean clone took 32 minutes on 8 cores, and its sign-off run 152 CPU minutes. CPU minutes by bench, summed over its runs: pa_full 10.5 (4 runs), stress 18.4 (4), slices 24.8 (24), ali_step 56.3 (8), function 34.5 (4), and the planted quadgen fault 7.6 (one function run at tt). The longest single run is ali_step at about 10 minutes.
 
 ## Commands
 
