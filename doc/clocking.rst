@@ -341,8 +341,10 @@ Capture edges
 Runs
 ----
 
-The decks are plain ngspice decks written by a small generator, kept with
-their logs in the clocking run folder. Each prints "name = value".
+The decks are plain ngspice decks, kept in runs/clocking with the lines that
+they printed (runs/README.md says how they are run). They were written by a
+scratch generator that is not kept. The 3 ns runs named above were not kept
+either. Each deck prints "name = value".
 
 .. list-table::
    :header-rows: 1
