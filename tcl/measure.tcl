@@ -4,12 +4,51 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_wrdata phasor amplitude phase_deg settled fit_gain \
-        phasor_error_pct deviations_pct deviation_pct steps_in_cycle number
+        phasor_error_pct deviations_pct deviation_pct steps_in_cycle number \
+        ideal_phasor wanted_offset load_dbm
 
     variable pi [expr {acos(-1.0)}]
 
     # Whole periods must fit the window to this fraction of a period
     variable period_slack 1e-3
+}
+
+# I/Q sense at the ports
+#
+# lo_q lags lo_i by a quarter period, and a positive Q code conducts in the
+# window after the positive I one. Code (i, q) therefore comes out as the
+# phasor i - jq against lo_i, v = i cos(wc t) + q sin(wc t), and a baseband
+# tone i + jq = A exp(j 2 pi fbb t) lands at fc - fbb. Every measurement that
+# needs an ideal output takes it from these two procedures.
+
+namespace eval measure {
+    variable sideband -1
+}
+
+proc measure::ideal_phasor {i q} {
+    variable sideband
+    number $i "ideal_phasor: i"
+    number $q "ideal_phasor: q"
+    return [list [expr {double($i)}] [expr {$sideband * double($q)}]]
+}
+
+# Offset of the wanted tone from the carrier for a baseband tone at fbb
+proc measure::wanted_offset {fbb} {
+    variable sideband
+    return [expr {$sideband * [number $fbb "wanted_offset: fbb"]}]
+}
+
+# Power of a phasor's sine wave into a resistive load, in dBm
+proc measure::load_dbm {phasor load} {
+    number $load "load_dbm: load"
+    if {$load <= 0} {
+        error "load_dbm: load $load is not positive"
+    }
+    set amplitude [amplitude $phasor]
+    if {$amplitude <= 0} {
+        error "load_dbm: the phasor is zero"
+    }
+    return [expr {10.0 * log10($amplitude ** 2 / (2.0 * $load) / 1e-3)}]
 }
 
 # Numbers

@@ -128,7 +128,8 @@ proc post::slices {} {
 # (2.4e9 if absent). Labels are letters, digits and underscores. Codes marked
 # aside are measured but left out of phasor_error_pct. A line "pair A B"
 # prints the angle from code A's phasor to code B's (pair_angle_deg, in the
-# I + jQ sense) and the ratio of their amplitudes (pair_ratio).
+# sense of the codes, so 50 degrees from (11, 4) to (4, 11)) and the ratio of
+# their amplitudes (pair_ratio).
 #
 #   wrdata function.txt v(rfout)
 #   echo "a 11 4 12.5n 15n" > function.seg
@@ -171,10 +172,8 @@ proc post::function {} {
             error "function.seg line $number: bad or repeated label \"$label\""
         }
         lappend labels $label
-        # The Q window lags the I window by a quarter period, so +Q reads
-        # at -90 degrees against +I and the ideal phasor is I - jQ.
-        lappend ideal [list [value $i "function.seg line $number i"] \
-            [expr {-[value $q "function.seg line $number q"]}]]
+        lappend ideal [measure::ideal_phasor [value $i "function.seg line $number i"] \
+            [value $q "function.seg line $number q"]]
         lappend windows [list [value $t0 "function.seg line $number t0"] \
             [value $t1 "function.seg line $number t1"]]
     }
@@ -210,8 +209,8 @@ proc post::function {} {
         lassign $pair first second
         set first [dict get $measured $first]
         set second [dict get $measured $second]
-        # back to the I + jQ sense, in which a delay is a negative angle
-        set angle [expr {[measure::phase_deg $first] - [measure::phase_deg $second]}]
+        # back to the sense of the codes
+        set angle [expr {$measure::sideband * ([measure::phase_deg $second] - [measure::phase_deg $first])}]
         set angle [expr {$angle - 360.0 * round($angle / 360.0)}]
         say pair_angle_deg $angle
         say pair_ratio [expr {[measure::amplitude $second] / [measure::amplitude $first]}]
@@ -276,13 +275,37 @@ proc post::ali_step {} {
     puts "steps_in_cycle = [expr {min([dict get $steps i], [dict get $steps q])}]"
 }
 
+# top
+#
+# top.txt: wrdata of time and v(rfout) across the 50 ohm load.
+# top.seg: one line "t0 t1", a window of whole carrier periods.
+#
+#   wrdata top.txt v(rfout)
+#   echo "6.8e-9 1.013e-8" > top.seg
+
+proc post::top {} {
+    variable carrier
+    set records [records top.seg]
+    if {[llength $records] != 1} {
+        error "top.seg must hold one line"
+    }
+    lassign [lindex $records 0] number line
+    fields top.seg $number $line 2
+    lassign $line t0 t1
+    set t0 [value $t0 "top.seg t0"]
+    set t1 [value $t1 "top.seg t1"]
+    lassign [waveform top.txt] time values
+    set phasor [measure::phasor $time $values $t0 $t1 $carrier]
+    say pout_dbm [measure::load_dbm $phasor 50.0]
+}
+
 # Main
 
 proc post::main {arguments} {
     global env
     variable folder
-    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {slices function ali_step}} {
-        error "usage: tclsh tcl/post.tcl slices|function|ali_step"
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {slices function ali_step top}} {
+        error "usage: tclsh tcl/post.tcl slices|function|ali_step|top"
     }
     if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
         error "SIGNOFF_DIR is not set"

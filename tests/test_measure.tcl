@@ -500,16 +500,21 @@ test post-slices-2.5 {two waveform columns fail} -body {
 
 # Each code for 8 periods, periods 3 to 7 measured, through a gain of 0.02 at
 # -35 degrees, with the code at index scaled by 1.05
-proc function_case {name codes high {frequency_line ""}} {
+proc function_case {name codes high {frequency_line ""} {sense ports}} {
     global period pi
     set directory [folder $name]
     set times [grid 0 [expr {8 * [llength $codes] * $period}] 100 9]
     set values {}
     foreach t $times {
         set index [expr {min(int($t / $period) / 8, [llength $codes] - 1)}]
-        # as the circuit gives it: Q lags I by a quarter period
         lassign [lindex $codes $index] code_i code_q
-        lassign [rotate $code_i [expr {-$code_q}] 0.02 -35] re im
+        if {$sense eq "ports"} {
+            lassign [measure::ideal_phasor $code_i $code_q] code_re code_im
+        } else {
+            # a transmitter of the other sense
+            lassign [list $code_i $code_q] code_re code_im
+        }
+        lassign [rotate $code_re $code_im 0.02 -35] re im
         set scale [expr {$index == $high ? 1.05 : 1.0}]
         set angle [expr {2 * $pi * 2.4e9 * $t}]
         lappend values [expr {0.1 + $scale * ($re * cos($angle) - $im * sin($angle))}]
@@ -621,12 +626,119 @@ test post-function-3.3 {an aside code stays out of the error figure} -body {
 test post-function-3.4 {a pair naming an unknown code fails} -body {
     set directory [function_pair_case function_unknown [concat $rotations {{4 11}}]]
     set path [file join $directory function.seg]
-    set channel [open $path a]
-    puts $channel "pair a z"
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    write_text $path [string map {"pair a e" "pair a z"} $text]
+    lassign [run_post function $directory] code figures message
+    list $code [string match "*unknown code \"z\"*" $message]
+} -result {1 1}
+
+test post-function-3.5 {a second pair line fails} -body {
+    set directory [function_pair_case function_second [concat $rotations {{4 11}}]]
+    set channel [open [file join $directory function.seg] a]
+    puts $channel "pair a b"
     close $channel
     lassign [run_post function $directory] code figures message
     list $code [string match "*second pair*" $message]
 } -result {1 1}
+
+test post-function-4.1 {a transmitter of the other I/Q sense fails the rotations} -body {
+    lassign [run_post function [function_case function_inverted $rotations -1 "" inverted]] code figures message
+    if {$code} {
+        return $message
+    }
+    expr {[dict get $figures phasor_error_pct] > 90}
+} -result 1
+
+# I/Q sense
+
+test sense-1.1 {code (11, 4) is the phasor 11 - 4j} -body {
+    measure::ideal_phasor 11 4
+} -result {11.0 -4.0}
+
+test sense-1.2 {a baseband tone lands at the wanted offset and not at its image} -body {
+    # fbb = fc/16, so one baseband period holds 15 and 17 carrier periods
+    set fbb [expr {$carrier / 16}]
+    set span [expr {1.0 / $fbb}]
+    set times [grid 0 $span 100 5]
+    set values {}
+    foreach t $times {
+        set baseband [expr {2 * $pi * $fbb * $t}]
+        lassign [measure::ideal_phasor [expr {cos($baseband)}] [expr {sin($baseband)}]] re im
+        set angle [expr {2 * $pi * $carrier * $t}]
+        lappend values [expr {$re * cos($angle) - $im * sin($angle)}]
+    }
+    set wanted [expr {$carrier + [measure::wanted_offset $fbb]}]
+    set image [expr {$carrier - [measure::wanted_offset $fbb]}]
+    list [format %.3f [measure::amplitude [measure::phasor $times $values 0 $span $wanted]]] \
+        [format %.3f [measure::amplitude [measure::phasor $times $values 0 $span $image]]]
+} -result {1.000 0.000}
+
+test sense-2.1 {a garbled code fails} -body {
+    measure::ideal_phasor 11 x
+} -returnCodes error -match glob -result {*ideal_phasor: q*}
+
+# post.tcl: top
+
+# v(rfout) of a tone and its third harmonic over 12 periods, measured over periods 4 to 12
+proc top_case {name amplitude third {window {4 12}}} {
+    global period
+    set directory [folder $name]
+    set times [grid 0 [expr {12 * $period}] 80 3]
+    set values [lmap t $times fundamental [tone $times $amplitude 40] harmonic [tone $times $third 10 7.2e9] {
+        expr {$fundamental + $harmonic}
+    }]
+    write_wrdata [file join $directory top.txt] {time v(rfout)} $times $values
+    lassign $window first last
+    write_text [file join $directory top.seg] [format "%.6e %.6e\n" [expr {$first * $period}] [expr {$last * $period}]]
+    return $directory
+}
+
+test post-top-1.1 {1 V into 50 ohm reads +10 dBm} -body {
+    lassign [run_post top [top_case top_tone 1.0 0.0]] code figures message
+    if {$code} {
+        return $message
+    }
+    format %.3f [dict get $figures pout_dbm]
+} -result 10.000
+
+test post-top-1.2 {a third harmonic does not count} -body {
+    lassign [run_post top [top_case top_harmonic 1.0 0.3]] code figures message
+    if {$code} {
+        return $message
+    }
+    format %.3f [dict get $figures pout_dbm]
+} -result 10.000
+
+test post-top-1.3 {twice the amplitude reads 6.02 dB more} -body {
+    lassign [run_post top [top_case top_double 2.0 0.0]] code figures message
+    if {$code} {
+        return $message
+    }
+    format %.2f [dict get $figures pout_dbm]
+} -result 16.02
+
+test post-top-2.1 {a record that ends before the window fails} -body {
+    lassign [run_post top [top_case top_cut 1.0 0.0 {4 13}]] code figures message
+    list $code [string match "*covers*" $message]
+} -result {1 1}
+
+test post-top-2.2 {a window that is not whole periods fails} -body {
+    lassign [run_post top [top_case top_partial 1.0 0.0 {4 11.5}]] code figures message
+    list $code [string match "*whole number*" $message]
+} -result {1 1}
+
+test post-top-2.3 {a silent output fails} -body {
+    lassign [run_post top [top_case top_silent 0.0 0.0]] code figures message
+    list $code [string match "*zero*" $message]
+} -result {1 1}
+
+test post-top-2.4 {a missing segment file fails} -body {
+    set directory [top_case top_noseg 1.0 0.0]
+    file delete [file join $directory top.seg]
+    lindex [run_post top $directory] 0
+} -result 1
 
 # post.tcl: ali_step
 
