@@ -36,7 +36,4 @@ xpa6 g6 vcas drain vss pa_slice m={m}
 xmod7 di[7] dq[7] cki ckq g7 vdd vss modulator m={m}
 xpa7 g7 vcas drain vss pa_slice m={m}
 
-* estimated wire load of the drain bus over the row, until the layout is extracted
-cbus drain vss 30f m={m}
-
 .ends slices
