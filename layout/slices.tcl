@@ -63,7 +63,8 @@ proc pad_vias {x y top {bottom 1}} {
 
 # Each device is generated once by the kit and placed by its origin. Finger
 # strips sit at a pitch of l + 0.38 um; the diffusion centre lies 0.095 um
-# from the origin, away from the gate contacts.
+# from the origin, away from the gate contacts. A guard ring's contacts run
+# 0.46 um inside the cell's bounding box, which also holds the ring's well.
 proc device {kind model w l nf gate args} {
     global devices
     set finger [expr {$w / $nf}]
@@ -85,7 +86,7 @@ proc device {kind model w l nf gate args} {
     dict set devices $kind [dict create cell $cell nf $nf pitch $pitch \
         strip [list [expr {$shift - $strip}] [expr {$shift + $strip}]] \
         gate [expr {$top ? $shift + $contact : $shift - $contact}] \
-        ring [list [expr {($x2 - $x1) / 2 - 0.15}] [expr {($y2 - $y1) / 2 - 0.15}]]]
+        ring [list [expr {($x2 - $x1) / 2 - 0.46}] [expr {($y2 - $y1) / 2 - 0.46}]]]
 }
 
 proc place {kind name x y} {
