@@ -10,7 +10,7 @@ CORNER ?= tt
 LEAVES := tspc_dff ali_chain quadgen modulator pa_slice bias
 NETLISTS := $(patsubst %,$(NETLIST)/%.spice,$(LEAVES)) $(NETLIST)/slices.spice
 
-.PHONY: all netlist tools test typical clean
+.PHONY: all netlist tools test typical clean layout
 .DELETE_ON_ERROR:
 
 all: tools netlist
@@ -37,6 +37,17 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sc
 # slices is hand-written SPICE over two leaf cells
 $(NETLIST)/slices.spice: spice/slices.spice $(NETLIST)/modulator.spice $(NETLIST)/pa_slice.spice
 	cat $^ > $@
+
+# Magic draws the row into build/layout/, and KLayout plots it for doc/layout.rst.
+# Magic's batch mode exits 0 after a script error, so the GDS is removed first and checked after.
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: layout/slices.tcl layout/plot.py
+	@mkdir -p build/layout
+	rm -f build/layout/slices.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slices.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@test -s build/layout/slices.gds && ! grep -qi '^error' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; exit 1; }
+	klayout -zz -r layout/plot.py -rd gds=build/layout/slices.gds -rd png=doc/slices_layout.png
 
 typical: all
 	signoff sim signoff/nipali.toml pa_full --corner tt
