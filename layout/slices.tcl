@@ -2,10 +2,13 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/slices.tcl
 
 # Device sizes, as in xschem/modulator.sch and xschem/pa_slice.sch (total width, length, fingers)
-set input_w 3.0
-set input_l 0.13
-set input_nf 1
-set output_w 4.0
+set clock_w 2.0
+set clock_l 0.13
+set clock_nf 1
+set data_w 3.0
+set data_l 0.13
+set data_nf 1
+set output_w 3.0
 set output_l 0.13
 set output_nf 2
 set switch_w 5.0
@@ -132,8 +135,10 @@ box values 0 0 0 0
 
 # The rings are pushed out because the kit's spacing on the side without gate
 # contacts leaves the ring's pSD too close to the gates (pSD.j, pSD.j1).
-device input_n sg13_lv_nmos $input_w $input_l $input_nf top viagate 0
-device input_p sg13_lv_pmos $input_w $input_l $input_nf bottom viagate 0
+foreach kind {clock data} {
+    device ${kind}_n sg13_lv_nmos [set ${kind}_w] [set ${kind}_l] [set ${kind}_nf] top viagate 0
+    device ${kind}_p sg13_lv_pmos [set ${kind}_w] [set ${kind}_l] [set ${kind}_nf] bottom viagate 0
+}
 device output_n sg13_lv_nmos $output_w $output_l $output_nf top viagate 0
 device output_p sg13_lv_pmos $output_w $output_l $output_nf bottom viagate 0
 device switch sg13_lv_nmos $switch_w $switch_l $switch_nf top guard 1 viagate 100 set_y_to_guard 0.45
@@ -150,13 +155,14 @@ set vss_rail [list [expr {$switch_y + $switch_ring + $rail_space}] \
     [expr {$switch_y + $switch_ring + $rail_space + $rail_width}]]
 set nmos_top [expr {[lindex $vss_rail 1] + $row_space}]
 set pmos_bottom [expr {$nmos_top + $row_space}]
-set vdd_rail [list [expr {$pmos_bottom + $input_w / $input_nf + $rail_space}] \
-    [expr {$pmos_bottom + $input_w / $input_nf + $rail_space + $rail_width}]]
+set pmos_height [expr {max($clock_w / $clock_nf, $data_w / $data_nf, $output_w / $output_nf)}]
+set vdd_rail [list [expr {$pmos_bottom + $pmos_height + $rail_space}] \
+    [expr {$pmos_bottom + $pmos_height + $rail_space + $rail_width}]]
 set port_top [expr {[lindex $vdd_rail 1] + 0.8}]
 
 # Modulator columns: clock and data gates of each input NAND, then the output NAND
-set kinds {input input input input output output}
-foreach kind {input output} {
+set kinds {clock data clock data output output}
+foreach kind {clock data output} {
     set row_n($kind) [origin_y ${kind}_n $nmos_top]
     set row_p($kind) [origin_y ${kind}_p $pmos_bottom]
 }
@@ -199,47 +205,44 @@ proc slice_wiring {s xc k} {
 
     # gates: one metal1 wire from each nmos contact to the pmos contact above
     foreach xg $x kind $kinds {
-        set left [expr {$kind eq "input" ? $xg - 0.2 : $xg - 0.385}]
-        set right [expr {$kind eq "input" ? $xg + 0.4 : $xg + 0.65}]
+        set left [expr {$kind ne "output" ? $xg - 0.2 : $xg - 0.385}]
+        set right [expr {$kind ne "output" ? $xg + 0.4 : $xg + 0.65}]
         rect metal1 $left [expr {[gate_y ${kind}_n $row_n($kind)] - 0.08}] \
             $right [expr {[gate_y ${kind}_p $row_p($kind)] + 0.08}]
     }
 
     # input NANDs: a = nand(cki, di) in columns 1 and 2, b = nand(ckq, dq) in 3 and 4
     foreach {xc_clock xc_data clock net data} [list $x1 $x2 cki a di $x3 $x4 ckq b dq] {
-        set yn $row_n(input)
-        set yp $row_p(input)
-        set n_low [strip_y input_n $yn bottom]
-        set n_high [strip_y input_n $yn top]
-        set p_low [strip_y input_p $yp bottom]
-        set p_high [strip_y input_p $yp top]
+        # tops of the nmos and bottoms of the pmos are aligned, so the shorter device sets the ends
+        set n_low [expr {max([strip_y clock_n $row_n(clock) bottom], [strip_y data_n $row_n(data) bottom])}]
+        set n_high [strip_y clock_n $row_n(clock) top]
+        set p_low [strip_y clock_p $row_p(clock) bottom]
 
         # output node: both pmos drains and the top nmos drain
-        set xa [strip_x input_n $xc_clock 0]
+        set xa [strip_x clock_n $xc_clock 0]
         vias $xa [expr {$n_high - 0.45}] [expr {$n_high - 0.05}] 2
         vias $xa [expr {$p_low + 0.05}] [expr {$p_low + 0.45}] 2
         wire metal2 $xa [expr {$n_high - 0.5}] [expr {$p_low + 0.5}]
-        set xb [strip_x input_p $xc_data 0]
+        set xb [strip_x data_p $xc_data 0]
         vias $xb [expr {$p_low + 0.05}] [expr {$p_low + 0.45}] 2
         wire metal2 $xb [expr {$track($net) - 0.3}] [expr {$p_low + 0.5}]
         pad_vias $xa $track($net) 3 2
         pad_vias $xb $track($net) 3 2
 
         # series node between the nmos pair
-        set xm [strip_x input_n $xc_clock 1]
+        set xm [strip_x clock_n $xc_clock 1]
         vias $xm [expr {$n_low + 0.05}] [expr {$n_low + 0.45}] 2
         vias $xb [expr {$n_low + 0.05}] [expr {$n_low + 0.45}] 2
         rect metal2 [expr {$xm - 0.13}] $n_low [expr {$xb + 0.13}] [expr {$n_low + 0.5}]
 
         # supplies
-        foreach xs [list [strip_x input_p $xc_clock 1] [strip_x input_p $xc_data 1]] {
-            wire metal1 $xs $p_high [lindex $vdd_rail 0]
-        }
-        wire metal1 [strip_x input_n $xc_data 1] [lindex $vss_rail 1] $n_low
+        wire metal1 [strip_x clock_p $xc_clock 1] [strip_y clock_p $row_p(clock) top] [lindex $vdd_rail 0]
+        wire metal1 [strip_x data_p $xc_data 1] [strip_y data_p $row_p(data) top] [lindex $vdd_rail 0]
+        wire metal1 [strip_x data_n $xc_data 1] [lindex $vss_rail 1] [strip_y data_n $row_n(data) bottom]
 
         # clock from its row track, data from its port above the vdd rail
         pad_vias [expr {$xc_clock + 0.255}] $track($clock) 3
-        set yd [expr {[gate_y input_p $yp] - 0.45}]
+        set yd [expr {[gate_y data_p $row_p(data)] - 0.45}]
         vias [expr {$xc_data + 0.255}] [expr {$yd - 0.1}] [expr {$yd + 0.1}] 2
         wire metal2 [expr {$xc_data + 0.255}] [expr {$yd - 0.15}] $port_top
         box values [at [expr {$xc_data + 0.125}]] [at [expr {$port_top - 0.4}]] \
@@ -383,9 +386,9 @@ proc dummy_wiring {xc} {
             wire metal1 [strip_x ${kind}_n $xg $i] [lindex $vss_rail 1] [strip_y ${kind}_n $yn bottom]
             wire metal1 [strip_x ${kind}_p $xg $i] [strip_y ${kind}_p $yp top] [lindex $vdd_rail 0]
         }
-        set left [expr {$kind eq "input" ? $xg - 0.2 : $xg - 0.385}]
-        set right [expr {$kind eq "input" ? $xg + 0.4 : $xg + 0.65}]
-        set xv [expr {$kind eq "input" ? $xg + 0.255 : $xg + 0.51}]
+        set left [expr {$kind ne "output" ? $xg - 0.2 : $xg - 0.385}]
+        set right [expr {$kind ne "output" ? $xg + 0.4 : $xg + 0.65}]
+        set xv [expr {$kind ne "output" ? $xg + 0.255 : $xg + 0.51}]
 
         # nmos gate down to vss, pmos gate up to vdd, each through metal2
         set gn [gate_y ${kind}_n $yn]
