@@ -72,3 +72,13 @@ I and Q order at full scale
 ---------------------------
 
 With (11, 4) and its rotations the larger component always conducts first in the cycle. In (4, 11) the smaller one does, and its phasor lies 31 degrees from that of (11, 4) at tt instead of 50 (function bench, pair_angle_deg). The second window of a cycle conducts into a drain that the first has already pulled down, so the two windows do not add linearly. The model must carry this before the low-code and (4, 11) comparisons can be judged against it.
+
+Guard ring against the cascode gates
+------------------------------------
+
+The kit's Magic generator places a MOS guard ring closer on the side without gate contacts than on the contact side. The first drawing of slices had 260 pSD.j and pSD.j1 errors in the kit's KLayout deck, one for each finger of every cascode and switch, because the ring's pSD came within 0.3 µm (0.4 µm under ThickGateOx) of the gates. The generator's ``set_y_to_guard`` of 0.45 µm now pushes both rings out, and the rails and rows above are placed from the ring heights (runs/layout/drc_iterations.txt).
+
+Guard ring straps that missed the ring
+--------------------------------------
+
+The metal1 straps from the switch ring to the vss rail and to the cascode ring were first placed from the bounding box of the generated cell. That box also holds the ring's well, 0.31 µm outside the ring, so no strap touched the ring, and LVS found each switch source joined to vss only through the substrate. The ring contacts are now taken 0.46 µm inside the bounding box (runs/layout/lvs_iterations.txt).

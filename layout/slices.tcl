@@ -167,10 +167,11 @@ foreach kind {clock data output} {
     set row_p($kind) [origin_y ${kind}_p $pmos_bottom]
 }
 
-# Gap tracks on metal3, from the pmos row down
-set track(a) [expr {$pmos_bottom - 0.9}]
-set track(b) [expr {$pmos_bottom - 1.5}]
-set track(cki) [expr {$pmos_bottom - 2.1}]
+# Gap tracks on metal3, from the pmos row down. a and b run between the two
+# clock tracks to cut the coupling between the window spines.
+set track(cki) [expr {$pmos_bottom - 0.9}]
+set track(a) [expr {$pmos_bottom - 1.5}]
+set track(b) [expr {$pmos_bottom - 2.1}]
 set track(ckq) [expr {$pmos_bottom - 2.7}]
 
 proc column_devices {s xc} {
