@@ -56,7 +56,11 @@ proc vias {x y1 y2 top {bottom 1}} {
 # A via stack whose landing pads meet the minimum metal area
 proc pad_vias {x y top {bottom 1}} {
     for {set level [expr {max($bottom, 2)}]} {$level < $top} {incr level} {
-        wire metal$level $x [expr {$y - 0.3}] [expr {$y + 0.3}]
+        if {$level % 2} {
+            rect metal$level [expr {$x - 0.3}] [expr {$y - 0.13}] [expr {$x + 0.3}] [expr {$y + 0.13}]
+        } else {
+            wire metal$level $x [expr {$y - 0.3}] [expr {$y + 0.3}]
+        }
     }
     rect metal$top [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
     vias $x [expr {$y - 0.1}] [expr {$y + 0.1}] $top $bottom
@@ -167,8 +171,9 @@ foreach kind {clock data output} {
     set row_p($kind) [origin_y ${kind}_p $pmos_bottom]
 }
 
-# Gap tracks on metal3, from the pmos row down. a and b run between the two
-# clock tracks to cut the coupling between the window spines.
+# Gap tracks, from the pmos row down. The clocks are narrow Metal4 over the
+# Metal3 tracks a and b, which keeps the load that every unit adds to a window
+# spine low, and a and b run between them to cut the coupling between the spines.
 set track(cki) [expr {$pmos_bottom - 0.9}]
 set track(a) [expr {$pmos_bottom - 1.5}]
 set track(b) [expr {$pmos_bottom - 2.1}]
@@ -242,7 +247,7 @@ proc slice_wiring {s xc k} {
         wire metal1 [strip_x data_n $xc_data 1] [lindex $vss_rail 1] [strip_y data_n $row_n(data) bottom]
 
         # clock from its row track, data from its port above the vdd rail
-        pad_vias [expr {$xc_clock + 0.255}] $track($clock) 3
+        pad_vias [expr {$xc_clock + 0.255}] $track($clock) 4
         set yd [expr {[gate_y data_p $row_p(data)] - 0.45}]
         vias [expr {$xc_data + 0.255}] [expr {$yd - 0.1}] [expr {$yd + 0.1}] 2
         wire metal2 [expr {$xc_data + 0.255}] [expr {$yd - 0.15}] $port_top
@@ -431,8 +436,11 @@ rect metal1 $west [lindex $vdd_rail 0] $east [lindex $vdd_rail 1]
 rect nsc [expr {$west + 0.6}] [expr {[lindex $vdd_rail 0] + 0.15}] [expr {$east - 0.6}] [expr {[lindex $vdd_rail 1] - 0.15}]
 rect nwell $west [expr {$pmos_bottom - 0.4}] $east [expr {[lindex $vdd_rail 1] + 0.3}]
 rect metal2 $west [lindex $vcas_rail 0] $east [lindex $vcas_rail 1]
+# The clock tracks end at the first and last real slice.
+set clock_west [expr {$slice_pitch + [lindex $columns 0] - 0.3}]
+set clock_east [expr {$slices * $slice_pitch + [lindex $columns 2] + 0.6}]
 foreach clock {cki ckq} {
-    rect metal3 $west [expr {$track($clock) - 0.15}] $east [expr {$track($clock) + 0.15}]
+    rect metal4 $clock_west [expr {$track($clock) - 0.1}] $clock_east [expr {$track($clock) + 0.1}]
 }
 rect metal5 $west [expr {$cascode_y - $cring_y + 0.2}] $east [expr {$cascode_y + 1.6}]
 
@@ -443,10 +451,13 @@ foreach {name layer y1 y2} [list \
         vss metal1 {*}$vss_rail \
         vdd metal1 {*}$vdd_rail \
         vcas metal2 {*}$vcas_rail \
-        cki metal3 [expr {$track(cki) - 0.15}] [expr {$track(cki) + 0.15}] \
-        ckq metal3 [expr {$track(ckq) - 0.15}] [expr {$track(ckq) + 0.15}] \
+        cki metal4 [expr {$track(cki) - 0.1}] [expr {$track(cki) + 0.1}] \
+        ckq metal4 [expr {$track(ckq) - 0.1}] [expr {$track(ckq) + 0.1}] \
         drain metal5 [expr {$cascode_y - 1.0}] [expr {$cascode_y + 1.0}]] {
     box values [at $west] [at $y1] [at [expr {$west + 1.0}]] [at $y2]
+    if {$name in {cki ckq}} {
+        box values [at $clock_west] [at $y1] [at [expr {$clock_west + 1.0}]] [at $y2]
+    }
     if {$name eq "drain"} {
         box values [at [expr {$middle - 1.0}]] [at $y1] [at [expr {$middle + 1.0}]] [at $y2]
     }
