@@ -436,9 +436,9 @@ rect metal1 $west [lindex $vdd_rail 0] $east [lindex $vdd_rail 1]
 rect nsc [expr {$west + 0.6}] [expr {[lindex $vdd_rail 0] + 0.15}] [expr {$east - 0.6}] [expr {[lindex $vdd_rail 1] - 0.15}]
 rect nwell $west [expr {$pmos_bottom - 0.4}] $east [expr {[lindex $vdd_rail 1] + 0.3}]
 rect metal2 $west [lindex $vcas_rail 0] $east [lindex $vcas_rail 1]
-# The clock tracks end at the first and last real slice.
-set clock_west [expr {$slice_pitch + [lindex $columns 0] - 0.3}]
-set clock_east [expr {$slices * $slice_pitch + [lindex $columns 2] + 0.6}]
+# The clock tracks cover the real slices only, each over its whole width.
+set clock_west [expr {$slice_pitch + [lindex $columns 0] - 1.0}]
+set clock_east [expr {$slices * $slice_pitch + [lindex $columns end] + 1.0}]
 foreach clock {cki ckq} {
     rect metal4 $clock_west [expr {$track($clock) - 0.1}] $clock_east [expr {$track($clock) + 0.1}]
 }
