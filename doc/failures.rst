@@ -82,3 +82,8 @@ Guard ring straps that missed the ring
 --------------------------------------
 
 The metal1 straps from the switch ring to the vss rail and to the cascode ring were first placed from the bounding box of the generated cell. That box also holds the ring's well, 0.31 µm outside the ring, so no strap touched the ring, and LVS found each switch source joined to vss only through the substrate. The ring contacts are now taken 0.46 µm inside the bounding box (runs/layout/lvs_iterations.txt).
+
+Clock tracks of the drawn row
+-----------------------------
+
+The first drawing ran cki and ckq side by side on 0.3 µm Metal3 along the whole row, 39.7 fF and 34.1 fF per row with 19.3 fF between them. In the slices bench at slow_hot fifteen such rows hang on the window buffers, and the windows no longer opened the switches: the array drew 4.6 µA from vddpa against 193 µA for the schematic, and the drawn-row deviation read 58.9 %. The same deck without the clock wiring capacitors drew 182 µA. The tracks are now 0.2 µm Metal4 over the eight slices only, with ``a`` and ``b`` between them, 18.1 fF per row and 3.3 fF between them, and the array draws 131 µA at slow_hot (runs/layout/slow_hot.txt).

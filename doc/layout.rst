@@ -122,6 +122,31 @@ Sign-off
 
 ``signoff/slices.toml`` (kind analog) includes the locked ``signoff/slices.limits.toml``, lists the cell with its GDS and schematic and runs the slices bench on the extracted row. The bench's bias divider comes from ``build/netlist/bias.spice`` through ``[spice] include``.
 
-The kit's KLayout deck found 654 errors in the first drawing, 243 in the second and none in the third (runs/layout/drc_iterations.txt). LVS matched at the second attempt (runs/layout/lvs_iterations.txt).
+The kit's KLayout deck found 654 errors in the first drawing, 243 in the second and none in the third (runs/layout/drc_iterations.txt). LVS matched at the second attempt (runs/layout/lvs_iterations.txt). The final layout passes DRC, LVS and extraction (``signoff run signoff/slices.toml --only drc,lvs,pex``), and its row and fault were run with ``--only spec,faults`` (runs/layout/spec.txt). The one whole ``signoff run signoff/slices.toml`` was made on the layout with the Metal3 clock tracks, and missed the row at slow_hot as described above.
+
+.. list-table:: slice_match_drawn on the extracted row, no mismatch (runs/layout/spec.txt)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Deviation
+     - Array current from vddpa
+     - Status
+   * - tt
+     - 0.090 %
+     - 417 µA
+     - met
+   * - slow_hot
+     - 0.995 %
+     - 131 µA
+     - met
+   * - fast_cold
+     - 0.059 %
+     - 734 µA
+     - met
+
+In each corner slice 0 sets the worst figure. It is the first segment of the bench, so it carries what is left of the start-up. At slow_hot the array draws 68 % of the schematic's 193 µA, because the row's clock wiring still narrows the bench's windows there.
+
+Each run of the slices bench on the extracted row took about 5 CPU minutes, against 1 to 2 minutes on the schematic. The extracted row simulates every cascode and switch finger as its own device (240 devices and 60 dummies, against 112 instances in the schematic), and the held units at ``m=14`` are a second copy of it. The wiring capacitors cost little: the same deck without them took as long.
 
 The planted fault ``tests/faults/slices_layout_drain_via.patch`` stops the cascode drain via loop one finger short, so the last drain finger of every cascode never reaches the bus. LVS must fail on it.
