@@ -145,7 +145,7 @@ The kit's KLayout deck found 654 errors in the first drawing, 243 in the second 
      - 734 µA
      - met
 
-In each corner slice 0 sets the worst figure. It is the first segment of the bench, so it carries what is left of the start-up. At slow_hot the array draws 68 % of the schematic's 193 µA, because the row's clock wiring still narrows the bench's windows there.
+At every corner slice 0, the bench's first segment, sets the worst figure, as it does on the schematic. At slow_hot the array draws 68 % of the schematic's 193 µA, because the row's clock wiring still narrows the bench's windows there.
 
 Each run of the slices bench on the extracted row took about 5 CPU minutes, against 1 to 2 minutes on the schematic. The extracted row simulates every cascode and switch finger as its own device (240 devices and 60 dummies, against 112 instances in the schematic), and the held units at ``m=14`` are a second copy of it. The wiring capacitors cost little: the same deck without them took as long.
 

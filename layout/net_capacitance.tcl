@@ -1,4 +1,5 @@
-# Wiring capacitance of each port net in an extracted netlist: tclsh layout/net_capacitance.tcl FILE
+# Wiring capacitance of each port net, and of any net named after the file:
+# tclsh layout/net_capacitance.tcl FILE [NET ...]
 # A coupling capacitor counts on both of its nets.
 
 set path [lindex $argv 0]
@@ -34,7 +35,7 @@ if {$found == 0} {
     exit 1
 }
 
-foreach port $ports {
+foreach port [concat $ports [lrange $argv 1 end]] {
     if {[dict exists $total $port]} {
         puts [format "%-8s %8.2f fF" $port [expr {[dict get $total $port] * 1e15}]]
     } else {
