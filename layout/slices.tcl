@@ -26,7 +26,7 @@ set rail_width 0.6
 set ring_space 0.95
 set rail_space 0.6
 set row_space 3.6
-set gds_file [expr {[info exists env(SLICES_GDS)] ? $env(SLICES_GDS) : "build/layout/slices.gds"}]
+set gds_file build/layout/slices.gds
 
 # Drawing helpers
 
