@@ -147,6 +147,8 @@ The kit's KLayout deck found 654 errors in the first drawing, 243 in the second 
 
 At every corner slice 0, the bench's first segment, sets the worst figure, as it does on the schematic. At slow_hot the array draws 68 % of the schematic's 193 µA, because the row's clock wiring still narrows the bench's windows there.
 
+In ``signoff/nipali.toml`` the slices cell has its layout key, so every bench there simulates the extracted row. The slices bench at tt with six mismatch samples gave deviations from 0.65 % to 1.34 % (runs/layout/nipali_slices_tt.txt). Note that the kit's MOS models draw the length and width deviations once per instance, with a spread that does not shrink with the device's area. The extracted row draws them for every finger, so its twelve cascode fingers average what a single twelve-finger schematic instance takes in full, and its mismatch figures can read lower than the schematic's.
+
 Each run of the slices bench on the extracted row took about 5 CPU minutes, against 1 to 2 minutes on the schematic. The extracted row simulates every cascode and switch finger as its own device (240 devices and 60 dummies, against 112 instances in the schematic), and the held units at ``m=14`` are a second copy of it. The wiring capacitors cost little: the same deck without them took as long.
 
 The planted fault ``tests/faults/slices_layout_drain_via.patch`` stops the cascode drain via loop one finger short, so the last drain finger of every cascode never reaches the bus. LVS must fail on it.
