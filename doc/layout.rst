@@ -111,9 +111,9 @@ Extraction
      - 45.7 fF, 144.5 fF
      - none
 
-The drain bus carries almost three times its estimate, mostly the Metal5 sheet over the grounded rings and rails. Over fifteen units the row tracks add about 270 fF to each window spine, which the spine estimates do not hold.
+The drain carries almost three times its estimate. Of its 80.9 fF, 33.4 fF couples to the eight switch-cascode nodes (4.2 fF each, from the via columns beside the source fingers and the Metal2 source bar), 25.7 fF goes to vss and 21.7 fF to vcas. Over fifteen units the row tracks add about 270 fF to each window spine, which the spine estimates do not hold.
 
-The clock tracks were first drawn on Metal3, 0.3 µm wide, along the whole row and next to each other. That gave 39.7 fF on cki with 19.3 fF of it to ckq. In the slices bench at slow_hot, where fourteen held rows hang on the same window buffers, the windows then no longer opened the switches: the array drew 4.6 µA from vddpa against 193 µA for the schematic, and the deviation read 58.9 % (whole ``signoff run signoff/slices.toml``). With the same deck and every wiring capacitor of cki and ckq taken out, the array drew 182 µA, so the clock wiring was the cause (a scratch deck under /tmp, not kept). Moving ``a`` and ``b`` between the two clock tracks brought the coupling to 1.7 fF and the current to 60 µA (``signoff sim signoff/slices.toml slices --corner slow_hot``), and narrow Metal4 tracks over the real slices only gave the figures above.
+The clock tracks were first drawn on Metal3, 0.3 µm wide, along the whole row and next to each other. That gave 39.7 fF on cki with 19.3 fF of it to ckq. In the slices bench at slow_hot, where fourteen held rows hang on the same window buffers, the windows then no longer opened the switches: the array drew 4.6 µA from vddpa against 193 µA for the schematic, and the deviation read 58.9 % (whole ``signoff run signoff/slices.toml``). With the same deck and every wiring capacitor of cki and ckq taken out, the array drew 182 µA, so the clock wiring was the cause (a scratch run that was not kept). Moving ``a`` and ``b`` between the two clock tracks brought the coupling to 1.7 fF and the current to 60 µA (``signoff sim signoff/slices.toml slices --corner slow_hot``), and narrow Metal4 tracks over the real slices only gave the figures above.
 
 The benches instantiate ``slices m=14`` and ``unit`` passes ``m={m}``, while the extracted ``.subckt slices`` has no parameter. ngspice 45 accepts ``m`` on a call to a subcircuit that declares none, and then multiplies every element inside it. In a scratch deck that was not kept, the extracted row at m = 3 drew exactly three times the current of m = 1 and a nested call at m = 5 five times, and a capacitor subcircuit at m = 14 drew fourteen times the AC current. No wrapper is needed, so the benches are unchanged.
 
@@ -122,7 +122,7 @@ Sign-off
 
 ``signoff/slices.toml`` (kind analog) includes the locked ``signoff/slices.limits.toml``, lists the cell with its GDS and schematic and runs the slices bench on the extracted row. The bench's bias divider comes from ``build/netlist/bias.spice`` through ``[spice] include``.
 
-The kit's KLayout deck found 654 errors in the first drawing, 243 in the second and none in the third (runs/layout/drc_iterations.txt). LVS matched at the second attempt (runs/layout/lvs_iterations.txt). The final layout passes DRC, LVS and extraction (``signoff run signoff/slices.toml --only drc,lvs,pex``), and its row and fault were run with ``--only spec,faults`` (runs/layout/spec.txt). The one whole ``signoff run signoff/slices.toml`` was made on the layout with the Metal3 clock tracks, and missed the row at slow_hot as described above.
+The LVS runs used the modulator with 2 µm clock inputs and the pa_slice of the output-stage revision, whose sizes the script follows. The kit's KLayout deck found 654 errors in the first drawing, 243 in the second and none in the third (runs/layout/drc_iterations.txt). LVS matched at the second attempt (runs/layout/lvs_iterations.txt). The final layout passes DRC, LVS and extraction (``signoff run signoff/slices.toml --only drc,lvs,pex``), and its row and fault were run with ``--only spec,faults`` (runs/layout/spec.txt). The one whole ``signoff run signoff/slices.toml`` was made on the layout with the Metal3 clock tracks, and missed the row at slow_hot as described above.
 
 .. list-table:: slice_match_drawn on the extracted row, no mismatch (runs/layout/spec.txt)
    :header-rows: 1
@@ -145,10 +145,10 @@ The kit's KLayout deck found 654 errors in the first drawing, 243 in the second 
      - 734 µA
      - met
 
-At every corner slice 0, the bench's first segment, sets the worst figure, as it does on the schematic. At slow_hot the array draws 68 % of the schematic's 193 µA, because the row's clock wiring still narrows the bench's windows there.
+At every corner slice 0, the bench's first segment, sets the worst figure, as it does on the schematic. At slow_hot the array draws 68 % of the schematic's 193 µA. The clock wiring is the likely reason, as it was on the first layout, though that was not measured again.
 
 In ``signoff/nipali.toml`` the slices cell has its layout key, so every bench there simulates the extracted row. The slices bench at tt with six mismatch samples gave deviations from 0.65 % to 1.34 % (runs/layout/nipali_slices_tt.txt). Note that the kit's MOS models draw the length and width deviations once per instance, with a spread that does not shrink with the device's area. The extracted row draws them for every finger, so its twelve cascode fingers average what a single twelve-finger schematic instance takes in full, and its mismatch figures can read lower than the schematic's.
 
 Each run of the slices bench on the extracted row took about 5 CPU minutes, against 1 to 2 minutes on the schematic. The extracted row simulates every cascode and switch finger as its own device (240 devices and 60 dummies, against 112 instances in the schematic), and the held units at ``m=14`` are a second copy of it. The wiring capacitors cost little: the same deck without them took as long.
 
-The planted fault ``tests/faults/slices_layout_drain_via.patch`` stops the cascode drain via loop one finger short, so the last drain finger of every cascode never reaches the bus. LVS must fail on it.
+The planted fault ``tests/faults/slices_layout_drain_via.patch`` stops the cascode drain via loop one finger short, so the last drain finger of every cascode never reaches the bus. LVS must fail on it, and does (runs/layout/spec.txt).
