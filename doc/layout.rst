@@ -111,7 +111,7 @@ Extraction
      - 45.7 fF, 144.5 fF
      - none
 
-The drain carries almost three times its estimate. Of its 80.9 fF, 33.4 fF couples to the eight switch-cascode nodes (4.2 fF each, from the via columns beside the source fingers and the Metal2 source bar), 25.7 fF goes to vss and 21.7 fF to vcas. Over fifteen units the row tracks add about 270 fF to each window spine, which the spine estimates do not hold.
+The drain carries almost three times its estimate. Of its 80.9 fF, 33.4 fF couples to the eight switch-cascode nodes (4.2 fF each), 25.7 fF goes to vss and 21.7 fF to vcas. Over fifteen units the row tracks add about 270 fF to each window spine, which the spine estimates do not hold.
 
 The clock tracks were first drawn on Metal3, 0.3 µm wide, along the whole row and next to each other. That gave 39.7 fF on cki with 19.3 fF of it to ckq. In the slices bench at slow_hot, where fourteen held rows hang on the same window buffers, the windows then no longer opened the switches: the array drew 4.6 µA from vddpa against 193 µA for the schematic, and the deviation read 58.9 % (whole ``signoff run signoff/slices.toml``). With the same deck and every wiring capacitor of cki and ckq taken out, the array drew 182 µA, so the clock wiring was the cause (a scratch run that was not kept). Moving ``a`` and ``b`` between the two clock tracks brought the coupling to 1.7 fF and the current to 60 µA (``signoff sim signoff/slices.toml slices --corner slow_hot``), and narrow Metal4 tracks over the real slices only gave the figures above.
 
