@@ -10,13 +10,13 @@ CORNER ?= tt
 LEAVES := tspc_dff ali_chain quadgen modulator pa_slice bias
 NETLISTS := $(patsubst %,$(NETLIST)/%.spice,$(LEAVES)) $(NETLIST)/slices.spice
 
-.PHONY: all netlist tools test typical crossings clean
+.PHONY: all netlist tools layout plots test typical crossings clean
 .DELETE_ON_ERROR:
 
-all: tools netlist
+all: tools netlist layout
 
 tools:
-	@for tool in xschem ngspice tclsh signoff; do \
+	@for tool in xschem ngspice tclsh magic klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -f $(XSCHEMRC) || { echo "missing kit: $(KIT)" >&2; exit 1; }
@@ -37,6 +37,28 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sc
 # slices is hand-written SPICE over two leaf cells
 $(NETLIST)/slices.spice: spice/slices.spice $(NETLIST)/modulator.spice $(NETLIST)/pa_slice.spice
 	cat $^ > $@
+
+# Magic draws the row into build/layout/. Its batch mode exits 0 after a
+# script error, so the GDS is removed first and checked after.
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/slices.spice
+
+build/layout/slices.gds: layout/slices.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slices.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@ && ! grep -qi '^error' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; exit 1; }
+
+# signoff's own extraction, with the fingers that Magic writes one by one
+# merged into one device each, so the benches run at about the schematic's
+# device count
+build/layout/slices.spice: build/layout/slices.gds $(NETLIST)/slices.spice layout/merge_fingers.tcl
+	signoff extract signoff/slices.toml slices
+	tclsh layout/merge_fingers.tcl build/extracted/slices.spice $@
+
+plots: build/layout/slices.gds
+	klayout -zz -r layout/plot.py -rd gds=build/layout/slices.gds -rd png=doc/slices_layout.png
 
 # signoff sim exits non-zero when a row is missed. A run that simulated and
 # judged every row ends with status 0 here; anything else keeps its status.
