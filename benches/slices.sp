@@ -1,8 +1,10 @@
-slices: each slice of one unit switched alone with both taps set
-* Models, temperature, the mismatch seed and the cells bias and slices come from signoff.
+slices: each slice of one unit switched alone, first on its I tap and then on its Q tap
+* Models, temperature, the mismatch draw and the cells bias and slices come from signoff.
 .include spice/match.spice
 
-.param tper=416.6667p tedge=25p tstart={3.95*tper} tseg={7*tper}
+* tseg is one slice's segment, tlead the extra lead of the first slice of each pass
+.param tper=416.6667p tedge=25p tseg={3*tper} tlead={3*tper}
+.param ti={0.95*tper+tlead} tq={ti+8*tseg+tlead}
 
 * window buffer
 * The pmos is only 1.4 times the nmos, which keeps the windows between 100 and
@@ -10,6 +12,13 @@ slices: each slice of one unit switched alone with both taps set
 .subckt window_inv a y vdd vss wn=1u
 xp y a vdd vdd sg13_lv_pmos w={1.4*wn} l=0.13u ng={max(1, floor(wn/4u))}
 xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1, floor(wn/4u))}
+.ends
+
+* one tap through 50 ohm, high from ton for tlen and again from ton2 for tlen2
+.subckt tap y params: ton=1n tlen=1n ton2=1 tlen2=1n
+vsource source 0 pwl(0 0 {ton} 0 {ton+30p} {vdd} {ton+tlen} {vdd} {ton+tlen+30p} 0
++ {ton2} 0 {ton2+30p} {vdd} {ton2+tlen2} {vdd} {ton2+tlen2+30p} 0)
+rsource source y 50
 .ends
 
 * supplies
@@ -31,62 +40,69 @@ xw1b w1b ckq vclk 0 window_inv wn=240u
 cwi cki 0 200f
 cwq ckq 0 200f
 
-* taps: slice k holds both taps for seven cycles from tstart + k*tseg
-* Taps change at 342 degrees, after W1 has closed and before W0 opens. Slice 0 starts
-* three cycles early, so the primary's DC current has settled when its segment begins.
-vt0 t0s 0 pulse(0 {vdd} {tstart-3*tper} 30p 30p {tseg+3*tper-30p} 1)
-vt1 t1s 0 pulse(0 {vdd} {tstart+1*tseg} 30p 30p {tseg-30p} 1)
-vt2 t2s 0 pulse(0 {vdd} {tstart+2*tseg} 30p 30p {tseg-30p} 1)
-vt3 t3s 0 pulse(0 {vdd} {tstart+3*tseg} 30p 30p {tseg-30p} 1)
-vt4 t4s 0 pulse(0 {vdd} {tstart+4*tseg} 30p 30p {tseg-30p} 1)
-vt5 t5s 0 pulse(0 {vdd} {tstart+5*tseg} 30p 30p {tseg-30p} 1)
-vt6 t6s 0 pulse(0 {vdd} {tstart+6*tseg} 30p 30p {tseg-30p} 1)
-vt7 t7s 0 pulse(0 {vdd} {tstart+7*tseg} 30p 30p {tseg-30p} 1)
-rt0 t0s t0 50
-rt1 t1s t1 50
-rt2 t2s t2 50
-rt3 t3s t3 50
-rt4 t4s t4 50
-rt5 t5s t5 50
-rt6 t6s t6 50
-rt7 t7s t7 50
+* I taps, slice k alone from ti + k*tseg
+* Taps change at 342 degrees, after W1 has closed and before W0 opens. Slice 7 also
+* leads each pass for tlead, so the tank has settled and slice 0 starts from the
+* same state as the others.
+xi0 di0 tap ton={ti} tlen={tseg}
+xi1 di1 tap ton={ti+1*tseg} tlen={tseg}
+xi2 di2 tap ton={ti+2*tseg} tlen={tseg}
+xi3 di3 tap ton={ti+3*tseg} tlen={tseg}
+xi4 di4 tap ton={ti+4*tseg} tlen={tseg}
+xi5 di5 tap ton={ti+5*tseg} tlen={tseg}
+xi6 di6 tap ton={ti+6*tseg} tlen={tseg}
+xi7 di7 tap ton={ti-tlead} tlen={tlead} ton2={ti+7*tseg} tlen2={tseg}
+
+* Q taps, the same from tq
+xq0 dq0 tap ton={tq} tlen={tseg}
+xq1 dq1 tap ton={tq+1*tseg} tlen={tseg}
+xq2 dq2 tap ton={tq+2*tseg} tlen={tseg}
+xq3 dq3 tap ton={tq+3*tseg} tlen={tseg}
+xq4 dq4 tap ton={tq+4*tseg} tlen={tseg}
+xq5 dq5 tap ton={tq+5*tseg} tlen={tseg}
+xq6 dq6 tap ton={tq+6*tseg} tlen={tseg}
+xq7 dq7 tap ton={tq-tlead} tlen={tlead} ton2={tq+7*tseg} tlen2={tseg}
 
 * output stage: the unit under test, the other fourteen units held off, bias and match
+* The unit's own drain current is the measured waveform, since it settles within a
+* cycle of a tap change while the tank takes several.
 xbias vdd vcas 0 bias
-xdut t7 t6 t5 t4 t3 t2 t1 t0 t7 t6 t5 t4 t3 t2 t1 t0 cki ckq vcas drain vdd 0 slices
+xdut di7 di6 di5 di4 di3 di2 di1 di0 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 cki ckq vcas drain_dut vdd 0 slices
+vprobe drain drain_dut 0
 xoff 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cki ckq vcas drain vdd 0 slices m=14
 xmatch drain vddpa rfout 0 match
 rload rfout 0 50
 
-.options method=gear reltol=1e-4
-.tran 2p {tstart+8*tseg} 0 5p
+* The run ends 20 ps past the last segment, so the linearized record covers it.
+.options method=gear
+.tran 2p {tq+8*tseg+20p} 0 5p
 
 .control
 set num_threads=1
-save v(rfout) v(vcas) i(vpa) i(vdd)
+save i(vprobe) v(vcas) i(vpa) i(vdd)
 run
 
-* segments for the fundamental of each slice
-echo "t_start = 1.645833e-09"
-echo "period = 4.166667e-10"
-echo "cycles = 7"
-echo "settle = 2"
-echo "1.645833e-09 4.166667e-10 7 2" > slices.seg
+* segments: pass, start of slice 0, period, cycles per slice, settling cycles
+let period = 416.6667e-12
+let t_i = 0.95*period + 3*period
+let t_q = t_i + 8*3*period + 3*period
+let t_end = t_q + 8*3*period
+echo "i $&t_i $&period 3 2" > slices.seg
+echo "q $&t_q $&period 3 2" >> slices.seg
 
-* DC figures over the eight segments
-meas tran ipa avg i(vpa) from=1.645833e-09 to=2.497917e-08
-meas tran idd avg i(vdd) from=1.645833e-09 to=2.497917e-08
-meas tran vcas_v avg v(vcas) from=1.645833e-09 to=2.497917e-08
+* DC figures over both passes
+meas tran ipa avg i(vpa) from=$&t_i to=$&t_end
+meas tran idd avg i(vdd) from=$&t_i to=$&t_end
+meas tran vcas_v avg v(vcas) from=$&t_i to=$&t_end
 let ipa_ma = -1e3*ipa
 let idd_ma = -1e3*idd
-echo "ipa_ma = $&ipa_ma"
-echo "idd_ma = $&idd_ma"
+print ipa_ma idd_ma
 
-* output voltage on a uniform 2 ps grid
-linearize v(rfout)
+* drain current of the unit on a uniform 2 ps grid
+linearize i(vprobe)
 set wr_singlescale
 set wr_vecnames
-wrdata slices.txt v(rfout)
+wrdata slices.txt i(vprobe)
 .endc
 
 .end

@@ -4,7 +4,8 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_wrdata phasor amplitude phase_deg settled fit_gain \
-        phasor_error_pct deviations_pct deviation_pct steps_in_cycle number
+        phasor_error_pct deviations_pct deviation_pct phasor_deviations_pct \
+        steps_in_cycle number
 
     variable pi [expr {acos(-1.0)}]
 
@@ -351,6 +352,34 @@ proc measure::deviation_pct {values} {
         set worst [expr {max($worst, abs($deviation))}]
     }
     return $worst
+}
+
+# Distance of each phasor from the mean phasor, in percent of the mean's magnitude
+
+proc measure::phasor_deviations_pct {phasors} {
+    if {[llength $phasors] < 2} {
+        error "phasor_deviations_pct: needs two or more phasors"
+    }
+    check_phasors phasor_deviations_pct $phasors
+    set sum_re 0.0
+    set sum_im 0.0
+    foreach phasor $phasors {
+        lassign $phasor re im
+        set sum_re [expr {$sum_re + $re}]
+        set sum_im [expr {$sum_im + $im}]
+    }
+    set mean_re [expr {$sum_re / [llength $phasors]}]
+    set mean_im [expr {$sum_im / [llength $phasors]}]
+    set mean [expr {hypot($mean_re, $mean_im)}]
+    if {$mean == 0} {
+        error "phasor_deviations_pct: the mean phasor is zero"
+    }
+    set result {}
+    foreach phasor $phasors {
+        lassign $phasor re im
+        lappend result [expr {hypot($re - $mean_re, $im - $mean_im) / $mean * 100.0}]
+    }
+    return $result
 }
 
 # Sub-switches that turn on in their own carrier cycle

@@ -77,47 +77,66 @@ proc post::say {name value} {
 
 # slices
 #
-# slices.txt: wrdata of time and one waveform (the drain current or v(rfout)).
-# slices.seg: one line "t_start period cycles settle". Slice k is switched
-# alone from t_start + k*cycles*period for cycles periods. Its first settle
-# periods are skipped and the rest is measured.
+# slices.txt: wrdata of time and one waveform (the unit's drain current).
+# slices.seg: one line "pass t_start period cycles settle" for each pass, i
+# and q. In a pass, slice k is switched alone on that tap from
+# t_start + k*cycles*period for cycles periods. Its first settle periods are
+# skipped and the rest is measured. All segments share one time reference, so
+# each slice is judged by the distance of its complex fundamental from the
+# mean phasor of its pass.
 #
-#   wrdata slices.txt v(rfout)
-#   echo "5n 4.1666667e-10 7 3" > slices.seg
+#   wrdata slices.txt i(vprobe)
+#   echo "i 1.65e-9 4.1666667e-10 4 1" > slices.seg
+#   echo "q 1.6e-8 4.1666667e-10 4 1" >> slices.seg
 
 proc post::slices {} {
-    set records [records slices.seg]
-    if {[llength $records] != 1} {
-        error "slices.seg must hold one line"
+    set passes [dict create]
+    foreach record [records slices.seg] {
+        lassign $record number line
+        fields slices.seg $number $line 5
+        lassign $line pass start period cycles settle
+        if {$pass ni {i q} || [dict exists $passes $pass]} {
+            error "slices.seg line $number: bad or repeated pass \"$pass\""
+        }
+        set start [value $start "slices.seg line $number t_start"]
+        set period [value $period "slices.seg line $number period"]
+        whole $cycles "slices.seg line $number cycles"
+        whole $settle "slices.seg line $number settle"
+        if {$period <= 0 || $settle >= $cycles} {
+            error "slices.seg line $number: needs a positive period and settle below cycles"
+        }
+        dict set passes $pass [list $start $period $cycles $settle]
     }
-    lassign [lindex $records 0] number line
-    fields slices.seg $number $line 4
-    lassign $line start period cycles settle
-    set start [value $start "slices.seg t_start"]
-    set period [value $period "slices.seg period"]
-    whole $cycles "slices.seg cycles"
-    whole $settle "slices.seg settle"
-    if {$period <= 0 || $settle >= $cycles} {
-        error "slices.seg: needs a positive period and settle below cycles"
+    foreach pass {i q} {
+        if {![dict exists $passes $pass]} {
+            error "slices.seg has no line for pass $pass"
+        }
     }
 
     lassign [waveform slices.txt] time values
-    set amplitudes {}
-    for {set k 0} {$k < 8} {incr k} {
-        set t0 [expr {$start + ($k * $cycles + $settle) * $period}]
-        set t1 [expr {$start + ($k + 1) * $cycles * $period}]
-        if {[catch {measure::phasor $time $values $t0 $t1 [expr {1.0 / $period}]} phasor]} {
-            error "slice $k: $phasor"
+    set worst 0.0
+    foreach pass {i q} {
+        lassign [dict get $passes $pass] start period cycles settle
+        set phasors {}
+        for {set k 0} {$k < 8} {incr k} {
+            set t0 [expr {$start + ($k * $cycles + $settle) * $period}]
+            set t1 [expr {$start + ($k + 1) * $cycles * $period}]
+            if {[catch {measure::phasor $time $values $t0 $t1 [expr {1.0 / $period}]} phasor]} {
+                error "pass $pass slice $k: $phasor"
+            }
+            lappend phasors $phasor
         }
-        lappend amplitudes [measure::amplitude $phasor]
+        set deviations [measure::phasor_deviations_pct $phasors]
+        set pass_worst [tcl::mathfunc::max {*}$deviations]
+        set worst [expr {max($worst, $pass_worst)}]
+        say deviation_${pass}_pct $pass_worst
+        set k 0
+        foreach deviation $deviations {
+            say slice${k}_${pass}_pct $deviation
+            incr k
+        }
     }
-
-    say deviation_pct [measure::deviation_pct $amplitudes]
-    set k 0
-    foreach deviation [measure::deviations_pct $amplitudes] {
-        say slice${k}_pct $deviation
-        incr k
-    }
+    say deviation_pct $worst
 }
 
 # function

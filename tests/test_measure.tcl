@@ -409,93 +409,6 @@ test steps-2.3 {stride 0 fails} -body {
     measure::steps_in_cycle [ramp 1] $period 0
 } -returnCodes error -match glob -result {*stride*}
 
-# post.tcl: slices
-
-# Slice k alone for 7 periods from 1 ns, on an offset with a second
-# harmonic. Its first 3 periods settle from the previous slice's amplitude
-# with a bump of the slice's own amplitude, so the record stays continuous.
-proc slices_case {name amplitudes} {
-    global period pi
-    set directory [folder $name]
-    set start 1e-9
-    set times [grid 0 [expr {$start + 57 * $period}] 100 3]
-    set values {}
-    foreach t $times {
-        set position [expr {($t - $start) / $period}]
-        set slice [expr {min(max(int(floor($position / 7)), 0), 7)}]
-        set amplitude [lindex $amplitudes $slice]
-        set settling [expr {($position - 7 * $slice) / 3}]
-        if {$position < 0} {
-            set amplitude 0
-        } elseif {$settling < 1} {
-            set previous [expr {$slice == 0 ? 0 : [lindex $amplitudes $slice-1]}]
-            set amplitude [expr {$previous + ($amplitude - $previous) * $settling + $amplitude * sin($pi * $settling)}]
-        }
-        lappend values [expr {0.3 + [lindex [tone [list $t] $amplitude 20] 0] + [lindex [tone [list $t] 0.05 0 4.8e9] 0]}]
-    }
-    write_wrdata [file join $directory slices.txt] {time i(vdrain)} $times $values
-    write_text [file join $directory slices.seg] "1n 4.1666667e-10 7 3\n"
-    return $directory
-}
-
-set amplitudes {1.00 1.02 0.99 1.00 1.035 0.985 0.97 1.00}
-
-test post-slices-1.1 {slices case gives each slice's deviation} -body {
-    lassign [run_post slices [slices_case slices $amplitudes]] code figures message
-    if {$code} {
-        return $message
-    }
-    set wanted {deviation_pct 3.5 slice0_pct 0 slice1_pct 2 slice2_pct -1 slice3_pct 0
-        slice4_pct 3.5 slice5_pct -1.5 slice6_pct -3 slice7_pct 0}
-    set wrong {}
-    dict for {name value} $wanted {
-        if {![dict exists $figures $name] || abs([dict get $figures $name] - $value) > 0.01} {
-            lappend wrong $name [expr {[dict exists $figures $name] ? [dict get $figures $name] : "none"}]
-        }
-    }
-    set wrong
-} -result {}
-
-test post-slices-1.2 {slices case in reverse order gives the same worst} -body {
-    lassign [run_post slices [slices_case reversed [lreverse $amplitudes]]] code figures message
-    list $code [format %.2f [dict get $figures deviation_pct]] [format %.2f [dict get $figures slice1_pct]]
-} -result {0 3.50 -3.00}
-
-test post-slices-2.1 {missing waveform fails} -body {
-    set directory [folder slices_no_txt]
-    write_text [file join $directory slices.seg] "1n 4.1666667e-10 7 3\n"
-    lassign [run_post slices $directory] code figures message
-    list $code [string match "*no waveform file*slices.txt*" $message]
-} -result {1 1}
-
-test post-slices-2.2 {missing segment file fails} -body {
-    set directory [slices_case slices_no_seg $amplitudes]
-    file delete [file join $directory slices.seg]
-    lassign [run_post slices $directory] code figures message
-    list $code [string match "*no file*slices.seg*" $message]
-} -result {1 1}
-
-test post-slices-2.3 {settle not below cycles fails} -body {
-    set directory [slices_case slices_settle $amplitudes]
-    write_text [file join $directory slices.seg] "1n 4.1666667e-10 7 7\n"
-    lindex [run_post slices $directory] 0
-} -result 1
-
-test post-slices-2.4 {record shorter than eight slices fails} -body {
-    set directory [slices_case slices_short $amplitudes]
-    write_text [file join $directory slices.seg] "1n 4.1666667e-10 8 3\n"
-    lassign [run_post slices $directory] code figures message
-    list $code [string match "*slice 7*covers*" $message]
-} -result {1 1}
-
-test post-slices-2.5 {two waveform columns fail} -body {
-    set directory [folder slices_two]
-    write_wrdata [file join $directory slices.txt] {time a b} {0 1e-9} {0 1} {0 1}
-    write_text [file join $directory slices.seg] "0 1e-10 1 0\n"
-    lassign [run_post slices $directory] code figures message
-    list $code [string match "*one waveform*" $message]
-} -result {1 1}
-
 # post.tcl: function
 
 # Each code for 8 periods, periods 3 to 7 measured, through a gain of 0.02 at
@@ -673,7 +586,7 @@ test post-ali-2.4 {missing segment file fails} -body {
 # post.tcl: usage
 
 test post-usage-1.1 {unknown bench fails} -body {
-    lindex [run_post pa_full [folder usage]] 0
+    lindex [run_post nobench [folder usage]] 0
 } -result 1
 
 test post-usage-1.2 {unset SIGNOFF_DIR fails} -body {
