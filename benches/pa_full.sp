@@ -1,77 +1,128 @@
-nipali pa_full: full code I = Q = +15 at fs = 300 MHz, steady state
+nipali pa_full: full code at fs = 300 MHz with both signs, each supply domain on its own source
 
-.include spice/unit.spice
-.include spice/nipali.spice
 .include spice/match.spice
 .include benches/stimulus.spice
-.options method=gear reltol=1e-4
 
-vvdd vdd 0 {vdd}
+.param period = {1/2.4e9}
+.param sample = {1/300e6}
+.param t_sclk = {100p + period*25/360}
+* bit n of a stream changes half a sample ahead of sclk edge n
+.param t_data = {t_sclk - sample/2}
+
+* supply domains: PA, quadgen with its spines, ALI chains with their clocks,
+* modulators with the switch gates, bias, and the bench's launch stage
 vvddpa vddpa 0 {vddpa}
+vquad vdd_quad 0 {vdd}
+vchain vdd_chain 0 {vdd}
+vmod vdd_mod 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vlaunch vdd_launch 0 {vdd}
 
-* carrier and held code
 xcarrier lo_i lo_q sclk 0 carrier fs_mhz=300
 vfsel fsel_source 0 {vdd}
 rfsel fsel_source fsel 50
-vsign sign_source 0 0
-rsign_i sign_source sign_i 50
-rsign_q sign_source sign_q 50
-vtherm therm_source 0 {vdd}
-rtherm_i therm_source therm_i 50
-rtherm_q therm_source therm_q 50
 
-* fifteen units holding one code switch alike
-xfront lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q vcas drain vdd 0 front
-xunits therm_i therm_q cka_i cka_q cki ckq vcas array vdd 0 unit m=15
+* samples 0 to 8: (+15,+15) x4, (0+,0+), (-15,-15) x4, as the input path sequences a reversal
+vbits_therm bits_therm 0 pwl(0 {vdd} {t_data+4*sample} {vdd} {t_data+4*sample+30p} 0 {t_data+5*sample} 0 {t_data+5*sample+30p} {vdd})
+vbits_sign bits_sign 0 pwl(0 0 {t_data+5*sample} 0 {t_data+5*sample+30p} {vdd})
+rbits_therm bits_therm d_therm 50
+rbits_sign bits_sign d_sign 50
+xlaunch_i d_therm sclk therm_i vdd_launch 0 launch
+xlaunch_q d_therm sclk therm_q vdd_launch 0 launch
+xlaunch_sign_i d_sign sclk sign_i vdd_launch 0 launch
+xlaunch_sign_q d_sign sclk sign_q vdd_launch 0 launch
+
+* front end: quadgen, bias and the estimated spine wire loads of front
+xquadgen lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q vdd_quad 0 quadgen
+xbias vdd_bias vcas 0 bias
+cwire_cki cki 0 100f
+cwire_ckq ckq 0 100f
+cwire_cka_i cka_i 0 100f
+cwire_cka_q cka_q 0 100f
+cwire_drain drain 0 150f
+
+* fifteen units at one code: their chains and slices, each at m = 15
+xchain_i therm_i cka_i i7 i6 i5 i4 i3 i2 i1 i0 vdd_chain 0 ali_chain m=15
+xchain_q therm_q cka_q q7 q6 q5 q4 q3 q2 q1 q0 vdd_chain 0 ali_chain m=15
+xslices i7 i6 i5 i4 i3 i2 i1 i0 q7 q6 q5 q4 q3 q2 q1 q0 cki ckq vcas array vdd_mod 0 slices m=15
 vprobe drain array 0
 xmatch drain vddpa rfout 0 match
 rload rfout 0 50
 
 * Vth of one cascode finger at this corner, by constant current (100 nA x W/L)
 xvth_ref vth_ref vth_ref 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-ivth_ref vdd vth_ref 200n
+ivth_ref vdd_bias vth_ref 200n
+
+.options method=gear reltol=1e-4
+.tran 1p {t_sclk + 8*sample + 2*period + 20p} 0 2.5p
 
 .control
 set num_threads=1
-save v(rfout) i(vvdd) i(vvddpa) i(vprobe) v(drain) v(vcas) v(vth_ref) v(vdd) v(vddpa) v(xunits.xslices.xpa0.mid) v(xunits.xslices.g0)
-tran 1p 20.1n 0 2.5p
+save v(rfout) i(vvddpa) i(vquad) i(vchain) i(vmod) i(vbias) i(vlaunch) i(vprobe) v(drain) v(vcas) v(vth_ref)
++ v(vddpa) v(vdd_mod) v(xslices.xpa0.mid) v(xslices.g0)
+run
 
-* 24 carrier cycles after 24 cycles of settling
+* Each sign is measured over the eight cycles that end two cycles after the sclk
+* edge of its last sample, which lies before the next load edge at every corner.
 let period = 1/2.4e9
-let t1 = 100p + 24*period
-let t2 = 100p + 48*period
-let p_rf = v(rfout)*v(rfout)/50
-meas tran p_load avg p_rf from=$&t1 to=$&t2
-meas tran v_pa avg v(vddpa) from=$&t1 to=$&t2
-meas tran v_core avg v(vdd) from=$&t1 to=$&t2
-meas tran i_vddpa avg i(vvddpa) from=$&t1 to=$&t2
-meas tran i_vdd avg i(vvdd) from=$&t1 to=$&t2
-meas tran i_peak max i(vprobe) from=$&t1 to=$&t2
-meas tran drain_max max v(drain) from=$&t1 to=$&t2
-meas tran vcas_avg avg v(vcas) from=$&t1 to=$&t2
-meas tran vth_hv avg v(vth_ref) from=$&t1 to=$&t2
+let sample = 1/300e6
+let t_sclk = 100e-12 + period*25/360
+let t1_pos = t_sclk + 4*sample + 2*period
+let t0_pos = t1_pos - 8*period
+let t1_neg = t_sclk + 8*sample + 2*period
+let t0_neg = t1_neg - 8*period
 
-* cascode at the turn-off of slice 0, last cycle of the window
+* supply powers for each sign
+foreach sign pos neg
+  let t0 = t0_{$sign}
+  let t1 = t1_{$sign}
+  meas tran i_vddpa avg i(vvddpa) from=$&t0 to=$&t1
+  meas tran i_quad avg i(vquad) from=$&t0 to=$&t1
+  meas tran i_chain avg i(vchain) from=$&t0 to=$&t1
+  meas tran i_mod avg i(vmod) from=$&t0 to=$&t1
+  meas tran i_bias avg i(vbias) from=$&t0 to=$&t1
+  meas tran i_launch avg i(vlaunch) from=$&t0 to=$&t1
+  let pvddpa_{$sign}_mw = -1e3*i_vddpa*v(vddpa)[0]
+  let pquad_{$sign}_mw = -1e3*i_quad*v(vdd_mod)[0]
+  let pchain_{$sign}_mw = -1e3*i_chain*v(vdd_mod)[0]
+  let pmod_{$sign}_mw = -1e3*i_mod*v(vdd_mod)[0]
+  let pbias_{$sign}_mw = -1e3*i_bias*v(vdd_mod)[0]
+  let plaunch_{$sign}_mw = -1e3*i_launch*v(vdd_mod)[0]
+  let pvdd_{$sign}_mw = pquad_{$sign}_mw + pchain_{$sign}_mw + pmod_{$sign}_mw + pbias_{$sign}_mw
+end
+print pvddpa_pos_mw pquad_pos_mw pchain_pos_mw pmod_pos_mw pbias_pos_mw pvdd_pos_mw plaunch_pos_mw
+print pvddpa_neg_mw pquad_neg_mw pchain_neg_mw pmod_neg_mw pbias_neg_mw pvdd_neg_mw plaunch_neg_mw
+
+* windows, the load and both supplies' power for tcl/post.tcl pa_full
+echo "load 50" > pa_full.seg
+echo "pos $&t0_pos $&t1_pos $&pvddpa_pos_mw $&pvdd_pos_mw" >> pa_full.seg
+echo "neg $&t0_neg $&t1_neg $&pvddpa_neg_mw $&pvdd_neg_mw" >> pa_full.seg
+
+* stack and cascode over the positive window
+meas tran i_peak max i(vprobe) from=$&t0_pos to=$&t1_pos
+meas tran drain_max max v(drain) from=$&t0_pos to=$&t1_pos
+meas tran vcas_avg avg v(vcas) from=$&t0_pos to=$&t1_pos
+meas tran vth_hv avg v(vth_ref) from=$&t0_pos to=$&t1_pos
+let peak_current_ma = 1e3*i_peak
+print peak_current_ma drain_max vcas_avg vth_hv
+
+* cascode at the last turn-off of slice 0 in the positive window
 * A gate that never switches leaves t_off at zero, and the two figures unprinted.
-let half = v(vdd)[0]/2
+let half = v(vdd_mod)[0]/2
 let t_off = 0
-meas tran t_off when v(xunits.xslices.g0)=$&half fall=last
+meas tran t_off when v(xslices.g0)=$&half fall=last from=$&t0_pos to=$&t1_pos
 if t_off > 0
-  let vds_cascode = v(drain) - v(xunits.xslices.xpa0.mid)
-  let vov_cascode = v(vcas) - v(xunits.xslices.xpa0.mid) - v(vth_ref)
+  let vds_cascode = v(drain) - v(xslices.xpa0.mid)
+  let vov_cascode = v(vcas) - v(xslices.xpa0.mid) - v(vth_ref)
   meas tran cascode_vds_off find vds_cascode at=$&t_off
   meas tran cascode_vov_off find vov_cascode at=$&t_off
   print cascode_vds_off cascode_vov_off
 end
 
-let pout_dbm = 10*log10(p_load/1e-3)
-let p_vddpa = -i_vddpa*v_pa
-let p_vdd = -i_vdd*v_core
-let efficiency_pct = 100*p_load/p_vddpa
-let pdc_mw = 1e3*(p_vddpa + p_vdd)
-let pvddpa_mw = 1e3*p_vddpa
-let pvdd_mw = 1e3*p_vdd
-let peak_current_ma = 1e3*i_peak
-print pout_dbm efficiency_pct pdc_mw pvddpa_mw pvdd_mw peak_current_ma drain_max vcas_avg vth_hv
+* output voltage on a uniform 1 ps grid
+linearize v(rfout)
+set wr_singlescale
+set wr_vecnames
+wrdata pa_full.txt v(rfout)
 .endc
 .end

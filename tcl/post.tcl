@@ -139,6 +139,91 @@ proc post::slices {} {
     say deviation_pct $worst
 }
 
+# pa_full
+#
+# pa_full.txt: wrdata of time and v(rfout).
+# pa_full.seg: a line "load R" with the load in ohm, and one line per sign,
+# "pos t0 t1 pvddpa_mw pvdd_mw" and "neg ...", with a window of whole carrier
+# periods and the mean power of each supply over it. The output power is that
+# of the fundamental at the load, so harmonics do not count. The lower power
+# and efficiency and the higher DC power of the two signs are the figures.
+#
+#   wrdata pa_full.txt v(rfout)
+#   echo "load 50" > pa_full.seg
+#   echo "pos 1.05e-8 1.38e-8 32.1 60.2" >> pa_full.seg
+#   echo "neg 2.38e-8 2.72e-8 32.4 60.5" >> pa_full.seg
+
+proc post::pa_full {} {
+    variable carrier
+    set load ""
+    set signs [dict create]
+    foreach record [records pa_full.seg] {
+        lassign $record number line
+        set key [lindex $line 0]
+        if {$key eq "load"} {
+            fields pa_full.seg $number $line 2
+            if {$load ne ""} {
+                error "pa_full.seg line $number: a second load line"
+            }
+            set load [value [lindex $line 1] "pa_full.seg line $number load"]
+            if {$load <= 0} {
+                error "pa_full.seg line $number: load $load is not positive"
+            }
+            continue
+        }
+        fields pa_full.seg $number $line 5
+        if {$key ni {pos neg} || [dict exists $signs $key]} {
+            error "pa_full.seg line $number: bad or repeated sign \"$key\""
+        }
+        set window {}
+        foreach text [lrange $line 1 2] what {t0 t1} {
+            lappend window [value $text "pa_full.seg line $number $what"]
+        }
+        set pvddpa [value [lindex $line 3] "pa_full.seg line $number pvddpa_mw"]
+        set pvdd [value [lindex $line 4] "pa_full.seg line $number pvdd_mw"]
+        if {$pvddpa <= 0 || $pvdd < 0} {
+            error "pa_full.seg line $number: supply power must be positive"
+        }
+        dict set signs $key [list $window $pvddpa $pvdd]
+    }
+    if {$load eq ""} {
+        error "pa_full.seg has no load line"
+    }
+    foreach sign {pos neg} {
+        if {![dict exists $signs $sign]} {
+            error "pa_full.seg has no line for sign $sign"
+        }
+    }
+
+    lassign [waveform pa_full.txt] time values
+    set pouts {}
+    set efficiencies {}
+    set pdcs {}
+    foreach sign {pos neg} {
+        lassign [dict get $signs $sign] window pvddpa pvdd
+        if {[catch {measure::phasor $time $values {*}$window $carrier} phasor]} {
+            error "sign $sign: $phasor"
+        }
+        set amplitude [measure::amplitude $phasor]
+        if {$amplitude == 0} {
+            error "sign $sign: no output at the carrier"
+        }
+        set pout_mw [expr {1e3 * $amplitude ** 2 / (2.0 * $load)}]
+        set pout_dbm [expr {10.0 * log10($pout_mw)}]
+        set efficiency [expr {100.0 * $pout_mw / $pvddpa}]
+        set pdc [expr {$pvddpa + $pvdd}]
+        say pout_${sign}_dbm $pout_dbm
+        say efficiency_${sign}_pct $efficiency
+        say pdc_${sign}_mw $pdc
+        lappend pouts $pout_dbm
+        lappend efficiencies $efficiency
+        lappend pdcs $pdc
+    }
+    say pout_dbm [tcl::mathfunc::min {*}$pouts]
+    say efficiency_pct [tcl::mathfunc::min {*}$efficiencies]
+    say pdc_mw [tcl::mathfunc::max {*}$pdcs]
+}
+
 # function
 #
 # function.txt: wrdata of time and v(rfout).
@@ -300,8 +385,8 @@ proc post::ali_step {} {
 proc post::main {arguments} {
     global env
     variable folder
-    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {slices function ali_step}} {
-        error "usage: tclsh tcl/post.tcl slices|function|ali_step"
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {slices pa_full function ali_step}} {
+        error "usage: tclsh tcl/post.tcl slices|pa_full|function|ali_step"
     }
     if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
         error "SIGNOFF_DIR is not set"

@@ -4,19 +4,28 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 -300 0 0 {name=p1 lab=g}
-C {ipin.sym} -300 -280 0 0 {name=p2 lab=vcas}
-C {iopin.sym} -300 -260 0 0 {name=p3 lab=drain}
-C {iopin.sym} -300 -240 0 0 {name=p4 lab=vss}
+C {ipin.sym} -400 100 0 0 {name=p1 lab=g}
+C {ipin.sym} -400 -100 0 0 {name=p2 lab=vcas}
+C {iopin.sym} 700 -300 0 0 {name=p3 lab=drain}
+C {iopin.sym} 700 300 0 0 {name=p4 lab=vss}
+T {pa_slice: one class-E slice, switch under cascode} -400 -420 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M1 l=0.5u w=60u ng=12 m='m' model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=l5 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 20 -70 0 0 {name=l6 sig_type=std_logic lab=mid}
-C {lab_pin.sym} -20 -100 0 0 {name=l7 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 20 -100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {cascode: 30 um2 of gate for slice matching, L 0.5 um and W/L 120 for the current at slow_cold, 12 fingers of 5 um} 90 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.3u w=5u ng=2 m='m' model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l9 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 20 90 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 60 0 0 {name=l11 sig_type=std_logic lab=g}
-C {lab_pin.sym} 20 60 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {switch: L 0.3 um keeps the 2 nm length draw small, W 5 um gives gm*Rs near 0.9 alone at slow_cold and enough current at slow_hot} 90 50 0 0 0.2 0.2 {}
+N -400 -100 -20 -100 {lab=vcas}
+N 700 -300 20 -300 {lab=drain}
+N 20 -300 20 -130 {lab=drain}
+C {lab_pin.sym} 60 -100 0 1 {name=l1 sig_type=std_logic lab=vss}
+N 20 -100 60 -100 {lab=vss}
+T {cascode 60u / 0.5u, 12 fingers} 230 -190 0 0 0.25 0.25 {}
+T {sg13_hv holds the drain swing (up to 2.4 V at fast_cold)} 230 -165 0 0 0.2 0.2 {}
+T {30 um2 of gate for matching, W/L for current at the slow corners} 230 -145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.3u w=5u ng=2 m='m' model=sg13_lv_nmos spiceprefix=X}
+N 20 -70 20 70 {lab=mid}
+C {lab_pin.sym} 20 0 0 1 {name=l2 sig_type=std_logic lab=mid}
+N -400 100 -20 100 {lab=g}
+N 20 130 20 300 {lab=vss}
+N 20 300 700 300 {lab=vss}
+N 20 100 60 100 {lab=vss}
+C {lab_pin.sym} 60 100 0 1 {name=l3 sig_type=std_logic lab=vss}
+T {switch 5u / 0.3u, 2 fingers} 230 140 0 0 0.25 0.25 {}
+T {L 0.3 um keeps the 2 nm length draw small} 230 165 0 0 0.2 0.2 {}
+T {W sets the output power at slow_hot} 230 185 0 0 0.2 0.2 {}

@@ -3,6 +3,7 @@ output stage tuning bench: fifteen units at full code, sizes as parameters
 .include build/netlist/bias.spice
 .param wadd=0 k1=40 tper=416.667p tr=25p
 .param wwin=3u wdata=3u wlastp=4u wlastn=4u nglast=2 wsw=5u lsw=0.3u ngsw=2 wcas=60u lcas=0.5u ngcas=12
+.param dqon=1
 .param lpri_h=0.9n lsec_h=1.55n kxf_c=0.75 wcout=25.2u
 
 .subckt inv a y vdd vss wn=1u wp=2u ng=1
@@ -62,7 +63,8 @@ cwq ckq 0 200f
 
 * 120 slices at full code, drain bus 450 fF
 xbias vbias vcas 0 bias
-xmod vmod vmod cki ckq g vmod 0 mod_t m=120
+vdq dq 0 {vdd*dqon}
+xmod vmod dq cki ckq g vmod 0 mod_t m=120
 xpa g vcas drain 0 pa_t m=120
 cbus drain 0 450f
 xmatch drain vddpa rfout 0 match_t
@@ -97,6 +99,7 @@ let half = v(vmod)[0]/2
 meas tran ckw trig v(cki) val=$&half rise=1 targ v(cki) val=$&half fall=1 from=$&t0
 meas tran gon when v(g)=$&half rise=1 from=$&t0
 meas tran vd_on find v(drain) at=$&gon
+meas tran gmax max v(g) from=$&t0 to=$&t1
 meas tran goff when v(g)=$&half fall=1 from=$&gon
 let gw = goff - gon
 let pfund = 2*(fc*fc+fs*fs)/50
@@ -108,6 +111,6 @@ let pclk_mw = -iclk*1e3*v(vmod)[0]
 let pbias_mw = -ibias*1e3*v(vmod)[0]
 let stage_mw = ppa_mw + pmod_mw + pbias_mw
 let eff_pct = 100*pfund*1e3/ppa_mw
-print pout_dbm ptot_dbm eff_pct ppa_mw pmod_mw pbias_mw stage_mw pclk_mw vdmax vdmin vd_on vdscmax vmidmax vcasavg ckw gw
+print gmax pout_dbm ptot_dbm eff_pct ppa_mw pmod_mw pbias_mw stage_mw pclk_mw vdmax vdmin vd_on vdscmax vmidmax vcasavg ckw gw
 .endc
 .end
