@@ -8,4 +8,4 @@ for assignment in "$@"; do
 done
 start=$(date +%s)
 PDK=ihp-sg13g2 SPICE_USERINIT_DIR=/opt/pdk/ihp-sg13g2/libs.tech/ngspice ngspice -b $out/$name.sp 2>&1 | grep -E "^[a-z_]+ += " | grep -v "from=\|at=\|targ=" > $out/$name.txt
-echo "cpu_s = $(( $(date +%s) - start ))" >> $out/$name.txt
+echo "wall_s = $(( $(date +%s) - start ))" >> $out/$name.txt
