@@ -53,7 +53,7 @@ rload rfout 0 50
 xvth_ref vth_ref vth_ref 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 ivth_ref vdd_bias vth_ref 200n
 
-.options method=gear reltol=1e-4
+.options method=gear
 .tran 1p {t_sclk + 8*sample + 2*period + 20p} 0 2.5p
 
 .control

@@ -72,3 +72,13 @@ I and Q order at full scale
 ---------------------------
 
 With (11, 4) and its rotations the larger component always conducts first in the cycle. In (4, 11) the smaller one does, and its phasor lies 31 degrees from that of (11, 4) at tt instead of 50 (function bench, pair_angle_deg). The second window of a cycle conducts into a drain that the first has already pulled down, so the two windows do not add linearly. The model must carry this before the low-code and (4, 11) comparisons can be judged against it.
+
+Slice 0 out of step in the slices bench
+---------------------------------------
+
+In the first form of the I-alone and Q-alone slices bench, slice 0 of each pass was switched three cycles early to settle the tank, so it started from another state than slices 1 to 7. Without mismatch it read 0.21 % from the mean at tt while the others agreed within 0.01 %. Slice 7 now leads each pass, so every slice follows a neighbour that has conducted for at least three cycles, and the floor without mismatch is 0.035 % at tt (a scratch run of benches/slices.sp with ``--samples 0``, not kept).
+
+Single windows at slow_hot
+--------------------------
+
+With one slice switched on its I tap or its Q tap alone, the gate pulse from one 100 ps window reached only 0.92 V (I) and 0.77 V (Q) of the 1.08 V supply at slow_hot, and the slice's current settled over several cycles (runs/output/match, probe runs not kept). The gate driver charges about 30 fF of switch gate and drain through a 4 um pmos, whose time constant at slow_hot is a good part of the window. Mismatch then acts through the modulator's edges: with mismatch drawn on the modulator alone the slice deviation was 20 to 33 % at slow_hot, against 1.2 to 1.8 % for the cascode alone and 1.5 to 3.5 % for the switch alone (runs/output/match/study_slow_hot_first.txt). Full code hides this, because the I and Q windows join into one gate pulse. Smaller window inputs (2 um) and a 3 um driver lighten nodes a, b and the spines, and raised the single-window slice current at slow_hot by a third on I and by four fifths on Q. The gate pulse is still not full height, and slice_match stays open at slow_hot.
