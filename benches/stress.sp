@@ -4,7 +4,7 @@ nipali stress: full code, one zero sample, then both signs reversed at fs = 300 
 .include spice/nipali.spice
 .include spice/match.spice
 .include benches/stimulus.spice
-.options method=gear reltol=1e-4
+.options method=gear
 
 .param period = {1/2.4e9}
 .param sample = {1/300e6}

@@ -3,7 +3,7 @@ Output stage
 
 The output stage turns the gate windows into RF current at the common drain. Each of the 120 slices is a modulator (three NAND2 gates) driving one sg13_lv switch under one sg13_hv cascode. The cascode gates share ``vcas`` from a resistive divider, and all drains meet at one node that the transformer primary feeds from ``vddpa``. The secondary drives the 50 ohm load.
 
-A slice conducts while its gate ``g = di·cki + dq·ckq`` is high. At full code that is W0 followed by W1, so the switch is on for half the carrier cycle. The primary resonates the drain capacitance of the array, and the stage runs between a current-mode and a class-E stage. At the slow corners the stack current-limits and the drain never reaches zero, while at tt and fast_cold the drain swings close to zero and the stage behaves as a switch.
+A slice conducts while its gate ``g = di·cki + dq·ckq`` is high. At full code that is W0 followed by W1, so the switch is on for half the carrier cycle, and a code with one path at zero uses one window alone. The primary resonates the drain capacitance of the array slightly above the carrier.
 
 Cells
 -----
@@ -20,7 +20,7 @@ Cells
      - sg13_hv_nmos cascode W = 60 µm, L = 0.5 µm, 12 fingers; sg13_lv_nmos switch W = 5 µm, L = 0.3 µm, 2 fingers; bodies to vss
    * - modulator
      - di dq cki ckq g vdd vss
-     - a = nand(di, cki) and b = nand(dq, ckq) with 3 µm devices, window input on the top nmos; g = nand(a, b) with 4 µm devices in two fingers
+     - a = nand(di, cki) and b = nand(dq, ckq), window devices 2 µm on the top of the stack, data devices 3 µm; g = nand(a, b) with 3 µm devices in two fingers
    * - bias
      - vdd vcas vss
      - rppd 2 µm x 2.4 µm over rppd 1 µm x 120 µm, ratio 0.989; cap_cmim 128 x 40 µm x 40 µm (about 310 pF)
@@ -31,138 +31,200 @@ Cells
      - drain vddpa rfout vss
      - primary 0.9 nH from vddpa to drain, secondary 1.55 nH, k = 0.75, each winding with series loss for Q = 10 at 2.4 GHz; 0.95 pF cap_cmim from rfout to vss
 
-slices takes a parameter ``m`` and passes ``m={m}`` to its children and to its wire load, because ngspice does not carry an instance's ``m`` into nested subcircuit calls. The off units of a bench are one slices instance at ``m=14``. Slices that are judged for matching are separate instances, since copies made with ``m`` share one mismatch draw.
+slices takes a parameter ``m`` and passes ``m={m}`` to its children and to its wire load, because ngspice does not carry an instance's ``m`` into nested subcircuit calls. Slices that are judged for matching are separate instances, since copies made with ``m`` share one mismatch draw.
 
 The kit has no inductor model, so the transformer in ``spice/match.spice`` is two plain SPICE inductors with series resistors and a K element. The 50 ohm load belongs to the testbench.
 
 Sizing
 ------
 
-The cascode has 30 µm² of gate for matching. We moved it from the planned W/L of 80 to 120 (L = 0.5 µm) because slow_hot and slow_cold are current-limited, and the extra current per femtofarad of drain capacitance was worth more than the longer gate. The switch length of 0.3 µm keeps the kit's 2 nm length draw at 0.7%. Its width of 5 µm gives gm·Rs = 0.91 for a slice alone at slow_cold, and it was the change that brought slow_hot above +6 dBm.
+The cascode has 30 µm² of gate for matching, and its W/L of 120 at L = 0.5 µm gives the current that the slow corners need. The switch length of 0.3 µm keeps the kit's 2 nm length draw at 0.7 %, and its width of 5 µm sets the output power at slow_hot (4 µm gave +5.8 dBm there). Neither changed in this revision.
 
-The input NANDs are larger than we hoped. With 1.2 to 1.5 µm devices, an 85 ps window at slow_cold leaves node ``a`` half way and the gate pulse never forms. With 3 µm symmetric devices each window input loads the spine with about 10.5 fF (charge into the input over a 0 to 1.2 V ramp, tt). The window input sits on the top nmos of its NAND because it arrives last. At tt the gate edges into the 5 µm switch are 37 ps rising and 29 ps falling (20 to 80%), or 53 ps and 41 ps (10 to 90%), which misses the 30 ps goal. Faster edges need a larger last NAND, a still larger window load and more gate power.
+The modulator was made smaller to save power. Its window inputs went from 3 µm to 2 µm and its gate driver from 4 µm to 3 µm. In the tuning bench (``runs/output/power``) the 3 µm driver gives the same output power at slow_hot as the 4 µm one (+6.48 against +6.46 dBm, ``m_last3_sh`` and ``sh_w8p``) and takes 4.2 mW less at tt. The 2 µm window input costs about 0.14 dB at slow_hot with 98 ps windows and saves about 1.7 mW in the modulators and as much in the spines. We did not go down to 1.5 µm, which cost 0.4 dB at slow_hot (``cc5_sh``, ``c1_sh``). The window input sits on the top nmos of its NAND because it arrives last. The data devices stay at 3 µm, because with 1.5 µm the nmos stack left a 57 ps gate pulse at slow_hot (``m_dat15_sh``).
 
-The bias divider holds 0.9888 to 0.9891 of vdd over the four corners and draws 31 to 47 µA. The decoupling is about 35 times the cascodes' gate capacitance (73 fF per cascode at slow_cold, 8.7 pF for 120). At full code vcas sits 8 mV below its DC value on average at tt and dips by up to 20 mV (32 mV at fast_cold).
+The bias divider holds 0.9888 to 0.9891 of vdd over the four corners and draws 31 to 47 µA. The decoupling is about 35 times the cascodes' gate capacitance. pa_full starts with ``vcas`` at its no-load value, and the 310 pF recovers with a time constant near 100 ns, which is longer than the bench. The output power of pa_full therefore reads a few tenths of a dB pessimistic at the slow corners.
 
-Budget
-------
+Stack current and drain
+-----------------------
 
-The table replaces the planning estimates with simulated values. Every value comes from the schematic netlists (``build/netlist``) in the run named beside it. Runs are standalone ngspice decks in the output-stage run folder (``runs/output``) with the project's corner headers.
+These figures come from the first sizes, whose stack is the same as now. The hv threshold at slow_cold is 0.715 V at Vsb = 0 and 0.782 V at 0.3 V (``runs/output/vth/vth_slow_cold``). A slice alone with ``vcas`` at 0.985 of vdd and the drain at vddpa carries 7.3 µA per µm of cascode at slow_cold, 6.2 at slow_hot and 12.9 at tt (``vth/vth_CORNER``), so the 120 slices limit near 52 mA at slow_cold and 44 mA at slow_hot. The small-signal drain capacitance with the array off is 3.52 pF including 0.45 pF of estimated bus wiring, and the drain sees about 35 ohm in parallel with a tank that resonates at 2.52 GHz (``sizing/zdrain_final``).
+
+Load and operating mode
+-----------------------
+
+The load stays at its first tuning (primary 0.9 nH, secondary 1.55 nH, about 35 ohm at the drain). The stage is voltage-limited at tt and current-limited at the slow corners, so a higher drain resistance takes less power at tt and gives more at slow_hot. A 1.2 nH secondary did both in the tuning bench (+0.09 dB at slow_hot, 2.2 mW less from vddpa at tt, ``s1_tt`` and ``s1_sh``), and saved 2.0 mW in pa_full at tt (attempts 1 and 2 below). It was not kept, because pa_full then gave 19.9 % drain efficiency at fast_cold against the specification's 20 % (``runs/output/power/pa_full_fast_cold_1p2``). The tuning bench gives 22.8 % at fast_cold for 1.2 nH, 24.3 % for 1.35 nH and 25.9 % for 1.55 nH (``fc_ls*``). Lower secondaries (0.9 and 1.1 nH) and a smaller output capacitor lowered both the slow_hot power and the tt efficiency, and primaries of 0.7 and 0.8 nH cost 0.5 to 1.5 dB at slow_hot (``lc_*`` and ``lp_*``).
+
+The stage does not run as a class-E switch at any corner. The table gives the drain of the final sizes in the tuning bench with full code.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 22 30 20
+   :widths: 16 14 14 56
 
-   * - Quantity
-     - Plan
-     - Simulated
-     - Run
-   * - hv threshold at slow_cold, cascode geometry, drain at 0.95 V
-     - near 0.82 V
-     - 0.715 V at Vsb = 0, 0.739 V at 0.1 V, 0.761 V at 0.2 V, 0.782 V at 0.3 V (model Vth); constant current (100 nA x W/L) 0.702 to 0.776 V
-     - vth/vth_slow_cold
-   * - hv threshold at tt and slow_hot, Vsb = 0
+   * - Corner
+     - Drain at turn-on
+     - Drain minimum
+     - Mode
+   * - tt
+     - 1.88 V
+     - 0.17 V
+     - The switch turns on with nearly twice vddpa on the drain, and the stack carries a limited current while the drain falls. It reaches the switch region only near the end of conduction. The turn-on charge of the 3.5 pF drain alone costs several mW.
+   * - fast_cold
+     - 2.22 V
+     - 0.13 V
+     - as tt, with a larger drain swing
+   * - slow_cold
+     - 1.51 V
+     - 0.24 V
+     - current source through the whole conduction, limited by the cascode
+   * - slow_hot
+     - 1.44 V
+     - 0.34 V
+     - current source through the whole conduction, limited by the cascode and the switch
+
+The figures come from the tuning bench with the sizes of this revision, runs ``final_tt``, ``final_fc``, ``final_sc`` and ``final_sh`` (schematic, windows from the bench buffer). There it gives +10.35 dBm and 29.2 % at tt, +11.6 dBm and 25.9 % at fast_cold, +8.0 dBm and 28.1 % at slow_cold with 101 ps windows, and +6.41 dBm and 22.6 % at slow_hot with 98.6 ps windows. Output power here is the fundamental at the load.
+
+DC power
+--------
+
+pa_full runs each supply domain from its own source and prints its power for each sign. The first sizes drew 99.8 mW at tt (schematic, ``runs/output/power/pa_full_split_tt``), and this revision draws 96.0 mW (schematic, attempt 2 below, ``runs/output/power/attempts/a2``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Supply domain, tt, full code, fs = 300 MHz
+     - First sizes
+     - This revision
+     - Change
+   * - vddpa
+     - 32.1 mW
+     - 35.7 mW
+     - +3.6 mW
+   * - quadgen with its four spines
+     - 36.9 mW
+     - 35.4 mW
+     - -1.5 mW
+   * - 120 modulators with their switch gates
+     - 30.3 mW
+     - 24.5 mW
+     - -5.8 mW
+   * - ALI chains with their clocks
+     - 0.39 mW
+     - 0.40 mW
      -
-     - 0.632 V, 0.662 V
-     - vth/vth_tt, vth/vth_slow_hot
-   * - vcas
-     - ratio 0.97 or more
-     - ratio 0.989 at every corner, 31 to 47 µA
-     - bias/bias_CORNER
-   * - slice-alone current, vcas = 0.985 x vdd, drain at vddpa
-     - about 20 µA/µm at slow_cold
-     - 7.3 µA/µm (436 µA) at slow_cold, 6.2 µA/µm at slow_hot, 12.9 µA/µm at tt; source at 0.105 V at slow_cold
-     - vth/vth_CORNER
-   * - gm·Rs of a slice alone
-     - near 0.9
-     - 0.91 at slow_cold, 0.98 at slow_hot, 1.19 at tt
-     - vth/vth_CORNER
-   * - current line: 120 slice-alone currents at slow_cold
-     - 1.3 x (85 to 140 mA)
-     - 52 mA, so the line is not met; the stage current-limits at 52 mA (slow_cold) and 44 mA (slow_hot)
-     - vth/vth_slow_cold, sizing/full_slow_cold
-   * - drain capacitance, small signal, array off
-     - 3 to 3.5 pF
-     - 3.52 pF including 0.45 pF of estimated bus wiring
-     - sizing/zdrain_final
-   * - load at the drain, small signal
-     - 50 to 80 ohm
-     - 35 ohm in parallel with the tank, which resonates at 2.52 GHz (32 + j7.6 ohm at 2.4 GHz)
-     - sizing/zdrain_final
-   * - output power
-     - +8.5 dBm at tt
-     - +10.7 dBm tt, +8.3 slow_cold, +6.7 slow_hot, +12.3 fast_cold
-     - sizing/full_CORNER
-   * - drain efficiency
-     - 30% at tt
-     - 32.1% tt, 29.8% slow_cold, 24.0% slow_hot, 31.0% fast_cold
-     - sizing/full_CORNER
-   * - DC power of the output stage at tt
-     - vddpa 20 to 32 mW, switch gates 7 mW
-     - vddpa 36.3 mW, vdd 31.2 mW (modulators and bias), 67.5 mW together
-     - sizing/full_tt
-   * - drain peak
-     - 3.4 x vddpa
-     - 2.05 V tt, 2.42 V fast_cold
-     - sizing/full_CORNER
-   * - cascode Vds peak
-     - under 3.3 V
-     - 1.60 V tt, 1.82 V fast_cold
-     - sizing/full_CORNER
-   * - switch Vds (mid node) peak
-     - 1.0 V at fast_cold
-     - 0.49 V tt, 0.63 V fast_cold
-     - sizing/full_CORNER
-   * - stack peak current, 120 slices
-     - 85 to 140 mA at turn-off
-     - 76 mA tt, 52 mA slow_cold, 44 mA slow_hot, 136 mA fast_cold
-     - sizing/full_CORNER
+   * - bias divider
+     - 0.07 mW
+     - 0.07 mW
+     -
+   * - total (pdc_mw)
+     - 99.8 mW
+     - 96.0 mW
+     - -3.8 mW
 
-The sizing bench is fifteen units at full code (one slices instance at ``m=15``), bias, match and the 50 ohm load. W0 and W1 come from pulse sources through 50 ohm and four inverters with 25 ps edges. The windows at the modulator input are 102 to 106 ps wide at every corner, for which the source pulse is widened by 10 ps at slow_cold and slow_hot to offset the inverters' shrinkage. Power is averaged over carrier cycles 12 to 24.
+The figures are those of the positive sign. The negative sign reads 0.4 to 1.0 mW lower, and pdc_mw is the higher of the two. The bench's launch flops are on their own supply and are not counted (0.04 mW). The first sizes' figures come from a run at the tighter tolerance (reltol = 1e-4), which the bench no longer uses.
 
-The stage needs windows of about 90 ps or more at slow_cold. With the final sizes, windows of 88 ps give +5.8 dBm and windows of 79 ps give no gate pulse at all (run ``sizing/full_slow_cold_a3`` and ``_a0``). The window budget gives about 86 ps at slow, so the window width at the modulator input is a joint limit of quadgen and this stage.
-
-The stage takes 67.5 mW of the 80 mW allowed at tt, which leaves 12.5 mW for quadgen, the window spines and the ALI chains against the 20 mW that the plan gives them.
-
-Tuning
-------
-
-Each line below is one change from the line before, run on the sizing bench. Early lines used a weaker window buffer, so their figures are lower than the final ones for the same stage.
+The 80 mW of the specification is not met at tt. Our own domains (vddpa, modulators, chains and bias) take 60.6 mW, so 80 mW needs quadgen with its spines at 19 mW or less. The three attempts on the output stage were each run as pa_full at tt (schematic):
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 52 16 16 16
 
-   * - Change
+   * - Attempt
+     - pdc_mw at tt
+     - Efficiency
+     - Record
+   * - 1: window inputs 2 µm, driver 3 µm, secondary 1.2 nH
+     - 94.0 mW
+     - 26.9 %
+     - ``power/attempts/a1``
+   * - 2: as 1 with the secondary at 1.55 nH (this revision)
+     - 96.0 mW
+     - 29.4 %
+     - ``power/attempts/a2``
+   * - 3: as 2 with window inputs of 1.5 µm
+     - 95.1 mW
+     - 28.7 %
+     - ``power/attempts/a3``
+
+The smaller modulator saves 5.8 mW in the modulators and 1.5 mW in quadgen, but its shorter edges lengthen the gate pulse, and vddpa rises by 3.6 mW. The 1.2 nH secondary of attempt 1 saves 2.0 mW more, but costs the fast_cold efficiency (see above). The 1.5 µm window input of attempt 3 saves 1.2 mW in quadgen and 1.1 mW in the modulators, but its wider gate pulses take 1.3 mW more from vddpa, so it gains only 0.9 mW and was not kept. The largest term on our side is vddpa, which is set by the drain waveform: at tt the switch turns on with nearly 2 V on the drain (see the table above), so a load and primary that let the drain ring down before turn-on is the next thing to try.
+
+Benches
+-------
+
+pa_full runs quadgen, bias, the two ALI chains and the slices of fifteen units at ``m=15``, the match and the 50 ohm load, with each supply domain on its own source. The code passes four samples of (+15, +15), one zero sample with the old sign and four samples of (-15, -15), launched through the kit's flop on sclk as in the stress bench. Each sign is measured over the eight carrier cycles that end two cycles after the sclk edge of its last sample, which lie after the ramp of the ALI chains has settled and before the next load edge at every corner. ``post::pa_full`` takes the fundamental of ``v(rfout)`` over each window, so harmonics do not count, and prints the lower output power and efficiency and the higher DC power of the two signs (``pout_dbm``, ``efficiency_pct``, ``pdc_mw``).
+
+The bench starts with ``vcas`` at its no-load value, and the 310 pF recovers with a time constant near 100 ns. Every pa_full figure at the slow corners therefore reads a few tenths of a dB pessimistic.
+
+stress runs the same array with three samples of full code, a zero sample and four reversed samples, and prints the peak drain-source voltage of the cascodes and switches of one unit.
+
+Results
+-------
+
+All figures are from the schematic netlists. pa_full at the slow corners is dead until quadgen's windows reach the spines there, so the slow corners are shown from the tuning bench with bench windows of about 98 ps instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
      - tt
-     - slow_cold or slow_hot
-   * - first cut: cascode 50/0.6 µm, switch 4 µm, primary 1.3 nH, load 58 ohm
-     - +7.5 dBm, 22.7%
+     - fast_cold
+     - slow_cold
+     - slow_hot
+   * - pout_dbm, pa_full
+     - +10.19 dBm
+     - +11.60 dBm
+     - no windows
+     - no windows
+   * - efficiency_pct, pa_full
+     - 29.4 %
+     - 22.9 %
+     - no windows
+     - no windows
+   * - pdc_mw, pa_full
+     - 96.0 mW
+     - 141.6 mW (not judged)
      -
-   * - load 40 ohm (secondary 2.3 nH, 0.55 pF)
-     - +8.5 dBm, 27.3%
      -
-   * - primary 0.9 nH, secondary 1.55 nH, 0.95 pF, so the drain voltage no longer lags the switch current
-     - +8.9 dBm, 30.2%
-     - slow_cold: no gate pulse from 79 ps windows
-   * - input NANDs 3 µm, windows 105 ps at slow_cold
-     - +9.6 dBm, 30.6%
-     - slow_cold +5.6 dBm, 20.3%
-   * - load 50 ohm instead
-     - +8.9 dBm, 27.1%
-     - slow_cold +6.6 dBm, 26.3%
-   * - cascode 60/0.5 µm, load back to the 0.9 nH tuning
-     - +10.2 dBm, 31.5%
-     - slow_cold +7.5 dBm, 27.4%; slow_hot +5.8 dBm, 21.6%
-   * - switch 5 µm (final)
-     - +10.7 dBm, 32.1%
-     - slow_cold +8.3 dBm, 29.8%; slow_hot +6.7 dBm, 24.0%
+   * - output power and efficiency, tuning bench
+     - +10.35 dBm, 29.2 %
+     - +11.6 dBm, 25.9 %
+     - +8.0 dBm, 28.1 % (101 ps)
+     - +6.41 dBm, 22.6 % (98.6 ps)
+   * - cascode and switch Vds, stress
+     -
+     - 2.02 V and 0.70 V
+     -
+     -
 
-Other tries that were not kept: a cascode of 66/0.45 µm (slow_hot +6.5 dBm, tt 30.2%), a cascode of 66/0.5 µm (slow_hot +5.8 dBm), a switch of 6 µm (slow_hot +7.4 dBm, but 71.5 mW at tt), and loads of 40 and 45 ohm with the 5 µm switch (tt 28.0% and 26.4%).
+The tt figures are attempt 2 (``runs/output/power/attempts/a2``) and the fast_cold figures of pa_full come from ``runs/output/power/pa_full_fast_cold``. The stress figures at fast_cold come from a run with the 1.2 nH secondary (``runs/output/power/stress_fast_cold_1p2``), whose drain swing is larger than that of 1.55 nH, and the first sizes gave 1.88 V and 0.71 V there.
 
 Slice matching
 --------------
 
-``benches/slices.sp`` switches each slice of one unit alone with both taps set, for seven carrier cycles each, with the other fourteen units held off at ``m=14``. It writes ``v(rfout)`` on a 2 ps grid to ``slices.txt`` and prints the segment boundaries (``t_start``, ``period``, ``cycles = 7``, ``settle = 2``). Slice 0 starts three cycles before its segment so that the primary's DC current has settled. Its window buffer is two inverters with the pmos 1.4 times the nmos, which keeps the windows between 101 and 116 ps at every corner.
+``benches/slices.sp`` switches each slice of one unit alone, first on its I tap with the Q taps low, then on its Q tap. Each slice holds its tap for three carrier cycles, and the last cycle is measured after two cycles of settling. Slice 7 also leads each pass for three cycles, so every slice starts after a neighbour that has conducted. The other fourteen units are held off at ``m=14`` on the far side of a 0 V probe, so the waveform is the unit's own drain current, which settles within a cycle or two of a tap change while the tank takes several. The bench writes ``i(vprobe)`` on a 2 ps grid and the segments of both passes to ``slices.seg``, and runs 20 ps past its last segment so that the linearized record covers it.
 
-Without mismatch the eight fundamentals agree within 0.09% at tt and 0.11% at slow_cold, which is the floor of the bench. With the kit's mismatch library at slow_cold, two seeds gave a largest deviation of 2.01% and 1.80% (1.15% and 1.32% rms), runs ``slices/run_mm1`` and ``run_mm2``. A DC estimate of a slice alone at slow_cold sums to 0.76% rms (cascode Vth 0.47%, cascode length 0.49%, switch Vth 0.28%, switch length 0.21%, run ``vth/sens``), so about half the variance comes from the switching itself. At that spread the 3% row over six samples per corner is at risk. The bench takes 62 CPU seconds at tt.
+``post::slices`` takes the complex fundamental of each slice. All segments share one time reference, so a slice that is late or early moves away from the others even at the same magnitude. Each slice is judged by its distance from the mean phasor of its pass, in percent of the mean's magnitude, and the figure is the worst over both passes. A slice 2.9 ps late and 2.5 % weak reads 2.50 % by magnitude and 4.69 % against the mean phasor (tests/test_slices.tcl).
+
+Without mismatch the eight slices agree within 0.06 % at tt and 0.27 % at slow_hot, which is the floor of the bench (scratch runs with ``--samples 0``, not kept). One run takes about 64 CPU seconds at tt.
+
+At slow_hot a single window makes a runt gate pulse (see doc/failures.rst), and mismatch acts mostly through the modulator. With the first sizes we drew mismatch on one device group at a time (``runs/output/match/study_slow_hot_first.txt``, seeds 1 to 3):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Group with mismatch
+     - First sizes
+     - This revision
+   * - cascode
+     - 1.2 to 1.8 %
+     - STUDYCAS
+   * - switch
+     - 1.5 to 3.5 %
+     - STUDYSW
+   * - modulator
+     - 20 to 33 %
+     - STUDYMOD
+
+SLICEFIGURES

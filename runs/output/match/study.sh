@@ -1,15 +1,9 @@
 #!/bin/sh
-# Group by group mismatch at one corner, seeds 1 to 3, two runs at a time: study.sh [CORNER]
-corner=${1:-slow_hot}
+# Group by group mismatch at one corner, one run at a time: study.sh CORNER SEED...
+corner=$1; shift
 for group in cascode switch modulator; do
-    for seed in 1 2 3; do
-        runs/output/match/group.sh $group $seed $corner &
-        [ $seed = 2 ] && wait
-    done
-    wait
-done
-for group in cascode switch modulator; do
-    for seed in 1 2 3; do
+    for seed in "$@"; do
+        runs/output/match/group.sh $group $seed $corner
         echo "$group seed $seed: $(grep '^deviation' build/match/${group}_${corner}_$seed/figures.txt | tr '\n' ' ')"
     done
 done
