@@ -42,7 +42,7 @@ The cascode has 30 µm² of gate for matching, and its W/L of 120 at L = 0.5 µm
 
 The modulator was made smaller to save power. Its window inputs went from 3 µm to 2 µm and its gate driver from 4 µm to 3 µm. In the tuning bench (``runs/output/power``) the 3 µm driver gives the same output power at slow_hot as the 4 µm one (+6.48 against +6.46 dBm, ``m_last3_sh`` and ``sh_w8p``) and takes 4.2 mW less at tt. The 2 µm window input costs about 0.14 dB at slow_hot with 98 ps windows and saves about 1.7 mW in the modulators and as much in the spines. We did not go down to 1.5 µm, which cost 0.4 dB at slow_hot (``cc5_sh``, ``c1_sh``). The window input sits on the top nmos of its NAND because it arrives last. The data devices stay at 3 µm, because with 1.5 µm the nmos stack left a 57 ps gate pulse at slow_hot (``m_dat15_sh``).
 
-The bias divider holds 0.9888 to 0.9891 of vdd over the four corners and draws 31 to 47 µA. The decoupling is about 35 times the cascodes' gate capacitance. pa_full starts with ``vcas`` at its no-load value, and the 310 pF recovers with a time constant near 100 ns, which is longer than the bench. The output power of pa_full therefore reads a few tenths of a dB pessimistic at the slow corners.
+The bias divider holds 0.9888 to 0.9891 of vdd over the four corners and draws 31 to 47 µA. The decoupling is about 35 times the cascodes' gate capacitance.
 
 Stack current and drain
 -----------------------
@@ -75,11 +75,11 @@ The stage does not run as a class-E switch at any corner. The table gives the dr
    * - slow_cold
      - 1.51 V
      - 0.24 V
-     - current source through the whole conduction, limited by the cascode
+     - The drain never falls below 0.24 V, so the stack carries a limited current through the whole conduction.
    * - slow_hot
      - 1.44 V
      - 0.34 V
-     - current source through the whole conduction, limited by the cascode and the switch
+     - as slow_cold, with the drain no lower than 0.34 V
 
 The figures come from the tuning bench with the sizes of this revision, runs ``final_tt``, ``final_fc``, ``final_sc`` and ``final_sh`` (schematic, windows from the bench buffer). There it gives +10.35 dBm and 29.2 % at tt, +11.6 dBm and 25.9 % at fast_cold, +8.0 dBm and 28.1 % at slow_cold with 101 ps windows, and +6.41 dBm and 22.6 % at slow_hot with 98.6 ps windows. Output power here is the fundamental at the load.
 
@@ -153,14 +153,12 @@ Benches
 
 pa_full runs quadgen, bias, the two ALI chains and the slices of fifteen units at ``m=15``, the match and the 50 ohm load, with each supply domain on its own source. The code passes four samples of (+15, +15), one zero sample with the old sign and four samples of (-15, -15), launched through the kit's flop on sclk as in the stress bench. Each sign is measured over the eight carrier cycles that end two cycles after the sclk edge of its last sample, which lie after the ramp of the ALI chains has settled and before the next load edge at every corner. ``post::pa_full`` takes the fundamental of ``v(rfout)`` over each window, so harmonics do not count, and prints the lower output power and efficiency and the higher DC power of the two signs (``pout_dbm``, ``efficiency_pct``, ``pdc_mw``).
 
-The bench starts with ``vcas`` at its no-load value, and the 310 pF recovers with a time constant near 100 ns. Every pa_full figure at the slow corners therefore reads a few tenths of a dB pessimistic.
-
 stress runs the same array with three samples of full code, a zero sample and four reversed samples, and prints the peak drain-source voltage of the cascodes and switches of one unit.
 
 Results
 -------
 
-All figures are from the schematic netlists. pa_full at the slow corners is dead until quadgen's windows reach the spines there, so the slow corners are shown from the tuning bench with bench windows of about 98 ps instead.
+All figures are from the schematic netlists. pa_full at the slow corners is dead until quadgen's windows reach the spines there, so the slow corners are shown from the tuning bench with bench windows of about 98 ps instead. pa_full starts with ``vcas`` at its no-load value, and the 310 pF recovers with a time constant near 100 ns, which is longer than the bench. Its output power therefore reads a few tenths of a dB pessimistic at the slow corners once they run.
 
 .. list-table::
    :header-rows: 1
@@ -206,9 +204,9 @@ Slice matching
 
 ``post::slices`` takes the complex fundamental of each slice. All segments share one time reference, so a slice that is late or early moves away from the others even at the same magnitude. Each slice is judged by its distance from the mean phasor of its pass, in percent of the mean's magnitude, and the figure is the worst over both passes. A slice 2.9 ps late and 2.5 % weak reads 2.50 % by magnitude and 4.69 % against the mean phasor (tests/test_slices.tcl).
 
-Without mismatch the eight slices agree within 0.06 % at tt and 0.27 % at slow_hot, which is the floor of the bench (scratch runs with ``--samples 0``, not kept). One run takes about 64 CPU seconds at tt.
+Without mismatch the eight slices agree within 0.06 % at tt and 0.27 % at slow_hot, which is the floor of the bench (a scratch run with ``--samples 0`` at tt, not kept, and ``group.sh none 1 slow_hot``). One run takes about 64 CPU seconds at tt.
 
-At slow_hot a single window makes a runt gate pulse (see doc/failures.rst), and mismatch acts mostly through the modulator. With the first sizes we drew mismatch on one device group at a time (``runs/output/match/study_slow_hot_first.txt``, seeds 1 to 3):
+At slow_hot a single window makes a runt gate pulse (see doc/failures.rst), and mismatch acts mostly through the modulator. We drew mismatch on one device group at a time at slow_hot, with the first sizes over seeds 1 to 3 (``runs/output/match/study_slow_hot_first.txt``) and with this revision over seeds 1 and 2 (``study_slow_hot.txt``). The other groups get ``mm_ok = 0``, which the kit's MOS subcircuits take as no mismatch draw.
 
 .. list-table::
    :header-rows: 1
@@ -219,12 +217,12 @@ At slow_hot a single window makes a runt gate pulse (see doc/failures.rst), and 
      - This revision
    * - cascode
      - 1.2 to 1.8 %
-     - STUDYCAS
+     - 1.0 to 1.7 %
    * - switch
      - 1.5 to 3.5 %
-     - STUDYSW
+     - 0.9 to 2.5 %
    * - modulator
      - 20 to 33 %
-     - STUDYMOD
+     - 11 to 12 %
 
 SLICEFIGURES
