@@ -1,10 +1,11 @@
 #!/bin/sh
 # Mismatch on one device group of the slices: group.sh GROUP SEED [CORNER]
-# GROUP is cascode, switch, modulator or all. The kit's MOS subcircuits draw
-# mismatch only where mm_ok is 1, so the other groups get mm_ok=0.
+# GROUP is cascode, switch, modulator, all or none. The kit's MOS subcircuits draw
+# mismatch only where mm_ok is 1, so the other groups get mm_ok=0. NETLIST may name
+# another slices netlist, and VARIANT a prefix for its folder.
 group=$1; seed=$2; corner=${3:-slow_hot}
 out=runs/output/match
-work=build/match/${group}_${corner}_$seed
+work=build/match/${VARIANT:+${VARIANT}_}${group}_${corner}_$seed
 mkdir -p $work
 case $group in
     cascode)   cascode=1; switch=0; modulator=0 ;;
@@ -17,7 +18,7 @@ esac
 sed -E -e "/^XM1 drain vcas mid/ s/\$/ mm_ok=$cascode/" \
        -e "/^XM2 mid g vss/ s/\$/ mm_ok=$switch/" \
        -e "/^XM[0-9]+ (a|a_mid|b|b_mid|g|g_mid) / s/\$/ mm_ok=$modulator/" \
-       build/netlist/slices.spice > $work/slices.spice
+       ${NETLIST:-build/netlist/slices.spice} > $work/slices.spice
 {
     echo "slices with mismatch on the $group group, seed $seed"
     echo ".include $PWD/$out/header_${corner}_mm.sp"
