@@ -225,4 +225,33 @@ At slow_hot a single window makes a runt gate pulse (see doc/failures.rst), and 
      - 20 to 33 %
      - 11 to 12 %
 
-SLICEFIGURES
+The same study at tt gives 0.83 % for the cascode alone, 0.48 % for the switch alone and 3.1 % for the modulator alone (seed 1, ``runs/output/match/variants.txt``). The modulator carries the spread at every corner we looked at, through the timing of its edges: at 0.75 % of fundamental per ps of window, 3 % is 4 ps between slices. At slow_hot a lighter driver helped and a heavier one hurt (9.7 % with a 2 µm driver, 15.6 % with a 6 µm pmos and 27 % with 4 µm devices, against 12.3 % for this revision). A 2 µm driver also saves 4.2 mW at tt, but gives +6.16 dBm at slow_hot with 98.8 ps windows (``d2_sh``), too close to the specification's +6 dBm, so it was not taken.
+
+The slices bench at each corner, with six mismatch samples of the sign-off (schematic, ``runs/output/match/slices_CORNER.txt``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - deviation_pct, six samples
+     - Samples above 3 %
+     - CPU per run
+   * - tt
+     - 2.39 to 4.44 %
+     - 4
+     - 45 s
+   * - fast_cold
+     - 1.82 to 3.35 %
+     - 3
+     - 46 s
+   * - slow_cold
+     - 5.57 to 9.82 %
+     - 6
+     - 39 s
+   * - slow_hot
+     - 6.08 to 13.92 %
+     - 6
+     - 39 s
+
+slice_match is not met at any corner. The first circuit read 2.80 % at tt and 5.12 % at slow_hot with both taps set and magnitudes alone, which hid the inner edges and the timing. Halving the modulator's timing spread would take about four times its gate area, which the DC power row cannot afford, so the next step is a change in how the gate pulse is timed rather than in sizes.
