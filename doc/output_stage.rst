@@ -40,7 +40,7 @@ Sizing
 
 The cascode has 30 µm² of gate for matching, and its W/L of 120 at L = 0.5 µm gives the current that the slow corners need. The switch length of 0.3 µm keeps the kit's 2 nm length draw at 0.7 %, and its width of 5 µm sets the output power at slow_hot (4 µm gave +5.8 dBm there). Neither changed in this revision.
 
-The modulator was made smaller to save power. Its window inputs went from 3 µm to 2 µm and its gate driver from 4 µm to 3 µm. In the tuning bench (``runs/output/power``) the 3 µm driver gives the same output power at slow_hot as the 4 µm one (+6.48 against +6.46 dBm, ``m_last3_sh`` and ``sh_w8p``) and takes 4.2 mW less at tt. The 2 µm window input costs about 0.14 dB at slow_hot with 98 ps windows and saves about 1.7 mW in the modulators and as much in the spines. We did not go down to 1.5 µm, which cost 0.4 dB at slow_hot (``cc5_sh``, ``c1_sh``). The window input sits on the top nmos of its NAND because it arrives last. The data devices stay at 3 µm, because with 1.5 µm the nmos stack left a 57 ps gate pulse at slow_hot (``m_dat15_sh``).
+The modulator was made smaller to save power. Its window inputs went from 3 µm to 2 µm and its gate driver from 4 µm to 3 µm. In the tuning bench (``runs/output/power``) the 3 µm driver gives the same output power at slow_hot as the 4 µm one (+6.48 against +6.46 dBm, ``m_last3_sh`` and ``sh_w8p``) and takes 4.2 mW less at tt. The 2 µm window input costs about 0.14 dB at slow_hot with 98 ps windows. At tt it saves 2.0 mW in the modulators and 3.6 mW in the bench's window buffers (``c3_tt`` against ``s1_tt``), and 1.5 mW in quadgen in pa_full. We did not go down to 1.5 µm, which cost 0.4 dB at slow_hot (``cc5_sh``, ``c1_sh``). The window input sits on the top nmos of its NAND because it arrives last. The data devices stay at 3 µm, because with 1.5 µm the nmos stack left a 57 ps gate pulse at slow_hot (``m_dat15_sh``).
 
 The bias divider holds 0.9888 to 0.9891 of vdd over the four corners and draws 31 to 47 µA. The decoupling is about 35 times the cascodes' gate capacitance.
 

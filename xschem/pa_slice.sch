@@ -16,7 +16,7 @@ N 20 -300 20 -130 {lab=drain}
 C {lab_pin.sym} 60 -100 0 1 {name=l1 sig_type=std_logic lab=vss}
 N 20 -100 60 -100 {lab=vss}
 T {cascode 60u / 0.5u, 12 fingers} 230 -190 0 0 0.25 0.25 {}
-T {sg13_hv holds the drain swing (up to 2.4 V at fast_cold)} 230 -165 0 0 0.2 0.2 {}
+T {sg13_hv holds the drain swing (2.5 V peak at fast_cold)} 230 -165 0 0 0.2 0.2 {}
 T {30 um2 of gate for matching, W/L for current at the slow corners} 230 -145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.3u w=5u ng=2 m='m' model=sg13_lv_nmos spiceprefix=X}
 N 20 -70 20 70 {lab=mid}
