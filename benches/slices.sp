@@ -7,8 +7,8 @@ slices: each slice of one unit switched alone, first on its I tap and then on it
 .param ti={0.95*tper+tlead} tq={ti+8*tseg+tlead}
 
 * window buffer
-* The pmos is only 1.4 times the nmos, which keeps the windows between 100 and
-* 116 ps wide at every corner (a ratio of two shrinks them to 78 ps at slow_cold).
+* The pmos is only 1.4 times the nmos, because a ratio of two shrinks the windows
+* to 78 ps at slow_cold.
 .subckt window_inv a y vdd vss wn=1u
 xp y a vdd vdd sg13_lv_pmos w={1.4*wn} l=0.13u ng={max(1, floor(wn/4u))}
 xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1, floor(wn/4u))}
