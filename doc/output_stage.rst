@@ -191,11 +191,11 @@ All figures are from the schematic netlists. pa_full at the slow corners is dead
      - +6.41 dBm, 22.6 % (98.6 ps)
    * - cascode and switch Vds, stress
      -
-     - 2.02 V and 0.70 V
+     - 1.90 V and 0.70 V
      -
      -
 
-The tt figures are attempt 2 (``runs/output/power/attempts/a2``) and the fast_cold figures of pa_full come from ``runs/output/power/pa_full_fast_cold``. The stress figures at fast_cold come from a run with the 1.2 nH secondary (``runs/output/power/stress_fast_cold_1p2``), whose drain swing is larger than that of 1.55 nH, and the first sizes gave 1.88 V and 0.71 V there.
+The tt figures are attempt 2 (``runs/output/power/attempts/a2``) and the fast_cold figures of pa_full come from ``runs/output/power/pa_full_fast_cold``. The stress figures come from ``runs/output/power/stress_fast_cold``. With the 1.2 nH secondary the cascode saw 2.02 V there (``stress_fast_cold_1p2``).
 
 Slice matching
 --------------
