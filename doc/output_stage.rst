@@ -190,12 +190,12 @@ All figures are from the schematic netlists. pa_full at the slow corners is dead
      - +8.0 dBm, 28.1 % (101 ps)
      - +6.41 dBm, 22.6 % (98.6 ps)
    * - cascode and switch Vds, stress
-     -
+     - 1.57 V and 0.60 V
      - 1.90 V and 0.70 V
      -
      -
 
-The tt figures are attempt 2 (``runs/output/power/attempts/a2``) and the fast_cold figures of pa_full come from ``runs/output/power/pa_full_fast_cold``. The stress figures come from ``runs/output/power/stress_fast_cold``. With the 1.2 nH secondary the cascode saw 2.02 V there (``stress_fast_cold_1p2``).
+The pa_full and stress figures come from ``runs/output/power/pa_full_tt``, ``pa_full_fast_cold``, ``stress_tt`` and ``stress_fast_cold``. pa_full and stress each take about 6 to 7 CPU minutes a run. With the 1.2 nH secondary the cascode saw 2.02 V there (``stress_fast_cold_1p2``).
 
 Slice matching
 --------------
