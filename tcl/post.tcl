@@ -77,47 +77,151 @@ proc post::say {name value} {
 
 # slices
 #
-# slices.txt: wrdata of time and one waveform (the drain current or v(rfout)).
-# slices.seg: one line "t_start period cycles settle". Slice k is switched
-# alone from t_start + k*cycles*period for cycles periods. Its first settle
-# periods are skipped and the rest is measured.
+# slices.txt: wrdata of time and one waveform (the unit's drain current).
+# slices.seg: one line "pass t_start period cycles settle" for each pass, i
+# and q. In a pass, slice k is switched alone on that tap from
+# t_start + k*cycles*period for cycles periods. Its first settle periods are
+# skipped and the rest is measured. All segments share one time reference, so
+# each slice is judged by the distance of its complex fundamental from the
+# mean phasor of its pass.
 #
-#   wrdata slices.txt v(rfout)
-#   echo "5n 4.1666667e-10 7 3" > slices.seg
+#   wrdata slices.txt i(vprobe)
+#   echo "i 1.65e-9 4.1666667e-10 4 1" > slices.seg
+#   echo "q 1.6e-8 4.1666667e-10 4 1" >> slices.seg
 
 proc post::slices {} {
-    set records [records slices.seg]
-    if {[llength $records] != 1} {
-        error "slices.seg must hold one line"
+    set passes [dict create]
+    foreach record [records slices.seg] {
+        lassign $record number line
+        fields slices.seg $number $line 5
+        lassign $line pass start period cycles settle
+        if {$pass ni {i q} || [dict exists $passes $pass]} {
+            error "slices.seg line $number: bad or repeated pass \"$pass\""
+        }
+        set start [value $start "slices.seg line $number t_start"]
+        set period [value $period "slices.seg line $number period"]
+        whole $cycles "slices.seg line $number cycles"
+        whole $settle "slices.seg line $number settle"
+        if {$period <= 0 || $settle >= $cycles} {
+            error "slices.seg line $number: needs a positive period and settle below cycles"
+        }
+        dict set passes $pass [list $start $period $cycles $settle]
     }
-    lassign [lindex $records 0] number line
-    fields slices.seg $number $line 4
-    lassign $line start period cycles settle
-    set start [value $start "slices.seg t_start"]
-    set period [value $period "slices.seg period"]
-    whole $cycles "slices.seg cycles"
-    whole $settle "slices.seg settle"
-    if {$period <= 0 || $settle >= $cycles} {
-        error "slices.seg: needs a positive period and settle below cycles"
+    foreach pass {i q} {
+        if {![dict exists $passes $pass]} {
+            error "slices.seg has no line for pass $pass"
+        }
     }
 
     lassign [waveform slices.txt] time values
-    set amplitudes {}
-    for {set k 0} {$k < 8} {incr k} {
-        set t0 [expr {$start + ($k * $cycles + $settle) * $period}]
-        set t1 [expr {$start + ($k + 1) * $cycles * $period}]
-        if {[catch {measure::phasor $time $values $t0 $t1 [expr {1.0 / $period}]} phasor]} {
-            error "slice $k: $phasor"
+    set worst 0.0
+    foreach pass {i q} {
+        lassign [dict get $passes $pass] start period cycles settle
+        set phasors {}
+        for {set k 0} {$k < 8} {incr k} {
+            set t0 [expr {$start + ($k * $cycles + $settle) * $period}]
+            set t1 [expr {$start + ($k + 1) * $cycles * $period}]
+            if {[catch {measure::phasor $time $values $t0 $t1 [expr {1.0 / $period}]} phasor]} {
+                error "pass $pass slice $k: $phasor"
+            }
+            lappend phasors $phasor
         }
-        lappend amplitudes [measure::amplitude $phasor]
+        set deviations [measure::phasor_deviations_pct $phasors]
+        set pass_worst [tcl::mathfunc::max {*}$deviations]
+        set worst [expr {max($worst, $pass_worst)}]
+        say deviation_${pass}_pct $pass_worst
+        set k 0
+        foreach deviation $deviations {
+            say slice${k}_${pass}_pct $deviation
+            incr k
+        }
+    }
+    say deviation_pct $worst
+}
+
+# pa_full
+#
+# pa_full.txt: wrdata of time and v(rfout).
+# pa_full.seg: a line "load R" with the load in ohm, and one line per sign,
+# "pos t0 t1 pvddpa_mw pvdd_mw" and "neg ...", with a window of whole carrier
+# periods and the mean power of each supply over it. The output power is that
+# of the fundamental at the load, so harmonics do not count. The lower power
+# and efficiency and the higher DC power of the two signs are the figures.
+#
+#   wrdata pa_full.txt v(rfout)
+#   echo "load 50" > pa_full.seg
+#   echo "pos 1.05e-8 1.38e-8 32.1 60.2" >> pa_full.seg
+#   echo "neg 2.38e-8 2.72e-8 32.4 60.5" >> pa_full.seg
+
+proc post::pa_full {} {
+    variable carrier
+    set load ""
+    set signs [dict create]
+    foreach record [records pa_full.seg] {
+        lassign $record number line
+        set key [lindex $line 0]
+        if {$key eq "load"} {
+            fields pa_full.seg $number $line 2
+            if {$load ne ""} {
+                error "pa_full.seg line $number: a second load line"
+            }
+            set load [value [lindex $line 1] "pa_full.seg line $number load"]
+            if {$load <= 0} {
+                error "pa_full.seg line $number: load $load is not positive"
+            }
+            continue
+        }
+        fields pa_full.seg $number $line 5
+        if {$key ni {pos neg} || [dict exists $signs $key]} {
+            error "pa_full.seg line $number: bad or repeated sign \"$key\""
+        }
+        set window {}
+        foreach text [lrange $line 1 2] what {t0 t1} {
+            lappend window [value $text "pa_full.seg line $number $what"]
+        }
+        set pvddpa [value [lindex $line 3] "pa_full.seg line $number pvddpa_mw"]
+        set pvdd [value [lindex $line 4] "pa_full.seg line $number pvdd_mw"]
+        if {$pvddpa <= 0 || $pvdd < 0} {
+            error "pa_full.seg line $number: supply power must be positive"
+        }
+        dict set signs $key [list $window $pvddpa $pvdd]
+    }
+    if {$load eq ""} {
+        error "pa_full.seg has no load line"
+    }
+    foreach sign {pos neg} {
+        if {![dict exists $signs $sign]} {
+            error "pa_full.seg has no line for sign $sign"
+        }
     }
 
-    say deviation_pct [measure::deviation_pct $amplitudes]
-    set k 0
-    foreach deviation [measure::deviations_pct $amplitudes] {
-        say slice${k}_pct $deviation
-        incr k
+    lassign [waveform pa_full.txt] time values
+    set pouts {}
+    set efficiencies {}
+    set pdcs {}
+    foreach sign {pos neg} {
+        lassign [dict get $signs $sign] window pvddpa pvdd
+        if {[catch {measure::phasor $time $values {*}$window $carrier} phasor]} {
+            error "sign $sign: $phasor"
+        }
+        set amplitude [measure::amplitude $phasor]
+        if {$amplitude == 0} {
+            error "sign $sign: no output at the carrier"
+        }
+        set pout_mw [expr {1e3 * $amplitude ** 2 / (2.0 * $load)}]
+        set pout_dbm [expr {10.0 * log10($pout_mw)}]
+        set efficiency [expr {100.0 * $pout_mw / $pvddpa}]
+        set pdc [expr {$pvddpa + $pvdd}]
+        say pout_${sign}_dbm $pout_dbm
+        say efficiency_${sign}_pct $efficiency
+        say pdc_${sign}_mw $pdc
+        lappend pouts $pout_dbm
+        lappend efficiencies $efficiency
+        lappend pdcs $pdc
     }
+    say pout_dbm [tcl::mathfunc::min {*}$pouts]
+    say efficiency_pct [tcl::mathfunc::min {*}$efficiencies]
+    say pdc_mw [tcl::mathfunc::max {*}$pdcs]
 }
 
 # function
@@ -304,8 +408,8 @@ proc post::top {} {
 proc post::main {arguments} {
     global env
     variable folder
-    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {slices function ali_step top}} {
-        error "usage: tclsh tcl/post.tcl slices|function|ali_step|top"
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {slices pa_full function ali_step top}} {
+        error "usage: tclsh tcl/post.tcl slices|pa_full|function|ali_step|top"
     }
     if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
         error "SIGNOFF_DIR is not set"
