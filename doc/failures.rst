@@ -96,7 +96,7 @@ In the first form of the I-alone and Q-alone slices bench, slice 0 of each pass 
 Single windows at slow_hot
 --------------------------
 
-With one slice switched on its I tap or its Q tap alone, the gate pulse from one 100 ps window reached only 0.92 V (I) and 0.77 V (Q) of the 1.08 V supply at slow_hot, and the slice's current settled over several cycles (runs/output/match, probe runs not kept). The gate driver charges about 30 fF of switch gate and drain through a 4 um pmos, whose time constant at slow_hot is a good part of the window. Mismatch then acts through the modulator's edges: with mismatch drawn on the modulator alone the slice deviation was 20 to 33 % at slow_hot, against 1.2 to 1.8 % for the cascode alone and 1.5 to 3.5 % for the switch alone (runs/output/match/study_slow_hot_first.txt). Full code hides this, because the I and Q windows join into one gate pulse. Smaller window inputs (2 um) and a 3 um driver lighten nodes a, b and the spines. The slice's fundamental at slow_hot is now about 116 uA on I and 92 uA on Q without mismatch (runs/output/match/group.sh none 1 slow_hot), where a 6 um driver pmos with 3 um window inputs gave 87 and 51 uA in a scratch run that was not kept, and the modulator alone now gives 12.3 % (runs/output/match/study_slow_hot.txt). The gate pulse is still not full height, and slice_match stays open at every corner (doc/output_stage.rst).
+With one slice switched on its I tap or its Q tap alone, the gate pulse from one 100 ps window reached only 0.92 V (I) and 0.77 V (Q) of the 1.08 V supply at slow_hot, and the slice's current settled over several cycles (runs/output/match, probe runs not kept). The gate driver charges about 30 fF of switch gate and drain through a 4 um pmos, whose time constant at slow_hot is a good part of the window. Mismatch then acts through the modulator's edges: with mismatch drawn on the modulator alone the slice deviation was 20 to 33 % at slow_hot, against 1.2 to 1.8 % for the cascode alone and 1.5 to 3.5 % for the switch alone (runs/output/match/study_slow_hot_first.txt). Full code hides this, because the I and Q windows join into one gate pulse. Smaller window inputs (2 um) and a 3 um driver lighten nodes a, b and the spines. The slice's fundamental at slow_hot is now about 116 uA on I and 92 uA on Q without mismatch (tclsh runs/output/match/group.tcl group none 1 slow_hot), where a 6 um driver pmos with 3 um window inputs gave 87 and 51 uA in a scratch run that was not kept, and the modulator alone now gives 12.3 % (runs/output/match/study_slow_hot.txt). The gate pulse is still not full height, and slice_match stays open at every corner (doc/output_stage.rst).
 
 Drain efficiency at fast_cold with a higher drain resistance
 ------------------------------------------------------------

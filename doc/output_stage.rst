@@ -204,7 +204,7 @@ Slice matching
 
 ``post::slices`` takes the complex fundamental of each slice. All segments share one time reference, so a slice that is late or early moves away from the others even at the same magnitude. Each slice is judged by its distance from the mean phasor of its pass, in percent of the mean's magnitude, and the figure is the worst over both passes. A slice 2.9 ps late and 2.5 % weak reads 2.50 % by magnitude and 4.69 % against the mean phasor (tests/test_slices.tcl).
 
-Without mismatch the eight slices agree within 0.06 % at tt and 0.27 % at slow_hot, which is the floor of the bench (a scratch run with ``--samples 0`` at tt, not kept, and ``group.sh none 1 slow_hot``). One run takes about 64 CPU seconds at tt.
+Without mismatch the eight slices agree within 0.06 % at tt and 0.27 % at slow_hot, which is the floor of the bench (a scratch run with ``--samples 0`` at tt, not kept, and ``tclsh runs/output/match/group.tcl group none 1 slow_hot``). One run takes about 64 CPU seconds at tt.
 
 At slow_hot a single window makes a runt gate pulse (see doc/failures.rst), and mismatch acts mostly through the modulator. We drew mismatch on one device group at a time at slow_hot, with the first sizes over seeds 1 to 3 (``runs/output/match/study_slow_hot_first.txt``) and with this revision over seeds 1 and 2 (``study_slow_hot.txt``). The other groups get ``mm_ok = 0``, which the kit's MOS subcircuits take as no mismatch draw.
 

@@ -6,6 +6,6 @@ runs/clocking holds the quadgen, ali_chain and tspc_dff runs that doc/clocking.r
 
 runs/output holds the output-stage runs that doc/output_stage.rst cites. The slice deviations of slices/run_mm1 and run_mm2 were computed from their waveforms by a scratch script, which is not kept; the signed-off slice figures come from benches/slices.sp and tcl/post.tcl.
 
-runs/output/power holds the tuning runs of the output stage for DC power and the load. tune.sp is fifteen units at full code as one modulator and one slice at m = 120, with sizes and the match as parameters, and tune.sh writes a deck for one corner with its overrides (NAME.sp) and keeps its printed lines (NAME.txt). Windows come from a bench buffer on its own supply (pclk_mw), and wadd widens the source pulse so that the window at the modulator input (ckw) can be set near 98 ps at the slow corners. pout_dbm is the fundamental at the load and ptot_dbm the total power. pa_full_split_tt is the signoff deck of pa_full at tt with the first sizes, which measured the supply split; the netlists it included (cells.spice) are those of the commit that added it and are not kept.
+runs/output/power holds the tuning runs of the output stage for DC power and the load. tune.sp is fifteen units at full code as one modulator and one slice at m = 120, with sizes and the match as parameters. `tclsh runs/output/power/tune.tcl CORNER NAME [param=value ...]` runs it at one corner with its overrides in build/tune and keeps the printed lines as NAME.txt, whose first line names the corner and the overrides. A run made at several corners keeps one deck (NAME.sp, with header_CORNER in place of the corner) and one NAME_CORNER.txt for each corner, headed the same way; the runs made before tune.tcl existed were gathered so. Windows come from a bench buffer on its own supply (pclk_mw), and wadd widens the source pulse so that the window at the modulator input (ckw) can be set near 98 ps at the slow corners. pout_dbm is the fundamental at the load and ptot_dbm the total power. pa_full_split_tt is the signoff deck of pa_full at tt with the first sizes, which measured the supply split; the netlists it included (cells.spice) are those of the commit that added it and are not kept.
 
-runs/output/match holds the group-by-group mismatch runs of the slices bench. group.sh copies the slices netlist with mm_ok = 0 on every device outside the chosen group (the kit's MOS subcircuits draw mismatch only where mm_ok is 1), loads the kit's mismatch libraries with a fixed seed, runs benches/slices.sp and post::slices, and keeps the figures under build/match. study.sh runs the three groups over seeds 1 to 3, and its printed lines are kept here.
+runs/output/match holds the group-by-group mismatch runs of the slices bench. `tclsh runs/output/match/group.tcl group GROUP SEED CORNER` copies the slices netlist with mm_ok = 0 on every device outside the chosen group (the kit's MOS subcircuits draw mismatch only where mm_ok is 1), loads the kit's mismatch libraries with a fixed seed, runs benches/slices.sp and post::slices, and keeps the figures under build/match. `group.tcl study CORNER SEED ...` runs the three groups over the seeds, and `group.tcl variants` runs the modulator variants of variants.txt; their printed lines are kept here.
