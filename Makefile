@@ -54,7 +54,7 @@ build/layout/slices.gds: layout/slices.tcl
 # merged into one device each, so the benches run at about the schematic's
 # device count
 build/layout/slices.spice: build/layout/slices.gds $(NETLIST)/slices.spice layout/merge_fingers.tcl
-	signoff extract signoff/slices.toml slices
+	signoff extract -D extracted= signoff/slices.toml slices
 	tclsh layout/merge_fingers.tcl build/extracted/slices.spice $@
 
 plots: build/layout/slices.gds
