@@ -67,3 +67,73 @@ The plan was reviewed before design work started, by readings that hunted for or
      - voids function
      - The function bench adds (4, 11). It stays out of the rotations' error figure, and the project's row function_pair holds the angle from the phasor of (11, 4) to that of (4, 11) at 25 degrees or more (50 for a linear array, 0 for a saturated one). Judging (4, 11) and a low code against the model's phasors waits for the model.
      - ``function`` at every corner (function_pair); measurement tests post-function-3.1 to 3.4 include a saturated array. The model comparison stands in ``signoff/pending``.
+
+Second reading, after the first circuit
+---------------------------------------
+
+The plan was read again once the first circuit had run at every corner, and its benches and measurement procedures were read against the locked rows. Each case below was worked on the recorded runs or on made-up records with the project's own procedures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - The DC power split of the revised plan did not add up. The first circuit's own terms were about 98 mW at tt against 80 mW.
+     - blocks dc_power
+     - pa_full measures the split on a supply for each domain, and each saving is recorded as an attempt.
+     - ``pa_full`` prints the power of vddpa, quadgen, the modulators, the chains and the bias for each sign. The attempts are kept in runs/output/power/attempts, and the row stands in ``signoff/pending`` with its best figure.
+   * - R10
+     - A 90 ps window and 10 ps of pair skew cost about 1.2 dB at slow_hot and about 7 % of phasor error.
+     - blocks pout at slow_hot
+     - The window at the modulator input is 98 ps or more at every corner, and the four agree within 3 ps.
+     - ``windows`` at every corner (window_width, window_agreement, window_rail); the crossings run at sf and fs (runs/crossings).
+   * - R11
+     - Sign flops on the load edge flip the windows one window after tap 0 has risen, so the first window after a zero sample has the old polarity or a runt.
+     - costs margin
+     - The sign flops take the sign one ALI step before the load edge.
+     - ``ali_step`` leaves a zero sample with the other sign and prints the polarity of its first window and the turn-on cycle of slice 0; sign_edge and load_edge at both speeds and every corner.
+   * - R12
+     - At fs = 150 MHz the chains are flushed only eight steps after the first load edge, so turn-ons timed from a fixed cycle could count slices 6 and 7 early.
+     - voids ali_steps_150
+     - Every turn-on is timed from its step's own load edge.
+     - ``ali_step`` at both speeds and every corner (ali_steps_150, ali_steps_300).
+   * - R13
+     - ali_step spends its time in its unit instances and its tolerance, not in the drain, so the CPU plan did not close.
+     - costs margin
+     - At most 190 CPU minutes in all and 10 in one run, benches at the default tolerance.
+     - The README gives the CPU minutes of each bench from the clean-clone run.
+   * - M1
+     - pa_full held both signs positive, so W2 and W3 never carried the array in pout, drain_efficiency or dc_power, and pout counted harmonics.
+     - a row passes on a wrong circuit
+     - pa_full runs full code with both signs through a zero sample, prints the lower power and efficiency and the higher DC power, and takes pout from the fundamental at the load.
+     - ``pa_full`` at every corner; ``tests/test_pa_full.tcl`` (both sign orders, harmonics that must not count, a truncated record).
+   * - M2
+     - The slice deviation compared magnitudes only, so a slice 2.9 ps late and 2.5 % weak read 2.50 %.
+     - a row passes on a wrong circuit
+     - Each slice's complex fundamental is judged against the mean phasor.
+     - ``slices`` at every corner; ``tests/test_slices.tcl`` reads that slice as 4.69 %.
+   * - M3
+     - With both taps set one gate pulse spanned W0 and W1, so an I NAND that released late was never seen.
+     - a row passes on a wrong circuit
+     - Each slice is switched on its I tap alone and then on its Q tap alone, and the worse of the two is reported.
+     - ``slices`` at every corner, and the drawn row in ``signoff/slices.toml``.
+   * - M4
+     - function_pair had only a lower bound, so units dead in both paths read (11, 4) as (7, 0) and passed at 90 degrees.
+     - a row passes on a wrong circuit
+     - The row holds the angle between 25 and 55 degrees. A decode one low in both paths (56.6 degrees) is caught too.
+     - ``function`` at every corner (function_pair).
+   * - M5
+     - The function measurement took I - jQ as ideal because the circuit gave it, so a spectrally inverted transmitter passed.
+     - a row passes on a wrong circuit or fails a right one
+     - The I/Q sense is written once, in the README and in ``measure::ideal_phasor`` and ``measure::wanted_offset``, and the function measurement and its test waveforms are derived from it.
+     - tests sense-1.1, sense-1.2 (a baseband tone lands at the wanted offset and not at its image) and post-function-4.1 (a transmitter of the other sense fails).
+   * - M6
+     - No bench instantiated the nipali subcircuit, so a wiring slip in it was seen by no row.
+     - a row passes on a wrong circuit
+     - A short bench of the whole top at full code.
+     - ``top`` at tt (top_pout, top_units_i, top_units_q).
