@@ -36,10 +36,10 @@ rbits_b_q bits_b_q therm_b_q 50
 rbits_sign_i bits_sign_i sign_i 50
 rbits_sign_q bits_sign_q sign_q 50
 
-xfront lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q vcas drain vdd 0 front
-xgroup_a therm_a_i therm_a_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=4
-xgroup_b therm_b_i therm_b_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=7
-xoff 0 0 cka_i cka_q cki ckq vcas drain vdd 0 unit m=4
+xfront lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q ckl_i ckl_q vcas drain vdd 0 front
+xgroup_a therm_a_i therm_a_q ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=4
+xgroup_b therm_b_i therm_b_q ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=7
+xoff 0 0 ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=4
 xmatch drain vddpa rfout 0 match
 rload rfout 0 50
 

@@ -21,8 +21,8 @@ rtherm_i therm_source therm_i 50
 rtherm_q therm_source therm_q 50
 
 * fifteen units holding one code switch alike
-xfront lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q vcas drain vdd 0 front
-xunits therm_i therm_q cka_i cka_q cki ckq vcas array vdd 0 unit m=15
+xfront lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q ckl_i ckl_q vcas drain vdd 0 front
+xunits therm_i therm_q ckl_i ckl_q cka_i cka_q cki ckq vcas array vdd 0 unit m=15
 vprobe drain array 0
 xmatch drain vddpa rfout 0 match
 rload rfout 0 50

@@ -30,8 +30,8 @@ xlaunch_q d_therm sclk therm_q vdd 0 launch
 xlaunch_sign_i d_sign sclk sign_i vdd 0 launch
 xlaunch_sign_q d_sign sclk sign_q vdd 0 launch
 
-xfront lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q vcas drain vdd 0 front
-xunits therm_i therm_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=15
+xfront lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q ckl_i ckl_q vcas drain vdd 0 front
+xunits therm_i therm_q ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=15
 xmatch drain vddpa rfout 0 match
 rload rfout 0 50
 

@@ -11,9 +11,12 @@ B 4 -40 -40 40 40 {}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=d dir=in}
 L 4 -60 -20 -40 -20 {}
 T {d} -37 -26 0 0 0.15 0.15 {}
-B 5 -62.5 17.5 -57.5 22.5 {name=ck dir=in}
+B 5 -62.5 -2.5 -57.5 2.5 {name=ckl dir=in}
+L 4 -60 0 -40 0 {}
+T {ckl} -37 -6 0 0 0.15 0.15 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=cka dir=in}
 L 4 -60 20 -40 20 {}
-T {ck} -37 14 0 0 0.15 0.15 {}
+T {cka} -37 14 0 0 0.15 0.15 {}
 B 5 57.5 -2.5 62.5 2.5 {name=q[7:0] dir=out}
 L 4 40 0 60 0 {}
 T {q[7:0]} 37 -6 0 1 0.15 0.15 {}

@@ -1,0 +1,224 @@
+#!/usr/bin/env tclsh
+# Writes xschem/quadgen.sch from the gate list below: tclsh xschem/quadgen_gen.tcl
+# quadgen.sch is generated, so sizes and nets are changed here.
+
+set here [file dirname [file normalize [info script]]]
+
+# Pin offsets of the gate symbols
+set pins(inv)      {a {-60 0} y {60 0} vdd {0 -80} vss {0 80}}
+set pins(nand2)    {a {-60 -20} b {-60 20} y {60 0} vdd {0 -80} vss {0 80}}
+set pins(nor2)     {a {-60 -20} b {-60 20} y {60 0} vdd {0 -80} vss {0 80}}
+set pins(tinv)     {a {-60 -40} en {-60 0} enb {-60 40} y {60 0} vdd {0 -100} vss {0 100}}
+set pins(tspc_dff) {d {-60 -20} ck {-60 20} q {60 0} vdd {0 -60} vss {0 60}}
+
+set lines {}
+set label 0
+
+proc emit {text} {
+    global lines
+    lappend lines $text
+}
+
+proc note {x y text {size 0.2}} {
+    emit "T {$text} $x $y 0 0 $size $size {}"
+}
+
+# One gate: cell, name, position, sizes (wn wp ng, or {} for a flop),
+# nets in the order of the cell's signal pins, and the reason for its size
+proc gate {cell name x y sizes nets reason} {
+    global pins label
+    set attributes "name=x$name"
+    if {$sizes ne ""} {
+        lassign $sizes wn wp ng
+        append attributes " wn=${wn}u wp=${wp}u ng=$ng"
+    }
+    append attributes " m='m'"
+    emit "C {$cell.sym} $x $y 0 0 {$attributes}"
+    set signals [lsearch -all -inline -not -regexp [dict keys $pins($cell)] {^vdd$|^vss$}]
+    foreach pin [concat $signals {vdd vss}] net [concat $nets {vdd vss}] {
+        lassign [dict get $pins($cell) $pin] dx dy
+        set flip [expr {$dx > 0 ? 2 : 0}]
+        emit "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] $flip 0 {name=l[incr label] lab=$net}"
+    }
+    if {$reason ne ""} {
+        note [expr {$x - 60}] [expr {$y + 110}] $reason 0.16
+    }
+}
+
+# Sizes in um (wn wp fingers), L = 0.13 um throughout
+set size(split_first)       {6 14 1}
+set size(split_last)        {10 24 2}
+set size(split_single)      {10 32 2}
+set size(mux)               {12 28 2}
+set size(mux_short)         {12 28 2}
+set size(mux_close)         {12 28 2}
+set size(phase_small)       {12 24 2}
+set size(phase_small_close) {12 20 2}
+set size(phase_large)       {28 56 4}
+set size(phase_large_close) {14 56 4}
+set size(phase_short)       {50 24 4}
+set size(window)            {120 110 12}
+set size(spine)             {150 300 30}
+set size(tap_first)         {8 16 2}
+set size(tap_second)        {14 28 2}
+set size(gate)              {8 8 1}
+set size(cka_1)             {6 12 1}
+set size(cka_2)             {18 36 4}
+set size(cka_3)             {50 100 10}
+set size(ckl_1)             {6 12 1}
+set size(ckl_2)             {6 12 1}
+set size(ckl_3)             {14 28 2}
+set size(cks)               {2 4 1}
+set size(logic)             {1 2 1}
+set size(logic_nor)         {2 6 1}
+set size(latch_i)           {6 12 1}
+set size(latch_q)           {6 12 1}
+set size(latch_out)         {8 16 2}
+set size(keeper)            {1 2 1}
+set size(select)            {4 8 1}
+
+# Ports
+set y -200
+foreach {kind port} {ipin lo_i ipin lo_q ipin sclk ipin fsel ipin sign_i ipin sign_q
+                     opin ck_i opin ck_q opin cka_i opin cka_q opin ckl_i opin ckl_q
+                     iopin vdd iopin vss} {
+    emit "C {$kind.sym} -600 $y 0 0 {name=p[incr label] lab=$port}"
+    incr y 40
+}
+
+# LO splitters
+# t keeps the LO polarity after two inverters and c inverts it in one. The
+# last stage of each side has the same size, so t and c have the same edges.
+note 0 -300 "LO splitters: t keeps the LO polarity, c inverts it" 0.3
+set y 0
+foreach path {i q} {
+    gate inv split_first_$path 0 $y $size(split_first) [list lo_$path lo_${path}_n] "t side, first stage"
+    gate inv split_second_$path 300 $y $size(split_last) [list lo_${path}_n lo_${path}_t] "two muxes and a tap"
+    gate inv split_single_$path 300 [expr {$y + 200}] $size(split_single) [list lo_$path lo_${path}_c] "c side, one stage, pmos trimmed so W1 matches W3"
+    incr y 450
+}
+
+# Sign selection on the 50% phases
+# Both phases of a window come from the same splitter side (t or c), so a
+# delay difference between t and c moves both edges of the window alike.
+# The I closing phase is lo_q inverted, so its path has one inversion fewer.
+note 1000 -300 "sign selection: tristate muxes, 50% phases only" 0.3
+set y 0
+foreach {out pos neg sign stages} {
+    open_i  lo_i_c lo_i_t i 3
+    close_i lo_q_c lo_q_t i 2
+    open_q  lo_q_c lo_q_t q 3
+    close_q lo_i_c lo_i_t q 3
+} {
+    set kind [expr {$out eq "close_q" ? "_close" : ""}]
+    if {$stages == 2} {
+        set kind _short
+    }
+    gate tinv mux_pos_$out 1000 $y $size(mux$kind) [list $pos pos_$sign neg_$sign mux_$out] "selects for a positive sign"
+    gate tinv mux_neg_$out 1000 [expr {$y + 250}] $size(mux$kind) [list $neg neg_$sign pos_$sign mux_$out] "selects for a negative sign"
+    if {$stages == 3} {
+        gate inv phase_small_$out 1300 $y $size(phase_small$kind) [list mux_$out phase_${out}_n] "taper of three"
+        gate inv phase_large_$out 1600 $y $size(phase_large$kind) [list phase_${out}_n phase_$out] "drives one window gate input"
+    } else {
+        gate inv phase_large_$out 1600 $y $size(phase_short) [list mux_$out phase_$out] "strong pull-down, so the I window closes in time"
+    }
+    incr y 550
+}
+
+# Windows: the 25% pulse exists only between the window NAND2 and the spine
+note 1950 -300 "windows: NAND2 of the two phases, then the spine driver" 0.3
+set y 0
+foreach {path spine} {i ck_i q ck_q} {
+    gate nand2 window_$path 2000 $y $size(window) [list phase_open_$path phase_close_$path window_${path}_n] "opening phase on the input next to y"
+    gate inv spine_$path 2300 $y $size(spine) [list window_${path}_n $spine] "120 window inputs and 100 fF of wire"
+    incr y 1100
+}
+
+# Clock taps from the splitters
+# Every splitter output drives one tap inverter, so all four see the same load.
+# The strobe flops are clocked from lo_q_c, two stages ahead of k90, so that
+# their outputs settle early in the low phase of k90 at slow_hot.
+note 0 1000 "clock taps: k90 and k180 feed the chain clock gates" 0.3
+gate inv tap_first_q 0 1100 $size(tap_first) {lo_q_t k270} "one tap on each splitter output"
+gate inv tap_second_q 300 1100 $size(tap_second) {k270 k90} "three gates and the latches"
+gate inv tap_first_i 0 1300 $size(tap_first) {lo_i_c k0} "one tap on each splitter output"
+gate inv tap_second_i 300 1300 $size(tap_second) {k0 k180} "three gates and the latches"
+
+gate inv flop_clock 0 1500 $size(tap_first) {lo_q_c ck90} "seven flop clocks, two stages ahead of k90"
+gate inv dummy_first_i 0 1700 $size(tap_first) {lo_i_t dummy_i} "dummy tap on lo_i_t"
+gate inv dummy_second_i 300 1700 $size(tap_first) {dummy_i dummy_i_n} "load of the dummy"
+
+# Chain clock gates: cka every enabled cycle, ckl on the load cycle, cks on the sign cycle
+note 1000 2200 "chain clock gates and drivers, the ckl drivers are scaled to the same delay" 0.3
+set y 2300
+foreach {path clock} {i k90 q k180} {
+    foreach kind {cka ckl} {
+        gate nand2 gate_${kind}_$path 1000 $y $size(gate) [list $clock en${kind}_$path ${kind}_${path}_g] "like the other chain gate"
+        gate inv ${kind}_1_$path 1300 $y $size(${kind}_1) [list ${kind}_${path}_g ${kind}_${path}_1] ""
+        gate inv ${kind}_2_$path 1600 $y $size(${kind}_2) [list ${kind}_${path}_1 ${kind}_${path}_2] ""
+        gate inv ${kind}_3_$path 1900 $y $size(${kind}_3) [list ${kind}_${path}_2 ${kind}_$path] [expr {$kind eq "cka" ? "105 flop clocks and wire" : "15 flop clocks and wire"}]
+        incr y 250
+    }
+    gate nand2 gate_cks_$path 1000 $y $size(gate) [list $clock encks_$path cks_${path}_g] "like the chain gates"
+    gate inv cks_$path 1300 $y $size(cks) [list cks_${path}_g cks_$path] "one flop clock"
+    incr y 300
+}
+
+# Sample clock detection and strobes, all flops on ck90
+# r1 is sclk sampled once. cycle1 is high in the first cycle after sclk rose,
+# and strobe_2 and strobe_3 shift it on, so each strobe lasts exactly one
+# cycle. Every flop input is at most two gates from a flop output, which
+# leaves the whole low phase of ck90 to the enable latches at slow_hot.
+note 0 3800 "sclk detection, divider and strobes, flops on ck90" 0.3
+gate inv sclk_n 0 3900 $size(logic) {sclk sclk_n} ""
+gate tspc_dff sample 300 3900 {} {sclk ck90 r1} "sclk sampled"
+gate nor2 first 600 3900 $size(logic_nor) {sclk_n r1 first_next} "sclk high, not yet sampled"
+gate tspc_dff cycle1_flop 900 3900 {} {first_next ck90 cycle1} "high in cycle 1"
+gate tspc_dff strobe_2 1200 3900 {} {cycle1 ck90 sign_strobe} "cycle 2, sign edge"
+gate tspc_dff strobe_3 1500 3900 {} {sign_strobe ck90 strobe3} "cycle 3"
+gate tspc_dff fsel_flop 0 4200 {} {fsel ck90 fsel_r} "fsel retimed"
+gate inv fsel_n 300 4200 $size(logic) {fsel_r fsel_rn} ""
+gate nand2 load_fast 600 4200 $size(logic) {sign_strobe fsel_r load_fast_n} ""
+gate nand2 load_slow 900 4200 $size(logic) {strobe3 fsel_rn load_slow_n} ""
+gate nand2 load_select 1200 4200 $size(logic) {load_fast_n load_slow_n load_next} ""
+gate tspc_dff load_flop 1500 4200 {} {load_next ck90 load} "cycle 3 at fsel = 1, 4 at fsel = 0"
+gate nor2 divider_hold 600 4500 $size(logic_nor) {fsel_r cycle1 divider_hold} "neither fsel nor cycle 1"
+gate nand2 divider_next 900 4500 $size(logic) {enable divider_hold enable_next} "toggles unless held"
+gate tspc_dff divider 1200 4500 {} {enable_next ck90 enable} "divide-by-two, set in cycle 2"
+
+# Clock-gate latches, transparent while their gate clock is low, so that an
+# enable never changes while its gate passes a pulse. They open on k270 and
+# k0, which fall one stage before k90 and k180 rise. The Q latches take the
+# I enables, which hold still from 90 to 270 degrees, around their own
+# closing edge at 180 degrees.
+note 1600 3800 "enable latches: I while k90 is low, Q while k180 is low, Q after I" 0.3
+set y 3900
+foreach {path open shut} {i k270 k90 q k0 k180} {
+    foreach {input kind} {enable cka load ckl sign_strobe cks} {
+        set output en${kind}_$path
+        if {$path eq "q"} {
+            set input en${kind}_i
+        }
+        gate tinv latch_in_$output 1600 $y $size(latch_$path) [list $input $open $shut ${output}_n] ""
+        gate inv latch_out_$output 1900 $y $size(latch_out) [list ${output}_n $output] "drives one gate"
+        gate tinv latch_hold_$output 2200 $y $size(keeper) [list $output $shut $open ${output}_n] "keeper"
+        incr y 250
+    }
+}
+
+# Sign flops, one ALI step before the load edge
+note 2600 3800 "sign flops and select buffers" 0.3
+set y 3900
+foreach path {i q} {
+    gate tspc_dff sign_flop_$path 2600 $y {} [list sign_$path cks_$path sign_${path}_r] "clocked one step before ckl_$path"
+    gate inv select_pos_$path 2900 $y $size(select) [list sign_${path}_r pos_$path] "enables of four muxes"
+    gate inv select_neg_$path 3200 $y $size(select) [list pos_$path neg_$path] "enables of four muxes"
+    incr y 250
+}
+
+note -600 -400 "Drawn by xschem/quadgen_gen.tcl, edit the script and rerun it" 0.3
+
+set channel [open [file join $here quadgen.sch] w]
+puts $channel "v {xschem version=3.4.8RC file_version=1.3}\nG {}\nK {}\nV {}\nS {}\nE {}"
+puts $channel [join $lines \n]
+close $channel
