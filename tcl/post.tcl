@@ -225,30 +225,38 @@ proc post::function {} {
 
 # ali_step
 #
-# ali_step.seg: one line per path, "path stride period t0 ... t7", with path
-# i or q, stride 2 at fs = 150 MHz and 1 at 300 MHz, and the first turn-on
-# time of sub-switches 0..7 (nan for one that never turned on).
+# ali_step.seg: one line per stepping path and step, "path stride period
+# t0 ... t7", with path i or q, stride 2 at fs = 150 MHz and 1 at 300 MHz,
+# and the turn-on time of sub-switches 0..7 (nan for one that never turned on
+# or stopped pulsing). A path may have several lines, and the figure is the
+# worst line. SIGNOFF_FS_MHZ must be set, because the stride is checked
+# against it.
 #
 #   echo "i 2 4.1666667e-10 $s0 $s1 $s2 $s3 $s4 $s5 $s6 $s7" > ali_step.seg
 
 proc post::ali_step {} {
     global env
+    if {![info exists env(SIGNOFF_FS_MHZ)] || $env(SIGNOFF_FS_MHZ) eq ""} {
+        error "SIGNOFF_FS_MHZ is not set, so the stride cannot be checked"
+    }
+    set fs [measure::number $env(SIGNOFF_FS_MHZ) "SIGNOFF_FS_MHZ"]
+    if {$fs <= 0} {
+        error "SIGNOFF_FS_MHZ is not positive: $fs"
+    }
+    set expected [expr {round(300.0 / $fs)}]
+
     set steps [dict create]
     foreach record [records ali_step.seg] {
         lassign $record number line
         fields ali_step.seg $number $line 11
         set times [lassign $line path stride period]
-        if {$path ni {i q} || [dict exists $steps $path]} {
-            error "ali_step.seg line $number: bad or repeated path \"$path\""
+        if {$path ni {i q}} {
+            error "ali_step.seg line $number: bad path \"$path\""
         }
 
         # A stride that disagrees with the row's fs would hide a dead divider
-        if {[info exists env(SIGNOFF_FS_MHZ)]} {
-            set fs [measure::number $env(SIGNOFF_FS_MHZ) "SIGNOFF_FS_MHZ"]
-            set expected [expr {round(300.0 / $fs)}]
-            if {$stride != $expected} {
-                error "ali_step.seg line $number: stride $stride at fs = [format %g $fs] MHz, expected $expected"
-            }
+        if {$stride != $expected} {
+            error "ali_step.seg line $number: stride $stride at fs = [format %g $fs] MHz, expected $expected"
         }
 
         set onsets {}
@@ -263,7 +271,9 @@ proc post::ali_step {} {
         if {[catch {measure::steps_in_cycle $onsets $period $stride} count]} {
             error "ali_step.seg line $number: $count"
         }
-        dict set steps $path $count
+        if {![dict exists $steps $path] || $count < [dict get $steps $path]} {
+            dict set steps $path $count
+        }
     }
     foreach path {i q} {
         if {![dict exists $steps $path]} {

@@ -31,7 +31,7 @@ C {lab_pin.sym} 360 0 2 0 {name=l20 lab=lo_i_t}
 C {lab_pin.sym} 300 -80 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 300 80 0 0 {name=l22 lab=vss}
 T {two muxes and a tap} 240 110 0 0 0.16 0.16 {}
-C {inv.sym} 300 200 0 0 {name=xsplit_single_i wn=10u wp=32u ng=2 m='m'}
+C {inv.sym} 300 200 0 0 {name=xsplit_single_i wn=10u wp=28u ng=2 m='m'}
 C {lab_pin.sym} 240 200 0 0 {name=l23 lab=lo_i}
 C {lab_pin.sym} 360 200 2 0 {name=l24 lab=lo_i_c}
 C {lab_pin.sym} 300 120 0 0 {name=l25 lab=vdd}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 360 450 2 0 {name=l32 lab=lo_q_t}
 C {lab_pin.sym} 300 370 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 300 530 0 0 {name=l34 lab=vss}
 T {two muxes and a tap} 240 560 0 0 0.16 0.16 {}
-C {inv.sym} 300 650 0 0 {name=xsplit_single_q wn=10u wp=32u ng=2 m='m'}
+C {inv.sym} 300 650 0 0 {name=xsplit_single_q wn=10u wp=28u ng=2 m='m'}
 C {lab_pin.sym} 240 650 0 0 {name=l35 lab=lo_q}
 C {lab_pin.sym} 360 650 2 0 {name=l36 lab=lo_q_c}
 C {lab_pin.sym} 300 570 0 0 {name=l37 lab=vdd}
@@ -100,12 +100,12 @@ C {lab_pin.sym} 1060 800 2 0 {name=l68 lab=mux_close_i}
 C {lab_pin.sym} 1000 700 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 1000 900 0 0 {name=l70 lab=vss}
 T {selects for a negative sign} 940 910 0 0 0.16 0.16 {}
-C {inv.sym} 1600 550 0 0 {name=xphase_large_close_i wn=50u wp=24u ng=4 m='m'}
+C {inv.sym} 1600 550 0 0 {name=xphase_large_close_i wn=30u wp=56u ng=4 m='m'}
 C {lab_pin.sym} 1540 550 0 0 {name=l71 lab=mux_close_i}
 C {lab_pin.sym} 1660 550 2 0 {name=l72 lab=phase_close_i}
 C {lab_pin.sym} 1600 470 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1600 630 0 0 {name=l74 lab=vss}
-T {strong pull-down, so the I window closes in time} 1540 660 0 0 0.16 0.16 {}
+T {one stage fewer, sized for the same delay} 1540 660 0 0 0.16 0.16 {}
 C {tinv.sym} 1000 1100 0 0 {name=xmux_pos_open_q wn=12u wp=28u ng=2 m='m'}
 C {lab_pin.sym} 940 1060 0 0 {name=l75 lab=lo_q_c}
 C {lab_pin.sym} 940 1100 0 0 {name=l76 lab=pos_q}
@@ -150,20 +150,20 @@ C {lab_pin.sym} 1060 1900 2 0 {name=l104 lab=mux_close_q}
 C {lab_pin.sym} 1000 1800 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 1000 2000 0 0 {name=l106 lab=vss}
 T {selects for a negative sign} 940 2010 0 0 0.16 0.16 {}
-C {inv.sym} 1300 1650 0 0 {name=xphase_small_close_q wn=12u wp=20u ng=2 m='m'}
+C {inv.sym} 1300 1650 0 0 {name=xphase_small_close_q wn=12u wp=24u ng=2 m='m'}
 C {lab_pin.sym} 1240 1650 0 0 {name=l107 lab=mux_close_q}
 C {lab_pin.sym} 1360 1650 2 0 {name=l108 lab=phase_close_q_n}
 C {lab_pin.sym} 1300 1570 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 1300 1730 0 0 {name=l110 lab=vss}
 T {taper of three} 1240 1760 0 0 0.16 0.16 {}
-C {inv.sym} 1600 1650 0 0 {name=xphase_large_close_q wn=14u wp=56u ng=4 m='m'}
+C {inv.sym} 1600 1650 0 0 {name=xphase_large_close_q wn=28u wp=56u ng=4 m='m'}
 C {lab_pin.sym} 1540 1650 0 0 {name=l111 lab=phase_close_q_n}
 C {lab_pin.sym} 1660 1650 2 0 {name=l112 lab=phase_close_q}
 C {lab_pin.sym} 1600 1570 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 1600 1730 0 0 {name=l114 lab=vss}
 T {drives one window gate input} 1540 1760 0 0 0.16 0.16 {}
 T {windows: NAND2 of the two phases, then the spine driver} 1950 -300 0 0 0.3 0.3 {}
-C {nand2.sym} 2000 0 0 0 {name=xwindow_i wn=120u wp=110u ng=12 m='m'}
+C {nand2.sym} 2000 0 0 0 {name=xwindow_i wn=120u wp=130u ng=12 m='m'}
 C {lab_pin.sym} 1940 -20 0 0 {name=l115 lab=phase_open_i}
 C {lab_pin.sym} 1940 20 0 0 {name=l116 lab=phase_close_i}
 C {lab_pin.sym} 2060 0 2 0 {name=l117 lab=window_i_n}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 2360 0 2 0 {name=l121 lab=ck_i}
 C {lab_pin.sym} 2300 -80 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} 2300 80 0 0 {name=l123 lab=vss}
 T {120 window inputs and 100 fF of wire} 2240 110 0 0 0.16 0.16 {}
-C {nand2.sym} 2000 1100 0 0 {name=xwindow_q wn=120u wp=110u ng=12 m='m'}
+C {nand2.sym} 2000 1100 0 0 {name=xwindow_q wn=120u wp=130u ng=12 m='m'}
 C {lab_pin.sym} 1940 1080 0 0 {name=l124 lab=phase_open_q}
 C {lab_pin.sym} 1940 1120 0 0 {name=l125 lab=phase_close_q}
 C {lab_pin.sym} 2060 1100 2 0 {name=l126 lab=window_q_n}

@@ -48,16 +48,13 @@ proc gate {cell name x y sizes nets reason} {
 # Sizes in um (wn wp fingers), L = 0.13 um throughout
 set size(split_first)       {6 14 1}
 set size(split_last)        {10 24 2}
-set size(split_single)      {10 32 2}
+set size(split_single)      {10 28 2}
 set size(mux)               {12 28 2}
 set size(mux_short)         {12 28 2}
-set size(mux_close)         {12 28 2}
 set size(phase_small)       {12 24 2}
-set size(phase_small_close) {12 20 2}
 set size(phase_large)       {28 56 4}
-set size(phase_large_close) {14 56 4}
-set size(phase_short)       {50 24 4}
-set size(window)            {120 110 12}
+set size(phase_short)       {30 56 4}
+set size(window)            {120 130 12}
 set size(spine)             {150 300 30}
 set size(tap_first)         {8 16 2}
 set size(tap_second)        {14 28 2}
@@ -110,17 +107,14 @@ foreach {out pos neg sign stages} {
     open_q  lo_q_c lo_q_t q 3
     close_q lo_i_c lo_i_t q 3
 } {
-    set kind [expr {$out eq "close_q" ? "_close" : ""}]
-    if {$stages == 2} {
-        set kind _short
-    }
+    set kind [expr {$stages == 2 ? "_short" : ""}]
     gate tinv mux_pos_$out 1000 $y $size(mux$kind) [list $pos pos_$sign neg_$sign mux_$out] "selects for a positive sign"
     gate tinv mux_neg_$out 1000 [expr {$y + 250}] $size(mux$kind) [list $neg neg_$sign pos_$sign mux_$out] "selects for a negative sign"
     if {$stages == 3} {
-        gate inv phase_small_$out 1300 $y $size(phase_small$kind) [list mux_$out phase_${out}_n] "taper of three"
-        gate inv phase_large_$out 1600 $y $size(phase_large$kind) [list phase_${out}_n phase_$out] "drives one window gate input"
+        gate inv phase_small_$out 1300 $y $size(phase_small) [list mux_$out phase_${out}_n] "taper of three"
+        gate inv phase_large_$out 1600 $y $size(phase_large) [list phase_${out}_n phase_$out] "drives one window gate input"
     } else {
-        gate inv phase_large_$out 1600 $y $size(phase_short) [list mux_$out phase_$out] "strong pull-down, so the I window closes in time"
+        gate inv phase_large_$out 1600 $y $size(phase_short) [list mux_$out phase_$out] "one stage fewer, sized for the same delay"
     }
     incr y 550
 }
