@@ -12,13 +12,13 @@ nipali ali_step: I and Q steps up and down in all four windows at fs = {fs_mhz} 
 .param stride = {fs_mhz > 200 ? 1 : 2}
 .param fsel_level = {fs_mhz > 200 ? vdd : 0}
 .param t_sclk = {100p + period*25/360}
-.param t_stop = {t_sclk + 3*sample + (8*stride + 8)*period}
+.param t_stop = {t_sclk + 3*sample + (7*stride + 8)*period}
 
 vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vddpa}
 vmark_stride mark_stride 0 {stride}
 vmark_sample mark_sample 0 {sample*1e9}
-.tran 1p {t_stop} 0 5p
+.tran 1p {t_stop} 0 10p
 
 xcarrier lo_i lo_q sclk 0 carrier fs_mhz={fs_mhz}
 vfsel fsel_source 0 {fsel_level}

@@ -72,3 +72,23 @@ I and Q order at full scale
 ---------------------------
 
 With (11, 4) and its rotations the larger component always conducts first in the cycle. In (4, 11) the smaller one does, and its phasor lies 31 degrees from that of (11, 4) at tt instead of 50 (function bench, pair_angle_deg). The second window of a cycle conducts into a drain that the first has already pulled down, so the two windows do not add linearly. The model must carry this before the low-code and (4, 11) comparisons can be judged against it.
+
+Window width and the t and c splitter sides
+-------------------------------------------
+
+In the first gate-level cut, W0 used lo_i_c and lo_q_t, and W2 used lo_i_t and lo_q_c. The c side is one inverter and the t side two, so the c side is about one stage earlier, and W0 and W2 came out about 37 ps apart at tt in scratch runs that were not kept. Each window now takes both its phases from the same side, which leaves the t and c delay out of its width. The I closing phase then needs one inversion fewer, and its path has one stage fewer than the others.
+
+Sign select buffers that shaped the windows
+-------------------------------------------
+
+With 1/2 um select inverters the four window widths agreed within 3 ps at tt in a scratch bench, but the same netlist with 4/8 um select inverters gave I windows near 56 ps and Q windows near 140 ps. The weak selects let the tristate enables bounce with the mux outputs, and the sizing had been tuned on that bounce. The selects are now 4/8 um and the phase drivers were sized again with their pmos and nmos balanced (windows bench at tt).
+
+Clock-gate enables at slow_hot
+------------------------------
+
+The strobe flops first sat on a 270 degree clock, and at slow_hot their clock-to-q of about 180 ps moved the enables into the high phase of k90, so ckl_i pulsed twice and the I and Q load edges fell one cycle apart. The enables now pass latches that are transparent while their gate clock is low, the Q latches take the I enables, and the strobe flops are clocked from lo_q_c two stages ahead of k90. Every flop input is at most two gates from a flop output. These were scratch runs of quadgen with its loads, not kept.
+
+TSPC flop at slow_hot
+---------------------
+
+At slow_hot a strobe flop whose d fell about 100 ps before its clock edge kept q = 1 for two more cycles, because stage 1 (0.84 um pmos pair) could not charge its node in time and the 0.6 um precharge pmos left b partly low. Stage 1 is now 1.5 um, the precharge 1.2 um and the output inverter 2.5/4 um. The hold at ff, 1.32 V and 85 C still keeps q within 5 mV of vdd for 16 cycles (runs/clocking/hold_ff_hot).

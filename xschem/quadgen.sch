@@ -31,12 +31,12 @@ C {lab_pin.sym} 360 0 2 0 {name=l20 lab=lo_i_t}
 C {lab_pin.sym} 300 -80 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 300 80 0 0 {name=l22 lab=vss}
 T {two muxes and a tap} 240 110 0 0 0.16 0.16 {}
-C {inv.sym} 300 200 0 0 {name=xsplit_single_i wn=10u wp=28u ng=2 m='m'}
+C {inv.sym} 300 200 0 0 {name=xsplit_single_i wn=5u wp=12.5u ng=1 m='m'}
 C {lab_pin.sym} 240 200 0 0 {name=l23 lab=lo_i}
 C {lab_pin.sym} 360 200 2 0 {name=l24 lab=lo_i_c}
 C {lab_pin.sym} 300 120 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 300 280 0 0 {name=l26 lab=vss}
-T {c side, one stage, pmos trimmed so W1 matches W3} 240 310 0 0 0.16 0.16 {}
+T {c side, one weak stage, as late as the two of t at tt} 240 310 0 0 0.16 0.16 {}
 C {inv.sym} 0 450 0 0 {name=xsplit_first_q wn=6u wp=14u ng=1 m='m'}
 C {lab_pin.sym} -60 450 0 0 {name=l27 lab=lo_q}
 C {lab_pin.sym} 60 450 2 0 {name=l28 lab=lo_q_n}
@@ -49,12 +49,12 @@ C {lab_pin.sym} 360 450 2 0 {name=l32 lab=lo_q_t}
 C {lab_pin.sym} 300 370 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 300 530 0 0 {name=l34 lab=vss}
 T {two muxes and a tap} 240 560 0 0 0.16 0.16 {}
-C {inv.sym} 300 650 0 0 {name=xsplit_single_q wn=10u wp=28u ng=2 m='m'}
+C {inv.sym} 300 650 0 0 {name=xsplit_single_q wn=5u wp=12.5u ng=1 m='m'}
 C {lab_pin.sym} 240 650 0 0 {name=l35 lab=lo_q}
 C {lab_pin.sym} 360 650 2 0 {name=l36 lab=lo_q_c}
 C {lab_pin.sym} 300 570 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 300 730 0 0 {name=l38 lab=vss}
-T {c side, one stage, pmos trimmed so W1 matches W3} 240 760 0 0 0.16 0.16 {}
+T {c side, one weak stage, as late as the two of t at tt} 240 760 0 0 0.16 0.16 {}
 T {sign selection: tristate muxes, 50% phases only} 1000 -300 0 0 0.3 0.3 {}
 C {tinv.sym} 1000 0 0 0 {name=xmux_pos_open_i wn=12u wp=28u ng=2 m='m'}
 C {lab_pin.sym} 940 -40 0 0 {name=l39 lab=lo_i_c}

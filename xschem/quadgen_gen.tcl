@@ -48,7 +48,7 @@ proc gate {cell name x y sizes nets reason} {
 # Sizes in um (wn wp fingers), L = 0.13 um throughout
 set size(split_first)       {6 14 1}
 set size(split_last)        {10 24 2}
-set size(split_single)      {10 28 2}
+set size(split_single)      {5 12.5 1}
 set size(mux)               {12 28 2}
 set size(mux_short)         {12 28 2}
 set size(phase_small)       {12 24 2}
@@ -91,7 +91,7 @@ set y 0
 foreach path {i q} {
     gate inv split_first_$path 0 $y $size(split_first) [list lo_$path lo_${path}_n] "t side, first stage"
     gate inv split_second_$path 300 $y $size(split_last) [list lo_${path}_n lo_${path}_t] "two muxes and a tap"
-    gate inv split_single_$path 300 [expr {$y + 200}] $size(split_single) [list lo_$path lo_${path}_c] "c side, one stage, pmos trimmed so W1 matches W3"
+    gate inv split_single_$path 300 [expr {$y + 200}] $size(split_single) [list lo_$path lo_${path}_c] "c side, one weak stage, as late as the two of t at tt"
     incr y 450
 }
 
