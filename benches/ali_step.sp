@@ -216,65 +216,71 @@ if ton_i3 > 0
   end
 end
 
-* Tap 0 and tap 1 against the window spines: the tap of a path changes
-* between a close and the next open of its own spine
-let after_close = vector(16)
-let before_open = vector(16)
+* One window of each sign on each spine, taken two cycles after the load
+* edges of samples 1 and 3
+foreach path i q
+  foreach k 1 3
+    let open{$path}{$k} = -1
+    let close{$path}{$k} = -1
+    if failed = 0
+      let t_from = load_{$path}{$k} + 2*period
+      meas tran open{$path}{$k} when v(ck{$path})=$&half rise=1 td=$&t_from
+    end
+    if open{$path}{$k} > 0
+      let t_from = open{$path}{$k}
+      meas tran close{$path}{$k} when v(ck{$path})=$&half fall=1 td=$&t_from
+    end
+    if close{$path}{$k} < 0
+      let failed = failed + 1
+    end
+  end
+end
+
+* Tap 0 and tap 1 of each path against the windows of both signs on its own
+* spine. Relative to a window that opens at 0 and closes at w, a tap change
+* (10% to 90%, modulo a period) must lie between w and a period.
+let after_close = vector(24)
+let before_open = vector(24)
 let slot = 0
 foreach step 1 2 3
   foreach path i q
     foreach tap 0 1
       let start = -1
       let end = -1
-      let close = -1
-      let open = -1
-      let direction = 1
-      if $step = 2
-        let direction = 0
-      end
       if failed = 0
         let t_from = t_first + $step*sample
-        if direction = 1
-          meas tran start when v(xstep_{$path}.{$path}$tap)=$&low10 rise=1 td=$&t_from
-          meas tran end when v(xstep_{$path}.{$path}$tap)=$&high90 rise=1 td=$&t_from
-        else
+        if $step = 2
           meas tran start when v(xstep_{$path}.{$path}$tap)=$&high90 fall=1 td=$&t_from
           meas tran end when v(xstep_{$path}.{$path}$tap)=$&low10 fall=1 td=$&t_from
+        else
+          meas tran start when v(xstep_{$path}.{$path}$tap)=$&low10 rise=1 td=$&t_from
+          meas tran end when v(xstep_{$path}.{$path}$tap)=$&high90 rise=1 td=$&t_from
         end
       end
       if end > 0
-        let t_back = start - period
-        meas tran close when v(ck{$path})=$&half fall=last from=$&t_back to=$&start
-        meas tran open when v(ck{$path})=$&half rise=1 td=$&end
-      end
-      if open > 0
-        if close > 0
-          * The other sign's window sits half a period away and counts too
-          let latest = close
-          if close + period/2 < start
-            let latest = close + period/2
+        foreach k 1 3
+          let width = close{$path}{$k} - open{$path}{$k}
+          let from_open = start - open{$path}{$k}
+          let from_open = from_open - floor(from_open/period)*period
+          let to_open = end - open{$path}{$k}
+          let to_open = to_open - floor(to_open/period)*period
+          let after_close[slot] = (from_open - width)*1e12
+          if to_open < from_open
+            let before_open[slot] = -to_open*1e12
+          else
+            let before_open[slot] = (period - to_open)*1e12
           end
-          let earliest = open
-          if open - period/2 > end
-            let earliest = open - period/2
-          end
-          if slot < 12
-            let after_close[slot] = (start - latest)*1e12
-            let before_open[slot] = (earliest - end)*1e12
-          end
-        else
-          let failed = failed + 1
+          let slot = slot + 1
         end
       else
         let failed = failed + 1
       end
-      let slot = slot + 1
     end
   end
 end
 if failed = 0
-  let tap_after_close_ps = vecmin(after_close[0,11])
-  let tap_before_open_ps = vecmin(before_open[0,11])
+  let tap_after_close_ps = vecmin(after_close)
+  let tap_before_open_ps = vecmin(before_open)
   print tap_after_close_ps tap_before_open_ps
 end
 print failed

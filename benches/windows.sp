@@ -57,6 +57,10 @@ foreach sign positive negative
     let peak = -1
     let start = -1
     meas tran rise when v(ck{$spine})=$&half rise=1 td=$&t0
+    * A rise two cycles late is no window of this cycle
+    if rise > t0 + 2*period
+      let rise = -1
+    end
     if rise > 0
       meas tran fall when v(ck{$spine})=$&half fall=1 td=$&rise
       meas tran peak max v(ck{$spine}) from=$&rise to=$&fall
