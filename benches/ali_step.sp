@@ -220,17 +220,19 @@ end
 * edges of samples 1 and 3
 foreach path i q
   foreach k 1 3
-    let open{$path}{$k} = -1
-    let close{$path}{$k} = -1
+    let window_open = -1
+    let window_close = -1
     if failed = 0
       let t_from = load_{$path}{$k} + 2*period
-      meas tran open{$path}{$k} when v(ck{$path})=$&half rise=1 td=$&t_from
+      meas tran window_open when v(ck{$path})=$&half rise=1 td=$&t_from
     end
-    if open{$path}{$k} > 0
-      let t_from = open{$path}{$k}
-      meas tran close{$path}{$k} when v(ck{$path})=$&half fall=1 td=$&t_from
+    if window_open > 0
+      meas tran window_close when v(ck{$path})=$&half fall=1 td=$&window_open
     end
-    if close{$path}{$k} < 0
+    if window_close > 0
+      let open_{$path}{$k} = window_open
+      let close_{$path}{$k} = window_close
+    else
       let failed = failed + 1
     end
   end
@@ -259,10 +261,10 @@ foreach step 1 2 3
       end
       if end > 0
         foreach k 1 3
-          let width = close{$path}{$k} - open{$path}{$k}
-          let from_open = start - open{$path}{$k}
+          let width = close_{$path}{$k} - open_{$path}{$k}
+          let from_open = start - open_{$path}{$k}
           let from_open = from_open - floor(from_open/period)*period
-          let to_open = end - open{$path}{$k}
+          let to_open = end - open_{$path}{$k}
           let to_open = to_open - floor(to_open/period)*period
           let after_close[slot] = (from_open - width)*1e12
           if to_open < from_open
