@@ -178,12 +178,97 @@ precharge pmos from 0.6 to 1.2 um and the output inverter from 1.5/2.5 to
 Results
 -------
 
-RESULTS
+The windows bench measures the spines' far end in cycle 6 (first sign)
+and cycle 13 (second sign), at full code and fs = 300 MHz. Phases are in
+degrees of the carrier after the lo_i edge at the port (1.157 ps per degree).
+
+.. list-table:: Windows at the spines (bench windows, records runs/clocking/windows_CORNER.txt)
+   :header-rows: 1
+
+   * - Window
+     - tt width, phase, peak
+     - fast_cold width, phase, peak
+     - slow_cold, slow_hot
+   * - W0 (ck_i, positive)
+     - 100.4 ps, 250 degrees, 94 %
+     - 106.9 ps, 181 degrees, 102 %
+     - no window
+   * - W1 (ck_q, positive)
+     - 101.9 ps, 344 degrees, 94 %
+     - 109.3 ps, 272 degrees, 103 %
+     - no window
+   * - W2 (ck_i, negative)
+     - 100.6 ps, 74 degrees, 94 %
+     - 105.8 ps, 1 degree, 102 %
+     - no window
+   * - W3 (ck_q, negative)
+     - 98.2 ps, 167 degrees, 93 %
+     - 111.2 ps, 92 degrees, 103 %
+     - no window
+   * - spread of the four widths
+     - 3.8 ps
+     - 5.4 ps
+     -
+   * - quadgen with its spines, own supply
+     - 45.8 mW
+     - 62.6 mW
+     - 26.3 mW and 25.9 mW
+
+At tt W2 lies 184 degrees from W0 and W3 183 degrees from W1. In the
+function bench at tt the four rotations of (11, 4) fit one complex gain
+within 3.03 % (pair angle 36.0 degrees), against 4.9 % for the first
+circuit. With the sign slip of tests/faults/quadgen_sign_mux.patch the same
+bench reads 81.4 %.
+
+At fs = 300 MHz and tt (bench ali_step) the sign edge comes 2.67 carrier
+cycles after sclk and the load edge 4.15 cycles after it. ckl leads cka by
+28 ps. Stage 0 sees its data 1400 ps before the load edge and holds it
+for 1826 ps after it, and the sign flops see theirs 890 ps before their
+edge. ALI150
+
+At ff, 1.32 V and 85 C a stage 0 flop and a sign flop, both at q = 1 with
+their clocks low for 16 cycles, stayed above 1.315 V (runs/clocking/hold_ff_hot).
 
 Open problems
 -------------
 
-OPEN
+Taps against the windows of the other sign
+  The taps of a path change too late for the windows of the other sign.
+  At tt cka_i rises at about 10 degrees, and tap 0 then ends its change
+  about 50 ps after W2 has opened (ali_step tap_before_open_ps), so slice 0
+  of a negative I step, and of a negative Q step, conducts a cut window in
+  its first cycle and its turn-on lands one cycle early. steps_in_cycle is
+  therefore 1 for those steps. The chain clock path (splitter, two tap
+  inverters, gate and three driver inverters) is about 70 ps too long
+  against the window path. Driving the clock gates straight from lo_q_t and
+  lo_i_c would remove two stages, but it loads one side of each splitter
+  and needs the splitter and the windows tuned again.
+
+Windows at slow_cold and slow_hot
+  No window reaches the spines at the slow corners. The phase drivers come
+  out of balance there (the opening phase rises late and the closing phase
+  falls early), so the overlap at the window NAND2 shrinks to about 60
+  degrees, and the NAND2 and the spine inverter do not reach the rail in
+  that time. Every row that needs the windows stays unmet at slow_cold and
+  slow_hot.
+
+Window agreement over the corners
+  The four widths agree within 3.8 ps at tt and 5.4 ps at fast_cold, against
+  3 ps. The I closing phase has one stage fewer than the other three, so
+  its delay does not track them over the corners.
+
+Power
+  quadgen with its four spines draws 45.8 mW at tt, full code and fs = 300
+  MHz, against about 22 mW asked and 37 mW for the first circuit. The
+  window path was widened for the slow corners (phase drivers of 28/56 um,
+  a window NAND2 of 120/130 um and a spine inverter of 150/300 um), and no
+  attempt to cut power has been made yet. The runs of the windows bench
+  made while the splitter was trimmed gave 44.1 to 45.8 mW at tt.
+
+Run time
+  ali_step at fs = 150 MHz takes about 11 CPU minutes at tt, over the 10
+  minutes allowed, and the function bench took 14.5 CPU minutes at tt on a
+  loaded machine.
 
 Runs
 ----

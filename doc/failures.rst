@@ -92,3 +92,8 @@ TSPC flop at slow_hot
 ---------------------
 
 At slow_hot a strobe flop whose d fell about 100 ps before its clock edge kept q = 1 for two more cycles, because stage 1 (0.84 um pmos pair) could not charge its node in time and the 0.6 um precharge pmos left b partly low. Stage 1 is now 1.5 um, the precharge 1.2 um and the output inverter 2.5/4 um. The hold at ff, 1.32 V and 85 C still keeps q within 5 mV of vdd for 16 cycles (runs/clocking/hold_ff_hot).
+
+Negative windows shifted by the splitter
+----------------------------------------
+
+With both phases of a window from one splitter side, the c side (one strong inverter) led the t side (two inverters) by about 28 degrees at tt, so W2 lay 208 degrees from W0 in place of 180, and the function bench at tt read 26.1 %. The c inverter is now a weak 5/12.5 um stage that arrives with the t side at tt. W2 then lies 184 degrees from W0 (bench windows) and the function bench at tt reads 3.03 %.
