@@ -224,7 +224,19 @@ At fs = 300 MHz and tt (bench ali_step) the sign edge comes 2.67 carrier
 cycles after sclk and the load edge 4.15 cycles after it. ckl leads cka by
 28 ps. Stage 0 sees its data 1400 ps before the load edge and holds it
 for 1826 ps after it, and the sign flops see theirs 890 ps before their
-edge. ALI150
+edge. At fs = 150 MHz
+the sign edge is again 2.67 cycles after sclk and the load edge 5.15 cycles
+after it, one cycle later than at 300 MHz as planned. The printed lines of
+both runs are kept in runs/clocking/ali_step_tt_300.txt and
+ali_step_tt_150.txt.
+
+The same runs show the open tap problem below. Taps start their change up
+to 95 ps before a window of the other sign has closed and end it up to 50
+ps after the next one has opened (both speeds), so the steps that use W2
+and W3 count one sub-switch in their own cycle (steps_in_cycle = 1). After
+the zero sample that changed the sign, the first pulse of slice 0 came 207
+degrees from its place in sample 1 and 0.46 cycles after its load edge,
+which is a cut window rather than a whole W2.
 
 At ff, 1.32 V and 85 C a stage 0 flop and a sign flop, both at q = 1 with
 their clocks low for 16 cycles, stayed above 1.315 V (runs/clocking/hold_ff_hot).
@@ -266,7 +278,8 @@ Power
   made while the splitter was trimmed gave 44.1 to 45.8 mW at tt.
 
 Run time
-  ali_step at fs = 150 MHz takes about 11 CPU minutes at tt, over the 10
+  ali_step took 7.9 CPU minutes at fs = 300 MHz and 12.7 at fs = 150 MHz
+  (tt), so the slower one is over the 10
   minutes allowed, and the function bench took 14.5 CPU minutes at tt on a
   loaded machine.
 
