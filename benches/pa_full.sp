@@ -33,17 +33,19 @@ xlaunch_sign_i d_sign sclk sign_i vdd_launch 0 launch
 xlaunch_sign_q d_sign sclk sign_q vdd_launch 0 launch
 
 * front end: quadgen, bias and the estimated spine wire loads of front
-xquadgen lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q vdd_quad 0 quadgen
+xquadgen lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q ckl_i ckl_q vdd_quad 0 quadgen
 xbias vdd_bias vcas 0 bias
 cwire_cki cki 0 100f
 cwire_ckq ckq 0 100f
 cwire_cka_i cka_i 0 100f
 cwire_cka_q cka_q 0 100f
+cwire_ckl_i ckl_i 0 100f
+cwire_ckl_q ckl_q 0 100f
 cwire_drain drain 0 150f
 
 * fifteen units at one code: their chains and slices, each at m = 15
-xchain_i therm_i cka_i i7 i6 i5 i4 i3 i2 i1 i0 vdd_chain 0 ali_chain m=15
-xchain_q therm_q cka_q q7 q6 q5 q4 q3 q2 q1 q0 vdd_chain 0 ali_chain m=15
+xchain_i therm_i ckl_i cka_i i7 i6 i5 i4 i3 i2 i1 i0 vdd_chain 0 ali_chain m=15
+xchain_q therm_q ckl_q cka_q q7 q6 q5 q4 q3 q2 q1 q0 vdd_chain 0 ali_chain m=15
 xslices i7 i6 i5 i4 i3 i2 i1 i0 q7 q6 q5 q4 q3 q2 q1 q0 cki ckq vcas array vdd_mod 0 slices m=15
 vprobe drain array 0
 xmatch drain vddpa rfout 0 match

@@ -102,3 +102,28 @@ Drain efficiency at fast_cold with a higher drain resistance
 ------------------------------------------------------------
 
 A 1.2 nH secondary raised the resistance at the drain, which saved 2.0 mW at tt and gave slow_hot 0.09 dB more. pa_full at fast_cold then gave 19.9 % drain efficiency from the fundamental, against the specification's 20 % (runs/output/power/pa_full_fast_cold_1p2), because at fast_cold the stage is voltage-limited and turns on with 2.4 V on the drain. The secondary is back at 1.55 nH, which gives 22.9 % there (runs/output/power/pa_full_fast_cold).
+
+Window width and the t and c splitter sides
+-------------------------------------------
+
+In the first gate-level cut, W0 used lo_i_c and lo_q_t, and W2 used lo_i_t and lo_q_c. The c side is one inverter and the t side two, so the c side is about one stage earlier, and W0 and W2 came out about 37 ps apart at tt in scratch runs that were not kept. Each window now takes both its phases from the same side, which leaves the t and c delay out of its width. The I closing phase then needs one inversion fewer, and its path has one stage fewer than the others.
+
+Sign select buffers that shaped the windows
+-------------------------------------------
+
+With 1/2 um select inverters the four window widths agreed within 3 ps at tt in a scratch bench, but the same netlist with 4/8 um select inverters gave I windows near 56 ps and Q windows near 140 ps. The weak selects let the tristate enables bounce with the mux outputs, and the sizing had been tuned on that bounce. The selects are now 4/8 um and the phase drivers were sized again with their pmos and nmos balanced (windows bench at tt).
+
+Clock-gate enables at slow_hot
+------------------------------
+
+The strobe flops first sat on a 270 degree clock, and at slow_hot their clock-to-q of about 180 ps moved the enables into the high phase of k90, so ckl_i pulsed twice and the I and Q load edges fell one cycle apart. The enables now pass latches that are transparent while their gate clock is low, the Q latches take the I enables, and the strobe flops are clocked from lo_q_c two stages ahead of k90. Every flop input is at most two gates from a flop output. These were scratch runs of quadgen with its loads, not kept.
+
+TSPC flop at slow_hot
+---------------------
+
+At slow_hot a strobe flop whose d fell about 100 ps before its clock edge kept q = 1 for two more cycles, because stage 1 (0.84 um pmos pair) could not charge its node in time and the 0.6 um precharge pmos left b partly low. Stage 1 is now 1.5 um, the precharge 1.2 um and the output inverter 2.5/4 um. The hold at ff, 1.32 V and 85 C still keeps q within 5 mV of vdd for 16 cycles (runs/clocking/hold_ff_hot).
+
+Negative windows shifted by the splitter
+----------------------------------------
+
+With both phases of a window from one splitter side, the c side (one strong inverter) led the t side (two inverters) by about 28 degrees at tt, so W2 lay 208 degrees from W0 in place of 180, and the function bench at tt read 26.1 %. The c inverter is now a weak 5/12.5 um stage that arrives with the t side at tt. W2 then lies 184 degrees from W0 (bench windows) and the function bench at tt reads 3.03 %.
