@@ -52,6 +52,8 @@ set size(split_single)      {5 12.5 1}
 set size(mux)               {12 28 2}
 set size(mux_short)         {12 28 2}
 set size(phase_small)       {12 24 2}
+set size(delay_first)       {4 8 1}
+set size(delay_second)      {8 16 1}
 set size(phase_large)       {28 56 4}
 set size(phase_short)       {30 56 4}
 set size(window)            {120 130 12}
@@ -110,11 +112,13 @@ foreach {out pos neg sign stages} {
     set kind [expr {$stages == 2 ? "_short" : ""}]
     gate tinv mux_pos_$out 1000 $y $size(mux$kind) [list $pos pos_$sign neg_$sign mux_$out] "selects for a positive sign"
     gate tinv mux_neg_$out 1000 [expr {$y + 250}] $size(mux$kind) [list $neg neg_$sign pos_$sign mux_$out] "selects for a negative sign"
+    gate inv delay_first_$out 1300 [expr {$y + 250}] $size(delay_first) [list mux_$out delay_${out}_n] "window delay against the chain clocks"
+    gate inv delay_second_$out 1600 [expr {$y + 250}] $size(delay_second) [list delay_${out}_n delay_$out] "an even count keeps the width"
     if {$stages == 3} {
-        gate inv phase_small_$out 1300 $y $size(phase_small) [list mux_$out phase_${out}_n] "taper of three"
+        gate inv phase_small_$out 1300 $y $size(phase_small) [list delay_$out phase_${out}_n] "taper of three"
         gate inv phase_large_$out 1600 $y $size(phase_large) [list phase_${out}_n phase_$out] "drives one window gate input"
     } else {
-        gate inv phase_large_$out 1600 $y $size(phase_short) [list mux_$out phase_$out] "one stage fewer, sized for the same delay"
+        gate inv phase_large_$out 1600 $y $size(phase_short) [list delay_$out phase_$out] "one stage fewer, sized for the same delay"
     }
     incr y 550
 }
@@ -132,20 +136,23 @@ foreach {path spine} {i ck_i q ck_q} {
 # Every splitter output drives one tap inverter, so all four see the same load.
 # The strobe flops are clocked from lo_q_c, two stages ahead of k90, so that
 # their outputs settle early in the low phase of k90 at slow_hot.
-note 0 1000 "clock taps: k90 and k180 feed the chain clock gates" 0.3
+note 0 1000 "clock taps: k90 and k180 time the enable latches, ck90 and ck180 the gates" 0.3
 gate inv tap_first_q 0 1100 $size(tap_first) {lo_q_t k270} "one tap on each splitter output"
 gate inv tap_second_q 300 1100 $size(tap_second) {k270 k90} "three gates and the latches"
 gate inv tap_first_i 0 1300 $size(tap_first) {lo_i_c k0} "one tap on each splitter output"
 gate inv tap_second_i 300 1300 $size(tap_second) {k0 k180} "three gates and the latches"
 
-gate inv flop_clock 0 1500 $size(tap_first) {lo_q_c ck90} "seven flop clocks, two stages ahead of k90"
-gate inv dummy_first_i 0 1700 $size(tap_first) {lo_i_t dummy_i} "dummy tap on lo_i_t"
-gate inv dummy_second_i 300 1700 $size(tap_first) {dummy_i dummy_i_n} "load of the dummy"
+gate inv flop_clock 0 1500 $size(tap_first) {lo_q_c ck90} "seven flop clocks and the I gates, two stages ahead of k90"
+gate inv gate_clock_q 0 1700 $size(tap_first) {lo_i_t ck180} "the Q gates, two stages ahead of k180"
+gate inv gate_clock_load 300 1700 $size(tap_first) {ck180 ck180_n} "as the seven flop clocks on ck90"
 
 # Chain clock gates: cka every enabled cycle, ckl on the load cycle, cks on the sign cycle
 note 1000 2200 "chain clock gates and drivers, the ckl drivers are scaled to the same delay" 0.3
 set y 2300
-foreach {path clock} {i k90 q k180} {
+# The gates take the early clocks, so a chain clock edge comes about two
+# stages earlier than k90 and k180 and the taps settle between the windows.
+# The latches still switch on k270 and k0, before the enables move.
+foreach {path clock} {i ck90 q ck180} {
     foreach kind {cka ckl} {
         gate nand2 gate_${kind}_$path 1000 $y $size(gate) [list $clock en${kind}_$path ${kind}_${path}_g] "like the other chain gate"
         gate inv ${kind}_1_$path 1300 $y $size(${kind}_1) [list ${kind}_${path}_g ${kind}_${path}_1] ""
