@@ -87,7 +87,7 @@ JOBS ?= 6
 
 crossings: all
 	signoff sim runs/crossings/crossings.toml windows slices pa_full ali_step \
-	  --corner $(CROSSINGS) --samples 1 -j $(JOBS) --out build/crossings \
+	  --corner $(CROSSINGS) --samples 1 --at fs_mhz=300 -j $(JOBS) --out build/crossings \
 	  | tee runs/crossings/figures.txt
 	cp build/crossings/spec/table.md runs/crossings/table.md
 

@@ -12,7 +12,7 @@ nipali ali_step: I and Q steps up and down in all four windows at fs = {fs_mhz} 
 .param stride = {fs_mhz > 200 ? 1 : 2}
 .param fsel_level = {fs_mhz > 200 ? vdd : 0}
 .param t_sclk = {100p + period*25/360}
-.param t_stop = {t_sclk + 3*sample + (7*stride + 8)*period}
+.param t_stop = {t_sclk + 3*sample + (7*stride + 10)*period}
 
 vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vddpa}

@@ -52,12 +52,19 @@ Both phases of a window come from the same side of the splitters, so a
 delay difference between t and c moves both edges of a window alike and
 does not change its width. The I closing phase needs one inversion fewer
 than the others, so its path is a mux and one inverter where the others
-have a mux and two. That one stage is the part of the design whose delay
+have a mux and two. Each pick first passes two small inverters (4/8 and
+8/16 um), which delay the windows by about 48 degrees against the chain
+clocks at tt. An even count of stages moves both edges of a window alike,
+so the delay leaves the width as it was. That one stage is the part of the design whose delay
 does not track the other paths over the corners.
 
-The chain clocks come from the same splitters. lo_q_t and lo_i_c each drive
-two inverters to k90 and k180, which feed three clock gates per path, all
-built alike (NAND2 and a driver of three inverters):
+The chain clocks come from the same splitters. lo_q_c and lo_i_t each drive
+one inverter to ck90 and ck180, which feed three clock gates per path, all
+built alike (NAND2 and a driver of three inverters). lo_q_t and lo_i_c drive
+two inverters each to k90 and k180, which are two stages later and time the
+enable latches only. With the gates on k90 and k180 the chain clocks came
+about 70 ps too late, and the taps changed inside the windows of the other
+sign (see doc/failures.rst).
 
 .. list-table:: Clock gates
    :header-rows: 1

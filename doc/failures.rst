@@ -127,3 +127,8 @@ Negative windows shifted by the splitter
 ----------------------------------------
 
 With both phases of a window from one splitter side, the c side (one strong inverter) led the t side (two inverters) by about 28 degrees at tt, so W2 lay 208 degrees from W0 in place of 180, and the function bench at tt read 26.1 %. The c inverter is now a weak 5/12.5 um stage that arrives with the t side at tt. W2 then lies 184 degrees from W0 (bench windows) and the function bench at tt reads 3.03 %.
+
+Chain clocks late against the windows
+-------------------------------------
+
+In the first gate-level quadgen the chain clock gates took k90 and k180, four stages after the LO port, while the windows left the splitters after one or two. At tt cka_i rose 33 degrees after W0 had closed at the spine, so with the flop's clock-to-q the I taps changed inside W2, and every step that used W2 or W3 counted one sub-switch in its own cycle (ali_step, runs/clocking/ali_step_tt_300.txt). The gates now take ck90 and ck180, two stages earlier, and each window phase passes two more small inverters, which delays the windows by about 48 degrees without changing their width. At tt and fs = 300 MHz both paths then count 8 in all four windows, and the taps start 21 ps after the window they must not cut has closed (ali_step at tt, through ``signoff sim``). They still end 12 ps after the next window opens, because the falling clock-to-q of the flop is about 25 ps longer than the rising one and the 106 ps between W0 and W2 must hold both edges with 15 ps on each side.
