@@ -81,15 +81,19 @@ test: all
 	done
 
 # Each block's shortest bench at the crossed corners, outside CI; the printed
-# figures and the table are kept in runs/crossings.
+# figures and the table are kept in runs/crossings, missed rows too.
 CROSSINGS := ff_hot_low,sf,fs,ss_bcs,ff_wcs
 JOBS ?= 6
 
 crossings: all
-	signoff sim runs/crossings/crossings.toml windows slices pa_full ali_step \
-	  --corner $(CROSSINGS) --samples 1 --at fs_mhz=300 -j $(JOBS) --out build/crossings \
-	  | tee runs/crossings/figures.txt
-	cp build/crossings/spec/table.md runs/crossings/table.md
+	signoff sim runs/crossings/crossings.toml windows slices pa_full \
+	  --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/crossings/blocks \
+	  | tee runs/crossings/figures.txt; \
+	signoff sim runs/crossings/crossings.toml ali_step \
+	  --corner $(CROSSINGS) --at fs_mhz=300 -j $(JOBS) --out build/crossings/ali_step \
+	  | tee -a runs/crossings/figures.txt; \
+	test -s build/crossings/blocks/spec/table.md && test -s build/crossings/ali_step/spec/table.md
+	cat build/crossings/blocks/spec/table.md build/crossings/ali_step/spec/table.md > runs/crossings/table.md
 
 clean:
 	rm -rf build

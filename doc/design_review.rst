@@ -36,7 +36,7 @@ The plan was reviewed before design work started, by readings that hunted for or
      - Data launched on the 270 degree sample edge arrives within a few ps of a chain clock edge, so placement decides the capture cycle, and an ideal launch hides it.
      - blocks ali_steps on silicon
      - Output flops last in the input path, sclk at 25 degrees, the flow constrains the output-delay window, and the step benches launch through the kit's flop and buffer netlists.
-     - ``ali_step`` at every corner prints the data-to-clock time at the first stage of both chains (setup_i_ps, hold_i_ps, setup_q_ps, hold_q_ps). Planned: the flow's output-delay check.
+     - ``ali_step`` at every corner and both speeds prints the data-to-clock times at stage 0 and at the sign flops (setup_i_ps, hold_i_ps, sign_setup_ps and the like) and the hand-off rows sign_edge and load_edge. Planned: the flow's output-delay check.
    * - R6
      - At (+-7, +-7) the four quadrants are one waveform shifted by a quarter period, so an exchanged I and Q path reads zero error.
      - voids function_typical and function
@@ -46,7 +46,7 @@ The plan was reviewed before design work started, by readings that hunted for or
      - At slow_hot a TSPC stage takes up to 145 ps, so a negative-I tap settles after W2 opens and clips the first W2 pulse.
      - costs margin
      - ck_i and ck_q pass a delay stage built like a TSPC stage, so the offset between windows and taps tracks the corner.
-     - ``ali_step`` steps I from -7 to -8 and prints the tap's margins against the W2 windows (tap_after_close_ps, tap_before_open_ps) at every corner. At tt the tap settles 20 ps before W2 opens at fs = 300 MHz but only 4.8 ps at 150 MHz, which stands in ``signoff/pending``.
+     - ``ali_step`` steps I and Q up and down in all four windows and prints the taps' margins against the windows of both signs at every corner and both speeds (rows tap_after_close and tap_before_open). The rows that are not met stand in ``signoff/pending``.
    * - R8
      - No planted circuit fault moved a model figure, and the CPU table was summed wrongly.
      - costs margin
@@ -60,8 +60,8 @@ The plan was reviewed before design work started, by readings that hunted for or
    * - N2
      - The hand-off window from the input path is 179 to 492 ps after sclk, and flop and buffer take 200 to 455 ps. The late side leaves no room for the derate and the clock tree, and on the early side the Q chains can catch a new code a cycle early once LO buffer and driver delay is counted.
      - blocks ali_steps on silicon
-     - Not fixed yet. The input path is not built, and ``ali_step`` shows the margins at every corner.
-     - ``ali_step`` (setup_q_ps and hold_q_ps at fast_cold); the case stays in ``signoff/pending``.
+     - Stage 0 of each chain takes its data on a load clock a few carrier cycles after sclk, and the sign flops one ALI step earlier, so the input path's outputs have until the sign edge (2.5 cycles or more after sclk) to settle.
+     - ``ali_step`` at every corner and both speeds (sign_edge, load_edge, and the stage-0 and sign-flop setup and hold times it prints).
    * - N3
      - The function figure fits one complex gain to rotations of one code, so an array that saturates (4 units as strong as 11) still reads 0 %.
      - voids function
@@ -137,3 +137,5 @@ The plan was read again once the first circuit had run at every corner, and its 
      - a row passes on a wrong circuit
      - A short bench of the whole top at full code.
      - ``top`` at tt (top_pout, top_units_i, top_units_q).
+
+The smaller points of the bench reading were mended as follows. ``post::ali_step`` fails when SIGNOFF_FS_MHZ is missing (tests/test_ali_step.tcl). windows.sp clears each measure before its second sign pass. slices.sp runs 20 ps past its last segment, and the slice tests use the bench's own settle and unequal phases (tests/test_slices.tcl). post-function-3.4 now reaches the unknown-label branch, and post-function-3.5 the second-pair branch (tests/test_measure.tcl). ali_step steps I and Q in both directions across the four windows and counts a sub-switch only if it pulses again a cycle after it turned on. The slow start of vcas in pa_full is stated where its figures are reported (doc/output_stage.rst).
