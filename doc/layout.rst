@@ -115,7 +115,7 @@ The drain carries almost three times its estimate. Of its 80.9 fF, 33.4 fF coupl
 
 The clock tracks were first drawn on Metal3, 0.3 µm wide, along the whole row and next to each other. That gave 39.7 fF on cki with 19.3 fF of it to ckq. In the slices bench at slow_hot, where fourteen held rows hang on the same window buffers, the windows then no longer opened the switches: the array drew 4.6 µA from vddpa against 193 µA for the schematic, and the deviation read 58.9 % (whole ``signoff run signoff/slices.toml``). With the same deck and every wiring capacitor of cki and ckq taken out, the array drew 182 µA, so the clock wiring was the cause (a scratch run that was not kept). Moving ``a`` and ``b`` between the two clock tracks brought the coupling to 1.7 fF and the current to 60 µA (``signoff sim signoff/slices.toml slices --corner slow_hot``), and narrow Metal4 tracks over the real slices only gave the figures above.
 
-The benches instantiate ``slices m=14`` and ``unit`` passes ``m={m}``, while the extracted ``.subckt slices`` has no parameter. ngspice 45 accepts ``m`` on a call to a subcircuit that declares none, and then multiplies every element inside it. In a scratch deck that was not kept, the extracted row at m = 3 drew exactly three times the current of m = 1 and a nested call at m = 5 five times, and a capacitor subcircuit at m = 14 drew fourteen times the AC current. No wrapper is needed, so the benches are unchanged.
+The benches instantiate ``slices m=14`` and ``unit`` passes ``m={m}``, while the extracted ``.subckt slices`` has no parameter. ngspice 45 accepts ``m`` on a call to a subcircuit that declares none, and then sets it on every element inside, in place of the element's own ``m``. Magic's netlist has one device per finger and no ``m``, so it multiplies correctly, but a netlist with its fingers merged into ``m`` does not: in a scratch deck the merged row drew 190 µA at m = 3, the same as at m = 1, while the schematic drew 590 µA. The merged row therefore carries its fingers in ``ng``, and at m = 3 it drew 577 µA (3 x 192 µA).
 
 Sign-off
 --------
@@ -147,8 +147,8 @@ The LVS runs used the modulator with 2 µm clock inputs and the pa_slice of the 
 
 At every corner slice 0, the bench's first segment, sets the worst figure, as it does on the schematic. At slow_hot the array draws 68 % of the schematic's 193 µA. The clock wiring is the likely reason, as it was on the first layout, though that was not measured again.
 
-In ``signoff/nipali.toml`` the slices cell has its layout key, so every bench there simulates the extracted row. The slices bench at tt with six mismatch samples gave deviations from 0.65 % to 1.34 % (runs/layout/nipali_slices_tt.txt). Note that the kit's MOS models draw the length and width deviations once per instance, with a spread that does not shrink with the device's area. The extracted row draws them for every finger, so its twelve cascode fingers average what a single twelve-finger schematic instance takes in full, and its mismatch figures can read lower than the schematic's.
+In ``signoff/nipali.toml`` the slices cell has its layout key, so every bench there simulates the extracted row. On Magic's unmerged netlist the slices bench at tt with six mismatch samples gave deviations from 0.65 % to 1.34 % (runs/layout/nipali_slices_tt.txt), well below the schematic's, because the kit's MOS models draw the length and width deviations once per instance, with a spread that does not shrink with the device's area, and the twelve separate cascode fingers averaged them. With the fingers merged each device takes one draw again, and the figures of the sign-off run in the README apply.
 
-Each run of the slices bench on the extracted row took about 5 CPU minutes, against 1 to 2 minutes on the schematic. The extracted row simulates every cascode and switch finger as its own device (240 devices and 60 dummies, against 112 instances in the schematic), and the held units at ``m=14`` are a second copy of it. The wiring capacitors cost little: the same deck without them took as long.
+Each run of the slices bench on Magic's netlist took about 5 CPU minutes, against 1 to 2 minutes on the schematic, because every cascode and switch finger is a device of its own there (240 devices and 60 dummies, against 112 instances in the schematic), and the held units at ``m=14`` are a second copy of it. The wiring capacitors cost little: the same deck without them took as long. ``make layout`` therefore runs ``signoff extract`` and then ``layout/merge_fingers.tcl``, which joins the fingers that share their nets, model and size into one device with ``ng`` fingers and the widths, diffusion areas and perimeters summed, drops the shorted dummies, and names each child net by the schematic's path (``xpa0.mid`` for Magic's ``xpa0_mid``), so the benches' probes reach it. The result, ``build/layout/slices.spice``, holds 120 devices and every wiring capacitor of Magic's netlist. Both configurations simulate it through their ``extracted`` key, and signoff's pex check holds it against the schematic and against Magic's capacitance. The slices bench at tt took about 2.3 CPU minutes on it in a scratch run, and a slice alone drew 192 µA against 197 µA on the schematic. Merging the fingers also gives each cascode and switch one mismatch draw again, as in the schematic.
 
 The planted fault ``tests/faults/slices_layout_drain_via.patch`` stops the cascode drain via loop one finger short, so the last drain finger of every cascode never reaches the bus. LVS must fail on it, and does (runs/layout/spec.txt).
