@@ -13,6 +13,8 @@ set deck [file normalize [lindex $argv 0]]
 set name [file rootname [file tail $deck]]
 set failed 0
 cd $root
+set env(PDK) ihp-sg13g2
+set env(SPICE_USERINIT_DIR) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
 foreach corner [lrange $argv 1 end] {
     set header [file join $root runs header_$corner.sp]

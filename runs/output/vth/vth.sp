@@ -1,5 +1,4 @@
-sg13_hv_nmos threshold and slice-alone current at tt
-.include runs/header_tt.sp
+sg13_hv_nmos threshold and slice-alone current
 .param wc=60u lc=0.5u ngc=12 ws=5u
 .param ratio=0.985
 

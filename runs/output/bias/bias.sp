@@ -1,5 +1,4 @@
-bias divider at slow_hot
-.include runs/header_slow_hot.sp
+bias divider
 .include build/netlist/bias.spice
 vdd vdd 0 {vdd}
 xbias vdd vcas 0 bias
@@ -8,6 +7,8 @@ set num_threads=1
 op
 let ratio = v(vcas)/v(vdd)
 let idc = -i(vdd)*1e6
-echo "slow_hot: vcas = $&v(vcas) ratio = $&ratio idc_ua = $&idc"
+echo "vcas = $&v(vcas)"
+echo "ratio = $&ratio"
+echo "idc_ua = $&idc"
 .endc
 .end

@@ -1,13 +1,0 @@
-bias divider at tt
-.include runs/header_tt.sp
-.include build/netlist/bias.spice
-vdd vdd 0 {vdd}
-xbias vdd vcas 0 bias
-.control
-set num_threads=1
-op
-let ratio = v(vcas)/v(vdd)
-let idc = -i(vdd)*1e6
-echo "tt: vcas = $&v(vcas) ratio = $&ratio idc_ua = $&idc"
-.endc
-.end
