@@ -60,8 +60,12 @@ ivth_ref vdd_bias vth_ref 200n
 
 .control
 set num_threads=1
+* signoff rewrites a literal probe of a drawn cell's child net to Magic's
+* flattened name, while the extracted row here keeps the schematic's path, so
+* the probe of slice 0's switch-cascode node is built from a variable.
+set slice0 = xpa0
 save v(rfout) i(vvddpa) i(vquad) i(vchain) i(vmod) i(vbias) i(vlaunch) i(vprobe) v(drain) v(vcas) v(vth_ref)
-+ v(vddpa) v(vdd_mod) v(xslices.xpa0.mid) v(xslices.g0)
++ v(vddpa) v(vdd_mod) v(xslices.{$slice0}.mid) v(xslices.g0)
 run
 
 * Each sign is measured over the eight cycles that end two cycles after the sclk
@@ -114,8 +118,8 @@ let half = v(vdd_mod)[0]/2
 let t_off = 0
 meas tran t_off when v(xslices.g0)=$&half fall=last from=$&t0_pos to=$&t1_pos
 if t_off > 0
-  let vds_cascode = v(drain) - v(xslices.xpa0.mid)
-  let vov_cascode = v(vcas) - v(xslices.xpa0.mid) - v(vth_ref)
+  let vds_cascode = v(drain) - v(xslices.{$slice0}.mid)
+  let vov_cascode = v(vcas) - v(xslices.{$slice0}.mid) - v(vth_ref)
   meas tran cascode_vds_off find vds_cascode at=$&t_off
   meas tran cascode_vov_off find vov_cascode at=$&t_off
   print cascode_vds_off cascode_vov_off

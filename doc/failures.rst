@@ -132,3 +132,8 @@ Chain clocks late against the windows
 -------------------------------------
 
 In the first gate-level quadgen the chain clock gates took k90 and k180, four stages after the LO port, while the windows left the splitters after one or two. At tt cka_i rose 33 degrees after W0 had closed at the spine, so with the flop's clock-to-q the I taps changed inside W2, and every step that used W2 or W3 counted one sub-switch in its own cycle (ali_step, runs/clocking/ali_step_tt_300.txt). The gates now take ck90 and ck180, two stages earlier, and each window phase passes two more small inverters, which delays the windows by about 48 degrees without changing their width. At tt and fs = 300 MHz both paths then count 8 in all four windows, and the taps start 21 ps after the window they must not cut has closed (ali_step at tt, through ``signoff sim``). They still end 12 ps after the next window opens, because the falling clock-to-q of the flop is about 25 ps longer than the rising one and the 106 ps between W0 and W2 must hold both edges with 15 ps on each side.
+
+Merged fingers and the unit multiplier
+--------------------------------------
+
+The extracted row first had its fingers merged into one device with ``m`` set to the finger count, to bring the slices bench from about 5 CPU minutes back near the schematic's. In the first whole sign-off run on that netlist pa_full read +1.1 dBm at tt. ngspice takes the ``m`` of a subcircuit call in place of the ``m`` of each device inside, so the cascode of ``slices m=15`` had 15 fingers instead of 150. In a scratch deck the merged row drew the same 190 µA at m = 3 as at m = 1. ``layout/merge_fingers.tcl`` now writes the finger count into ``ng`` with the width summed, and the row drew 577 µA at m = 3 (doc/layout.rst). The same run showed the stress bench's probes of the switch-cascode node unreachable, because the extraction flattens ``xpa0/mid`` to ``xpa0_mid``, so the merge also names child nets by the schematic's path.
