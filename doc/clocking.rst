@@ -186,7 +186,11 @@ Results
 -------
 
 The windows bench measures the spines' far end in cycle 6 (first sign)
-and cycle 13 (second sign), at full code and fs = 300 MHz. Phases are in
+and cycle 13 (second sign), at full code and fs = 300 MHz. The records of
+this section were made before the chain clock gates moved to ck90 and ck180
+and the two delay stages entered the window phases, so the window phases
+given here lie about 48 degrees earlier than now; the figures of the
+present circuit are in the next section and in the README. Phases are in
 degrees of the carrier after the lo_i edge at the port (1.157 ps per degree).
 
 .. list-table:: Windows at the spines (bench windows, records runs/clocking/windows_CORNER.txt)
@@ -251,44 +255,42 @@ their clocks low for 16 cycles, stayed above 1.315 V (runs/clocking/hold_ff_hot)
 Open problems
 -------------
 
-Taps against the windows of the other sign
-  The taps of a path change too late for the windows of the other sign.
-  At tt cka_i rises at about 10 degrees, and tap 0 then ends its change
-  about 50 ps after W2 has opened (ali_step tap_before_open_ps), so slice 0
-  of a negative I step, and of a negative Q step, conducts a cut window in
-  its first cycle and its turn-on lands one cycle early. steps_in_cycle is
-  therefore 1 for those steps. The chain clock path (splitter, two tap
-  inverters, gate and three driver inverters) is about 70 ps too long
-  against the window path. Driving the clock gates straight from lo_q_t and
-  lo_i_c would remove two stages, but it loads one side of each splitter
-  and needs the splitter and the windows tuned again.
+The figures here come from the sign-off run of this revision (``signoff run signoff/nipali.toml``), with the extracted row of slices as the load.
+
+Taps against the windows
+  With the chain clock gates on ck90 and ck180 and the two delay stages in
+  the window phases, both paths count 8 sub-switches in their own cycle at
+  tt and fast_cold in all four windows. The taps start their change 21.5 ps
+  after the window they must not cut has closed at tt, but only 9.1 ps at
+  fast_cold, and they end it 14.6 ps after the next window has opened at
+  tt (fs = 150 MHz) while they keep 19.4 ps at fast_cold (300 MHz). The 106
+  ps between a path's two windows must hold the rising and the falling tap
+  with 15 ps on each side, and the falling clock-to-q of tspc_dff is about
+  25 ps longer than the rising one, so the flop must be made more symmetric
+  before both tap rows can hold.
 
 Windows at slow_cold and slow_hot
-  No window reaches the spines at the slow corners. The phase drivers come
-  out of balance there (the opening phase rises late and the closing phase
-  falls early), so the overlap at the window NAND2 shrinks to about 60
-  degrees, and the NAND2 and the spine inverter do not reach the rail in
-  that time. Every row that needs the windows stays unmet at slow_cold and
-  slow_hot.
+  At the slow corners the windows at the spines are 24 to 51 ps wide and
+  peak at about 53 % of the supply (windows bench), so the array does not
+  conduct and every row that needs the windows is missed there. The phase
+  drivers come out of balance at those corners (the opening phase rises
+  late and the closing phase falls early), so the overlap at the window
+  NAND2 shrinks, and the NAND2 and the spine inverter do not reach the rail
+  in that time.
 
 Window agreement over the corners
-  The four widths agree within 3.8 ps at tt and 5.4 ps at fast_cold, against
-  3 ps. The I closing phase has one stage fewer than the other three, so
-  its delay does not track them over the corners.
+  The four widths agree within 6.6 ps at tt and 7.1 ps at fast_cold, against
+  3 ps, with the Q windows the wider. The I closing phase has one stage
+  fewer than the other three, so its delay does not track them over the
+  corners.
 
 Power
-  quadgen with its four spines draws 45.8 mW at tt, full code and fs = 300
-  MHz, against about 22 mW asked and 37 mW for the first circuit. The
-  window path was widened for the slow corners (phase drivers of 28/56 um,
-  a window NAND2 of 120/130 um and a spine inverter of 150/300 um), and no
-  attempt to cut power has been made yet. The runs of the windows bench
-  made while the splitter was trimmed gave 44.1 to 45.8 mW at tt.
-
-Run time
-  ali_step took 7.9 CPU minutes at fs = 300 MHz and 12.7 at fs = 150 MHz
-  (tt), so the slower one is over the 10
-  minutes allowed, and the function bench took 14.5 CPU minutes at tt on a
-  loaded machine.
+  quadgen with its four spines draws 46.5 mW at tt, full code and fs = 300
+  MHz (windows bench, its own supply), against about 19 mW that the DC
+  power row leaves it and 37 mW for the first circuit. The window path was
+  widened for the slow corners (phase drivers of 28/56 um, a window NAND2 of
+  120/130 um and a spine inverter of 150/300 um), and no attempt to cut
+  power has been made yet.
 
 Runs
 ----

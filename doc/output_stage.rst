@@ -158,7 +158,9 @@ stress runs the same array with three samples of full code, a zero sample and fo
 Results
 -------
 
-All figures are from the schematic netlists. pa_full at the slow corners is dead until quadgen's windows reach the spines there, so the slow corners are shown from the tuning bench with bench windows of about 98 ps instead. pa_full starts with ``vcas`` at its no-load value, and the 310 pF recovers with a time constant near 100 ns, which is longer than the bench. Its output power therefore reads a few tenths of a dB pessimistic at the slow corners once they run.
+The figures of this section were made on the schematic netlists with the first quadgen, before the gate-level quadgen and the extracted row of slices came in. In the sign-off run of this revision, with the extracted row, pa_full gave +10.35 dBm and 29.7 % at tt and +11.59 dBm and 25.5 % at fast_cold, and drew 110.7 mW at tt (vddpa 36.8, quadgen 47.0, modulators 26.7 mW). The slices bench on the extracted row read 3.00 to 4.24 % at tt, 2.17 to 3.15 % at fast_cold, and 16 to 54 % and 25 to 75 % at slow_cold and slow_hot, where the drawn clock tracks add to the load of the window inputs (doc/layout.rst).
+
+All figures below are from the schematic netlists. pa_full at the slow corners is dead until quadgen's windows reach the spines there, so the slow corners are shown from the tuning bench with bench windows of about 98 ps instead. pa_full starts with ``vcas`` at its no-load value, and the 310 pF recovers with a time constant near 100 ns, which is longer than the bench. Its output power therefore reads a few tenths of a dB pessimistic at the slow corners once they run.
 
 .. list-table::
    :header-rows: 1
