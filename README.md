@@ -33,20 +33,20 @@ At slow_cold and slow_hot the windows at quadgen's spines are only 24 to 51 ps w
 | cascode_vds | 3.3 V or less | 1.55 V | 0.33 V | 0.31 V | 1.79 V | stress |
 | switch_vds | 1.32 V or less | 0.64 V | 0.62 V | 0.64 V | 0.71 V | stress |
 | slice_match, six mismatch samples | 3 % or less | 4.24 % (missed) | 53.7 % (missed) | 74.9 % (missed) | 3.15 % (missed) | slices |
-| ali_steps_150 | 8 | 8 | 0 (missed) | 0 (missed) | FC150 | ali_step |
+| ali_steps_150 | 8 | 8 | 0 (missed) | 0 (missed) | 8 | ali_step |
 | ali_steps_300 | 8 | 8 | 0 (missed) | 0 (missed) | 8 | ali_step |
-| function_typical, phasor error | 10 % or less, tt only | FT | | | | function |
-| function | 10 % or less | FT | FSC | FSH | FFC | function |
-| function_pair, project row | 25 to 55 degrees | PT | PSC | PSH | PFC | function |
-| top_pout, project row | +6 dBm or more, tt only | TP | | | | top |
-| top_units_i, top_units_q, project rows | 15, tt only | TU | | | | top |
+| function_typical, phasor error | 10 % or less, tt only | 1.87 % | | | | function |
+| function | 10 % or less | 1.87 % | 100.0 % (missed) | 100.0 % (missed) | 1.07 % | function |
+| function_pair, project row | 25 to 55 degrees | 37.4 | 0.04 (missed) | 0.05 (missed) | 35.1 | function |
+| top_pout, project row | +6 dBm or more, tt only | +10.27 dBm | | | | top |
+| top_units_i, top_units_q, project rows | 15, tt only | 15 and 15 | | | | top |
 | window_width, project row | 98 ps or more | 101.2 ps | 26.1 ps (missed) | 23.9 ps (missed) | 103.4 ps | windows |
 | window_agreement, project row | 3 ps or less | 6.6 ps (missed) | 24.6 ps (missed) | 12.0 ps (missed) | 7.1 ps (missed) | windows |
 | window_rail, project row | 95 % or more | 99.1 % | 53.0 % (missed) | 52.6 % (missed) | 102.9 % | windows |
 | sign_edge, project row, both speeds | 2.5 cycles or more | 2.63 | no figure (missed) | no figure (missed) | 2.51 | ali_step |
-| load_edge, project row, both speeds | 6 cycles or less | 5.10 | no figure (missed) | no figure (missed) | LE | ali_step |
+| load_edge, project row, both speeds | 6 cycles or less | 5.10 | no figure (missed) | no figure (missed) | 4.91 | ali_step |
 | tap_after_close, project row, both speeds | 15 ps or more | 21.5 ps | no figure (missed) | no figure (missed) | 9.1 ps (missed) | ali_step |
-| tap_before_open, project row, both speeds | 15 ps or more | -14.6 ps (missed) | no figure (missed) | no figure (missed) | TB | ali_step |
+| tap_before_open, project row, both speeds | 15 ps or more | -14.6 ps (missed) | no figure (missed) | no figure (missed) | 18.8 ps | ali_step |
 | slice_match_drawn, drawn row alone, no mismatch | 3 % or less | 0.09 % | | 1.00 % (slow_hot) | 0.06 % | slices (signoff/slices.toml) |
 | model_agreement, replicas, logic rows | | not built | | | | |
 
