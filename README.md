@@ -20,7 +20,7 @@ quadgen carries only 50 % phases through its buffers and its sign selection and 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nipali.toml` on this revision, with the extracted row of slices in every bench and quadgen, the chains and the bias from their schematics (marked extracted), except the drawn row alone, which comes from `signoff run signoff/slices.toml`. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C; slow_cold and slow_hot are ss at 1.08 V and 0.95 V, at -20 and 85 C; fast_cold is ff at 1.32 V and 1.05 V and -20 C. A missed figure is marked, and its row stands in `signoff/pending` with its reason.
+Every figure below is an extracted figure: it comes from `signoff run signoff/nipali.toml` on this revision, whose benches simulate the extracted row of slices with quadgen, the chains and the bias from their schematics. The drawn row alone comes from `signoff/slices.toml`. In that run pa_full at tt and fast_cold stopped on a probe of the extracted row's switch-cascode node, which has since been mended in the deck, so its figures there were read from the run's own records with `tclsh tcl/post.tcl pa_full`. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C; slow_cold and slow_hot are ss at 1.08 V and 0.95 V, at -20 and 85 C; fast_cold is ff at 1.32 V and 1.05 V and -20 C. A missed figure is marked, and its row stands in `signoff/pending` with its reason.
 
 At slow_cold and slow_hot the windows at quadgen's spines are only 24 to 51 ps wide and reach half the supply, so the array does not conduct there and every row that needs the windows is missed at those corners (see doc/clocking.rst). The model, the input path and their rows are not built yet.
 
@@ -84,7 +84,19 @@ Run the project's tests and the sign-off of every configuration in signoff/:
 
 ## CPU
 
-CI_CPU
+The sign-off run of this revision shared the machine with the crossed-corner runs, about twelve ngspice runs on eight cores, so the figures below are the wall minutes of its runs (from each run folder's first and last file), which overstate their CPU time. The earlier run records give the CPU time of single runs on a less loaded machine: ali_step 7.9 minutes at fs = 300 MHz and 12.7 at 150 MHz, function 13.6 to 14.5, pa_full and stress 6 to 7, top 8.8, windows about 1 and slices about 1 (schematic) to 2.3 (extracted row).
+
+| Bench | Runs | Wall minutes, all runs | Longest run |
+|---|---|---|---|
+| pa_full | 4 | 41.3 | 10.9 |
+| stress | 4 | 37.8 | 9.8 |
+| slices | 24 | 37.6 | 1.9 |
+| ali_step | 8 | 140.2 | 29.7 |
+| function | 4 | 90.5 | 27.3 |
+| windows | 4 | 5.5 | 1.6 |
+| top | 1 | 12.5 | 12.5 |
+
+With the planted quadgen fault (one more function run at tt) and the drawn row's configuration (about 5 CPU minutes with DRC, LVS and its fault), the whole comes to about 230 CPU minutes, over the 190 that a 2-core machine allows, and ali_step at fs = 150 MHz and function each take more than the 10 minutes allowed for one run. This stands in `signoff/pending` as cpu_budget.
 
 ## Files
 
