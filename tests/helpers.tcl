@@ -74,11 +74,14 @@ proc truncate {path count} {
 }
 
 # post.tcl in a child process: {exit_code figures stderr}
-proc run_post {bench directory} {
+proc run_post {bench directory {fs ""}} {
     global env post
     set saved [array get env SIGNOFF_*]
     array unset env SIGNOFF_*
     set env(SIGNOFF_DIR) $directory
+    if {$fs ne ""} {
+        set env(SIGNOFF_FS_MHZ) $fs
+    }
     set errors [file join $directory post.err]
     set code [catch {exec [info nameofexecutable] $post {*}$bench 2> $errors} output]
     array unset env SIGNOFF_*

@@ -1,59 +1,6 @@
 # Tests of the ALI step count and the ali_step post-processing
 
-package require tcltest 2.5
-namespace import ::tcltest::*
-
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-set cases [file join $here cases]
-set post [file join $root tcl post.tcl]
-source [file join $root tcl measure.tcl]
-
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ali_step_test_[pid]]
-file delete -force $scratch
-file mkdir $scratch
-
-set period [expr {1.0 / 2.4e9}]
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc folder {name} {
-    global scratch
-    set path [file join $scratch $name]
-    file mkdir $path
-    return $path
-}
-
-# post.tcl in a child process: {exit_code figures stderr}
-proc run_post {bench directory {fs ""}} {
-    global env post
-    set saved [array get env SIGNOFF_*]
-    array unset env SIGNOFF_*
-    set env(SIGNOFF_DIR) $directory
-    if {$fs ne ""} {
-        set env(SIGNOFF_FS_MHZ) $fs
-    }
-    set errors [file join $directory post.err]
-    set code [catch {exec [info nameofexecutable] $post {*}$bench 2> $errors} output]
-    array unset env SIGNOFF_*
-    array set env $saved
-    set channel [open $errors r]
-    set message [read $channel]
-    close $channel
-    set figures [dict create]
-    if {$code == 0} {
-        foreach line [split $output \n] {
-            if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-                dict set figures $name $value
-            }
-        }
-    }
-    return [list $code $figures $message]
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # steps_in_cycle
 
