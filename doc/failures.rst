@@ -137,3 +137,8 @@ Merged fingers and the unit multiplier
 --------------------------------------
 
 The extracted row first had its fingers merged into one device with ``m`` set to the finger count, to bring the slices bench from about 5 CPU minutes back near the schematic's. In the first whole sign-off run on that netlist pa_full read +1.1 dBm at tt. ngspice takes the ``m`` of a subcircuit call in place of the ``m`` of each device inside, so the cascode of ``slices m=15`` had 15 fingers instead of 150. In a scratch deck the merged row drew the same 190 µA at m = 3 as at m = 1. ``layout/merge_fingers.tcl`` now writes the finger count into ``ng`` with the width summed, and the row drew 577 µA at m = 3 (doc/layout.rst). The same run showed the stress bench's probes of the switch-cascode node unreachable, because the extraction flattens ``xpa0/mid`` to ``xpa0_mid``, so the merge also names child nets by the schematic's path.
+
+ali_step ended before the last turn-on was confirmed
+----------------------------------------------------
+
+Once the windows came about 48 degrees later, ali_step at tt and fs = 150 MHz counted 7 sub-switches for the Q step after the sign change (a scratch run through ``signoff sim``, not kept). Slice 7 turned on, but the bench counts a turn-on only when the slice pulses again 1.5 to 2.5 cycles later, and the record ended before that. The deck now runs two carrier cycles longer, and the sign-off run of this revision counts 8 at tt and fast_cold at both speeds.
