@@ -46,18 +46,20 @@ proc gate {cell name x y sizes nets reason} {
 }
 
 # Sizes in um (wn wp fingers), L = 0.13 um throughout
+# The window NAND2 and the spine run at a fanout near two, because a 104 ps
+# pulse through a fanout of three came out as a runt at slow_hot.
 set size(split_first)       {6 14 1}
 set size(split_last)        {10 24 2}
-set size(split_single)      {5 12.5 1}
-set size(mux)               {12 28 2}
-set size(mux_short)         {12 28 2}
-set size(phase_small)       {12 24 2}
-set size(delay_first)       {4 8 1}
-set size(delay_second)      {8 16 1}
-set size(phase_large)       {28 56 4}
-set size(phase_short)       {30 56 4}
-set size(window)            {120 130 12}
-set size(spine)             {150 300 30}
+set size(split_single)      {4 13 1}
+set size(split_couple)      {2 4 1}
+set size(select_gate)       {3 4 1}
+set size(merge_gate)        {3 4 1}
+set size(delay_first)       {2 4 1}
+set size(delay_second)      {4 8 1}
+set size(phase_small)       {10 20 2}
+set size(phase_large)       {44 88 8}
+set size(window)            {140 175 14}
+set size(spine)             {175 350 35}
 set size(tap_first)         {8 16 2}
 set size(tap_second)        {14 28 2}
 set size(gate)              {8 8 1}
@@ -86,49 +88,50 @@ foreach {kind port} {ipin lo_i ipin lo_q ipin sclk ipin fsel ipin sign_i ipin si
 }
 
 # LO splitters
-# t keeps the LO polarity after two inverters and c inverts it in one. The
-# last stage of each side has the same size, so t and c have the same edges.
+# t keeps the LO polarity after two inverters and c inverts it in one. A
+# cross-coupled pair ties t and c together, so their edges cross at the same
+# time at every corner and the window width does not depend on the split.
 note 0 -300 "LO splitters: t keeps the LO polarity, c inverts it" 0.3
 set y 0
 foreach path {i q} {
     gate inv split_first_$path 0 $y $size(split_first) [list lo_$path lo_${path}_n] "t side, first stage"
     gate inv split_second_$path 300 $y $size(split_last) [list lo_${path}_n lo_${path}_t] "two muxes and a tap"
-    gate inv split_single_$path 300 [expr {$y + 200}] $size(split_single) [list lo_$path lo_${path}_c] "c side, one weak stage, as late as the two of t at tt"
+    gate inv split_single_$path 300 [expr {$y + 200}] $size(split_single) [list lo_$path lo_${path}_c] "c side, one stage, pmos sized so that c rises with t"
+    gate inv couple_tc_$path 600 [expr {$y + 100}] $size(split_couple) [list lo_${path}_t lo_${path}_c] "aligns c to t"
+    gate inv couple_ct_$path 600 [expr {$y + 300}] $size(split_couple) [list lo_${path}_c lo_${path}_t] "aligns t to c"
     incr y 450
 }
 
 # Sign selection on the 50% phases
-# Both phases of a window come from the same splitter side (t or c), so a
-# delay difference between t and c moves both edges of the window alike.
-# The I closing phase is lo_q inverted, so its path has one inversion fewer.
-note 1000 -300 "sign selection: tristate muxes, 50% phases only" 0.3
+# A mux is two levels of NAND2, whose pmos are 1.25 times the stacked nmos
+# so that rise and fall match at every corner; a tristate mux rose 36 ps
+# slower than it fell at slow_hot. The four phase paths are copies of one
+# another up to the window NAND2, and the polarity of each phase is chosen
+# at the splitter, whose t and c edges are tied together.
+note 1000 -300 "sign selection: NAND2 muxes, 50% phases only" 0.3
 set y 0
-foreach {out pos neg sign stages} {
-    open_i  lo_i_c lo_i_t i 3
-    close_i lo_q_c lo_q_t i 2
-    open_q  lo_q_c lo_q_t q 3
-    close_q lo_i_c lo_i_t q 3
+foreach {out pos neg sign} {
+    open_i  lo_i_t lo_i_c i
+    close_i lo_q_c lo_q_t i
+    open_q  lo_q_t lo_q_c q
+    close_q lo_i_t lo_i_c q
 } {
-    set kind [expr {$stages == 2 ? "_short" : ""}]
-    gate tinv mux_pos_$out 1000 $y $size(mux$kind) [list $pos pos_$sign neg_$sign mux_$out] "selects for a positive sign"
-    gate tinv mux_neg_$out 1000 [expr {$y + 250}] $size(mux$kind) [list $neg neg_$sign pos_$sign mux_$out] "selects for a negative sign"
-    gate inv delay_first_$out 1300 [expr {$y + 250}] $size(delay_first) [list mux_$out delay_${out}_n] "window delay against the chain clocks"
-    gate inv delay_second_$out 1600 [expr {$y + 250}] $size(delay_second) [list delay_${out}_n delay_$out] "an even count keeps the width"
-    if {$stages == 3} {
-        gate inv phase_small_$out 1300 $y $size(phase_small) [list delay_$out phase_${out}_n] "taper of three"
-        gate inv phase_large_$out 1600 $y $size(phase_large) [list phase_${out}_n phase_$out] "drives one window gate input"
-    } else {
-        gate inv phase_large_$out 1600 $y $size(phase_short) [list delay_$out phase_$out] "one stage fewer, sized for the same delay"
-    }
+    gate nand2 select_pos_$out 1000 $y $size(select_gate) [list $pos pos_$sign select_pos_$out] "passes for a positive sign"
+    gate nand2 select_neg_$out 1000 [expr {$y + 250}] $size(select_gate) [list $neg neg_$sign select_neg_$out] "passes for a negative sign"
+    gate nand2 merge_$out 1300 [expr {$y + 125}] $size(merge_gate) [list select_pos_$out select_neg_$out mux_$out] "merges the two"
+    gate inv delay_first_$out 1600 [expr {$y + 250}] $size(delay_first) [list mux_$out delay_${out}_n] "window delay against the chain clocks"
+    gate inv delay_second_$out 1900 [expr {$y + 250}] $size(delay_second) [list delay_${out}_n delay_$out] "an even count keeps the width"
+    gate inv phase_small_$out 1600 $y $size(phase_small) [list delay_$out phase_${out}_n] "taper of four"
+    gate inv phase_large_$out 1900 $y $size(phase_large) [list phase_${out}_n phase_$out] "drives one window gate input"
     incr y 550
 }
 
 # Windows: the 25% pulse exists only between the window NAND2 and the spine
-note 1950 -300 "windows: NAND2 of the two phases, then the spine driver" 0.3
+note 2250 -300 "windows: NAND2 of the two phases, then the spine driver" 0.3
 set y 0
 foreach {path spine} {i ck_i q ck_q} {
-    gate nand2 window_$path 2000 $y $size(window) [list phase_open_$path phase_close_$path window_${path}_n] "opening phase on the input next to y"
-    gate inv spine_$path 2300 $y $size(spine) [list window_${path}_n $spine] "120 window inputs and 100 fF of wire"
+    gate nand2 window_$path 2300 $y $size(window) [list phase_open_$path phase_close_$path window_${path}_n] "opening phase on the input next to y"
+    gate inv spine_$path 2600 $y $size(spine) [list window_${path}_n $spine] "120 window inputs and their wire, fanout of three"
     incr y 1100
 }
 
