@@ -7,17 +7,18 @@ template="name=x1 wn=1u wp=2u ng=1 M=1"
 V {}
 S {}
 E {}
-B 4 -40 -60 40 60 {}
+L 4 -40 -40 -40 40 {}
+L 4 -40 -40 30 0 {}
+L 4 -40 40 30 0 {}
+A 4 35 0 5 0 360 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=a dir=in}
 L 4 -60 0 -40 0 {}
-T {a} -37 -6 0 0 0.15 0.15 {}
 B 5 57.5 -2.5 62.5 2.5 {name=y dir=out}
 L 4 40 0 60 0 {}
-T {y} 37 -6 0 1 0.15 0.15 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
-L 4 0 -80 0 -60 {}
+L 4 0 -80 0 -20 {}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
-L 4 0 60 0 80 {}
-T {inv} -30 -56 0 0 0.2 0.2 {}
-T {@wn/@wp} -30 44 0 0 0.12 0.12 {}
+L 4 0 20 0 80 {}
+
+T {@wn/@wp} -40 44 0 0 0.12 0.12 {}
 T {@name} 4 64 0 0 0.15 0.15 {}

@@ -8,11 +8,12 @@ set here [file dirname [file normalize [info script]]]
 set pins(inv)      {a {-60 0} y {60 0} vdd {0 -80} vss {0 80}}
 set pins(nand2)    {a {-60 -20} b {-60 20} y {60 0} vdd {0 -80} vss {0 80}}
 set pins(nor2)     {a {-60 -20} b {-60 20} y {60 0} vdd {0 -80} vss {0 80}}
-set pins(tinv)     {a {-60 -40} en {-60 0} enb {-60 40} y {60 0} vdd {0 -100} vss {0 100}}
+set pins(tinv)     {a {-60 0} en {-60 -40} enb {-60 40} y {60 0} vdd {0 -100} vss {0 100}}
 set pins(tspc_dff) {d {-60 -20} ck {-60 20} q {60 0} vdd {0 -60} vss {0 60}}
 
 set lines {}
 set label 0
+array set netpins {}
 
 proc emit {text} {
     global lines
@@ -26,7 +27,7 @@ proc note {x y text {size 0.2}} {
 # One gate: cell, name, position, sizes (wn wp ng, or {} for a flop),
 # nets in the order of the cell's signal pins, and the reason for its size
 proc gate {cell name x y sizes nets reason} {
-    global pins label
+    global pins netpins
     set attributes "name=x$name"
     if {$sizes ne ""} {
         lassign $sizes wn wp ng
@@ -37,11 +38,34 @@ proc gate {cell name x y sizes nets reason} {
     set signals [lsearch -all -inline -not -regexp [dict keys $pins($cell)] {^vdd$|^vss$}]
     foreach pin [concat $signals {vdd vss}] net [concat $nets {vdd vss}] {
         lassign [dict get $pins($cell) $pin] dx dy
-        set flip [expr {$dx > 0 ? 2 : 0}]
-        emit "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] $flip 0 {name=l[incr label] lab=$net}"
+        lappend netpins($net) [list [expr {$x + $dx}] [expr {$y + $dy}] [expr {$dx > 0}]]
     }
     if {$reason ne ""} {
         note [expr {$x - 60}] [expr {$y + 110}] $reason 0.16
+    }
+}
+
+# A net of one output and one input on the same row is drawn as a wire,
+# every other net as labels at its pins.
+proc connect {} {
+    global netpins label
+    foreach net [lsort [array names netpins]] {
+        set ends $netpins($net)
+        if {[llength $ends] == 2 && $net ni {vdd vss}} {
+            lassign $ends first second
+            lassign $first x1 y1 out1
+            lassign $second x2 y2 out2
+            if {$y1 == $y2 && $out1 != $out2 && abs($x2 - $x1) <= 400} {
+                emit "N $x1 $y1 $x2 $y2 {lab=$net}"
+                emit "C {lab_wire.sym} [expr {($x1 + $x2) / 2}] $y1 0 0 {name=l[incr label] lab=$net}"
+                continue
+            }
+        }
+        foreach end $ends {
+            lassign $end x y out
+            set flip [expr {$out ? 2 : 0}]
+            emit "C {lab_pin.sym} $x $y $flip 0 {name=l[incr label] lab=$net}"
+        }
     }
 }
 
@@ -118,20 +142,21 @@ foreach {out pos neg sign} {
 } {
     gate nand2 select_pos_$out 1000 $y $size(select_gate) [list $pos pos_$sign select_pos_$out] "passes for a positive sign"
     gate nand2 select_neg_$out 1000 [expr {$y + 250}] $size(select_gate) [list $neg neg_$sign select_neg_$out] "passes for a negative sign"
-    gate nand2 merge_$out 1300 [expr {$y + 125}] $size(merge_gate) [list select_pos_$out select_neg_$out mux_$out] "merges the two"
-    gate inv delay_first_$out 1600 [expr {$y + 250}] $size(delay_first) [list mux_$out delay_${out}_n] "window delay against the chain clocks"
-    gate inv delay_second_$out 1900 [expr {$y + 250}] $size(delay_second) [list delay_${out}_n delay_$out] "an even count keeps the width"
-    gate inv phase_small_$out 1600 $y $size(phase_small) [list delay_$out phase_${out}_n] "taper of four"
-    gate inv phase_large_$out 1900 $y $size(phase_large) [list phase_${out}_n phase_$out] "drives one window gate input"
+    set row [expr {$y + 125}]
+    gate nand2 merge_$out 1350 $row $size(merge_gate) [list select_pos_$out select_neg_$out mux_$out] "merges the two"
+    gate inv delay_first_$out 1650 $row $size(delay_first) [list mux_$out delay_${out}_n] "window delay against the chain clocks"
+    gate inv delay_second_$out 1950 $row $size(delay_second) [list delay_${out}_n delay_$out] "an even count keeps the width"
+    gate inv phase_small_$out 2250 $row $size(phase_small) [list delay_$out phase_${out}_n] "taper of four"
+    gate inv phase_large_$out 2550 $row $size(phase_large) [list phase_${out}_n phase_$out] "drives one window gate input"
     incr y 550
 }
 
 # Windows: the 25% pulse exists only between the window NAND2 and the spine
-note 2250 -300 "windows: NAND2 of the two phases, then the spine driver" 0.3
+note 2950 -300 "windows: NAND2 of the two phases, then the spine driver" 0.3
 set y 0
 foreach {path spine} {i ck_i q ck_q} {
-    gate nand2 window_$path 2300 $y $size(window) [list phase_open_$path phase_close_$path window_${path}_n] "opening phase on the input next to y"
-    gate inv spine_$path 2600 $y $size(spine) [list window_${path}_n $spine] "120 window inputs and their wire, fanout of three"
+    gate nand2 window_$path 3000 $y $size(window) [list phase_open_$path phase_close_$path window_${path}_n] "opening phase on the input next to y"
+    gate inv spine_$path 3300 $y $size(spine) [list window_${path}_n $spine] "120 window inputs and their wire, fanout of two"
     incr y 1100
 }
 
@@ -173,29 +198,29 @@ foreach {path clock} {i ck90 q ck180} {
 # and strobe_2 and strobe_3 shift it on, so each strobe lasts exactly one
 # cycle. Every flop input is at most two gates from a flop output, which
 # leaves the whole low phase of ck90 to the enable latches at slow_hot.
-note 0 3800 "sclk detection, divider and strobes, flops on ck90" 0.3
+note 0 3740 "sclk detection, divider and strobes, flops on ck90" 0.3
 gate inv sclk_n 0 3900 $size(logic) {sclk sclk_n} ""
-gate tspc_dff sample 300 3900 {} {sclk ck90 r1} "sclk sampled"
-gate nor2 first 600 3900 $size(logic_nor) {sclk_n r1 first_next} "sclk high, not yet sampled"
-gate tspc_dff cycle1_flop 900 3900 {} {first_next ck90 cycle1} "high in cycle 1"
-gate tspc_dff strobe_2 1200 3900 {} {cycle1 ck90 sign_strobe} "cycle 2, sign edge"
-gate tspc_dff strobe_3 1500 3900 {} {sign_strobe ck90 strobe3} "cycle 3"
+gate tspc_dff sample 400 3900 {} {sclk ck90 r1} "sclk sampled"
+gate nor2 first 800 3900 $size(logic_nor) {sclk_n r1 first_next} "sclk high, not yet sampled"
+gate tspc_dff cycle1_flop 1200 3900 {} {first_next ck90 cycle1} "high in cycle 1"
+gate tspc_dff strobe_2 1600 3900 {} {cycle1 ck90 sign_strobe} "cycle 2, sign edge"
+gate tspc_dff strobe_3 2000 3900 {} {sign_strobe ck90 strobe3} "cycle 3"
 gate tspc_dff fsel_flop 0 4200 {} {fsel ck90 fsel_r} "fsel retimed"
-gate inv fsel_n 300 4200 $size(logic) {fsel_r fsel_rn} ""
-gate nand2 load_fast 600 4200 $size(logic) {sign_strobe fsel_r load_fast_n} ""
-gate nand2 load_slow 900 4200 $size(logic) {strobe3 fsel_rn load_slow_n} ""
-gate nand2 load_select 1200 4200 $size(logic) {load_fast_n load_slow_n load_next} ""
-gate tspc_dff load_flop 1500 4200 {} {load_next ck90 load} "cycle 3 at fsel = 1, 4 at fsel = 0"
-gate nor2 divider_hold 600 4500 $size(logic_nor) {fsel_r cycle1 divider_hold} "neither fsel nor cycle 1"
-gate nand2 divider_next 900 4500 $size(logic) {enable divider_hold enable_next} "toggles unless held"
-gate tspc_dff divider 1200 4500 {} {enable_next ck90 enable} "divide-by-two, set in cycle 2"
+gate inv fsel_n 400 4200 $size(logic) {fsel_r fsel_rn} ""
+gate nand2 load_fast 800 4200 $size(logic) {sign_strobe fsel_r load_fast_n} ""
+gate nand2 load_slow 1200 4200 $size(logic) {strobe3 fsel_rn load_slow_n} ""
+gate nand2 load_select 1600 4200 $size(logic) {load_fast_n load_slow_n load_next} ""
+gate tspc_dff load_flop 2000 4200 {} {load_next ck90 load} "cycle 3 at fsel = 1, 4 at fsel = 0"
+gate nor2 divider_hold 800 4500 $size(logic_nor) {fsel_r cycle1 divider_hold} "neither fsel nor cycle 1"
+gate nand2 divider_next 1200 4500 $size(logic) {enable divider_hold enable_next} "toggles unless held"
+gate tspc_dff divider 1600 4500 {} {enable_next ck90 enable} "divide-by-two, set in cycle 2"
 
 # Clock-gate latches, transparent while their gate clock is low, so that an
 # enable never changes while its gate passes a pulse. They open on k270 and
 # k0, which fall one stage before k90 and k180 rise. The Q latches take the
 # I enables, which hold still from 90 to 270 degrees, around their own
 # closing edge at 180 degrees.
-note 1600 3800 "enable latches: I while k90 is low, Q while k180 is low, Q after I" 0.3
+note 2150 3740 "enable latches: I while k90 is low, Q while k180 is low, Q after I" 0.3
 set y 3900
 foreach {path open shut} {i k270 k90 q k0 k180} {
     foreach {input kind} {enable cka load ckl sign_strobe cks} {
@@ -203,22 +228,24 @@ foreach {path open shut} {i k270 k90 q k0 k180} {
         if {$path eq "q"} {
             set input en${kind}_i
         }
-        gate tinv latch_in_$output 1600 $y $size(latch_$path) [list $input $open $shut ${output}_n] ""
-        gate inv latch_out_$output 1900 $y $size(latch_out) [list ${output}_n $output] "drives one gate"
-        gate tinv latch_hold_$output 2200 $y $size(keeper) [list $output $shut $open ${output}_n] "keeper"
+        gate tinv latch_in_$output 2150 $y $size(latch_$path) [list $input $open $shut ${output}_n] ""
+        gate inv latch_out_$output 2450 $y $size(latch_out) [list ${output}_n $output] "drives one gate"
+        gate tinv latch_hold_$output 2750 $y $size(keeper) [list $output $shut $open ${output}_n] "keeper"
         incr y 250
     }
 }
 
 # Sign flops, one ALI step before the load edge
-note 2600 3800 "sign flops and select buffers" 0.3
+note 3200 3740 "sign flops and select buffers" 0.3
 set y 3900
 foreach path {i q} {
-    gate tspc_dff sign_flop_$path 2600 $y {} [list sign_$path cks_$path sign_${path}_r] "clocked one step before ckl_$path"
-    gate inv select_pos_$path 2900 $y $size(select) [list sign_${path}_r pos_$path] "enables of four muxes"
-    gate inv select_neg_$path 3200 $y $size(select) [list pos_$path neg_$path] "enables of four muxes"
+    gate tspc_dff sign_flop_$path 3200 $y {} [list sign_$path cks_$path sign_${path}_r] "clocked one step before ckl_$path"
+    gate inv select_pos_$path 3500 $y $size(select) [list sign_${path}_r pos_$path] "enables of four muxes"
+    gate inv select_neg_$path 3800 $y $size(select) [list pos_$path neg_$path] "enables of four muxes"
     incr y 250
 }
+
+connect
 
 note -600 -400 "Drawn by xschem/quadgen_gen.tcl, edit the script and rerun it" 0.3
 
