@@ -4,74 +4,89 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -100 0 0 {name=p1 lab=d}
-C {ipin.sym} -600 -70 0 0 {name=p2 lab=ck}
-C {opin.sym} -600 -40 0 0 {name=p3 lab=q}
-C {iopin.sym} -600 -10 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -600 20 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mp1 l=0.13u w=1.5u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=d}
-C {lab_pin.sym} 20 30 2 0 {name=l3 lab=s1}
-C {lab_pin.sym} 20 0 2 0 {name=l4 lab=vdd}
-T {stage 1 pull-up, lets a late falling d through at slow_hot} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=Mp2 l=0.13u w=1.5u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 -30 2 0 {name=l5 lab=s1}
-C {lab_pin.sym} 400 0 0 0 {name=l6 lab=ck}
-C {lab_pin.sym} 440 30 2 0 {name=l7 lab=a}
-C {lab_pin.sym} 440 0 2 0 {name=l8 lab=vdd}
-T {stage 1 clock, as mp1} 480 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=Mn1 l=0.13u w=0.42u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -30 2 0 {name=l9 lab=a}
-C {lab_pin.sym} 820 0 0 0 {name=l10 lab=d}
-C {lab_pin.sym} 860 30 2 0 {name=l11 lab=vss}
-C {lab_pin.sym} 860 0 2 0 {name=l12 lab=vss}
-T {stage 1 pull-down, minimum d load} 900 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=Mp3 l=0.13u w=1.2u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 -30 2 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=ck}
-C {lab_pin.sym} 1280 30 2 0 {name=l15 lab=b}
-C {lab_pin.sym} 1280 0 2 0 {name=l16 lab=vdd}
-T {precharge, must finish in the 200 ps low phase at slow_hot} 1320 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=Mn2 l=0.13u w=2u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 -30 2 0 {name=l17 lab=b}
-C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=a}
-C {lab_pin.sym} 1700 30 2 0 {name=l19 lab=s2}
-C {lab_pin.sym} 1700 0 2 0 {name=l20 lab=vss}
-T {evaluate stack, 2x: a falling q waits for b} 1740 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=Mn3 l=0.13u w=2u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 2 0 {name=l21 lab=s2}
-C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=ck}
-C {lab_pin.sym} 2120 30 2 0 {name=l23 lab=vss}
-C {lab_pin.sym} 2120 0 2 0 {name=l24 lab=vss}
-T {evaluate stack, as n2} 2160 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 0 0 0 {name=Mp4 l=0.13u w=2.4u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 -30 2 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 2500 0 0 0 {name=l26 lab=b}
-C {lab_pin.sym} 2540 30 2 0 {name=l27 lab=qb}
-C {lab_pin.sym} 2540 0 2 0 {name=l28 lab=vdd}
-T {qb pull-up, wins over n4/n5 while b falls} 2580 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 0 0 0 {name=Mn4 l=0.13u w=1u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2960 -30 2 0 {name=l29 lab=qb}
-C {lab_pin.sym} 2920 0 0 0 {name=l30 lab=ck}
-C {lab_pin.sym} 2960 30 2 0 {name=l31 lab=s3}
-C {lab_pin.sym} 2960 0 2 0 {name=l32 lab=vss}
-T {qb stack, sets clock-to-q of a rising q} 3000 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=Mn5 l=0.13u w=1u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 190 2 0 {name=l33 lab=s3}
-C {lab_pin.sym} -20 220 0 0 {name=l34 lab=b}
-C {lab_pin.sym} 20 250 2 0 {name=l35 lab=vss}
-C {lab_pin.sym} 20 220 2 0 {name=l36 lab=vss}
-T {qb stack, as n4} 60 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 220 0 0 {name=Mn6 l=0.13u w=2.5u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 190 2 0 {name=l37 lab=q}
-C {lab_pin.sym} 400 220 0 0 {name=l38 lab=qb}
-C {lab_pin.sym} 440 250 2 0 {name=l39 lab=vss}
-C {lab_pin.sym} 440 220 2 0 {name=l40 lab=vss}
-T {output, next d and one modulator or latch input} 480 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 220 0 0 {name=Mp6 l=0.13u w=4u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 190 2 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 820 220 0 0 {name=l42 lab=qb}
-C {lab_pin.sym} 860 250 2 0 {name=l43 lab=q}
-C {lab_pin.sym} 860 220 2 0 {name=l44 lab=vdd}
-T {output, 1.6x nmos for equal edges} 900 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=Mp1 l=0.13u w=1.5u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -140 2 0 {name=l1 lab=vdd}
+T {stage 1 pull-up, lets a late falling d through at slow_hot} 150 -148 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=Mp2 l=0.13u w=1.5u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -60 2 0 {name=l2 lab=vdd}
+T {stage 1 clock, as Mp1} 150 -68 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Mn1 l=0.13u w=0.42u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 60 2 0 {name=l3 lab=vss}
+T {stage 1 pull-down, minimum d load} 150 52 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=Mp3 l=0.13u w=1.2u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -140 2 0 {name=l4 lab=vdd}
+T {precharge, must finish in the 200 ps low phase at slow_hot} 710 -148 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -20 0 0 {name=Mn2 l=0.13u w=2u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -20 2 0 {name=l5 lab=vss}
+T {evaluate stack, 2x: a falling q waits for b} 710 -28 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 80 0 0 {name=Mn3 l=0.13u w=2u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 80 2 0 {name=l6 lab=vss}
+T {evaluate stack, as Mn2} 710 72 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -140 0 0 {name=Mp4 l=0.13u w=2.4u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 -140 2 0 {name=l7 lab=vdd}
+T {qb pull-up, wins over Mn4/Mn5 while b falls} 1270 -148 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -20 0 0 {name=Mn4 l=0.13u w=1u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 -20 2 0 {name=l8 lab=vss}
+T {qb stack, sets clock-to-q of a rising q} 1270 -28 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 80 0 0 {name=Mn5 l=0.13u w=1u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 80 2 0 {name=l9 lab=vss}
+T {qb stack, as Mn4} 1270 72 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -60 0 0 {name=Mp6 l=0.13u w=4u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -60 2 0 {name=l10 lab=vdd}
+T {output, 1.6x nmos for equal edges} 1830 -68 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 60 0 0 {name=Mn6 l=0.13u w=2.5u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 60 2 0 {name=l11 lab=vss}
+T {output, next d and one modulator or latch input} 1830 52 0 0 0.12 0.12 {}
+C {ipin.sym} -200 -40 0 0 {name=p1 lab=d}
+C {ipin.sym} -200 260 0 0 {name=p2 lab=ck}
+C {opin.sym} 1880 0 0 0 {name=p3 lab=q}
+C {iopin.sym} -200 -220 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -200 220 0 0 {name=p5 lab=vss}
+N -200 -220 1700 -220 {lab=vdd}
+N -200 220 1700 220 {lab=vss}
+N 20 -220 20 -170 {lab=vdd}
+N 580 -220 580 -170 {lab=vdd}
+N 1140 -220 1140 -170 {lab=vdd}
+N 1700 -220 1700 -90 {lab=vdd}
+N 20 90 20 220 {lab=vss}
+N 580 110 580 220 {lab=vss}
+N 1140 110 1140 220 {lab=vss}
+N 1700 90 1700 220 {lab=vss}
+N 20 -110 20 -90 {lab=s1}
+N 20 -30 20 30 {lab=a}
+N -200 -40 -100 -40 {lab=d}
+N -100 -140 -100 60 {lab=d}
+N -100 -140 -20 -140 {lab=d}
+N -100 60 -20 60 {lab=d}
+C {lab_pin.sym} -20 -60 0 0 {name=l12 lab=ck}
+N 20 0 480 0 {lab=a}
+N 480 0 480 -20 {lab=a}
+N 480 -20 540 -20 {lab=a}
+N 580 -110 580 -50 {lab=b}
+N 580 10 580 50 {lab=s2}
+C {lab_pin.sym} 540 -140 0 0 {name=l13 lab=ck}
+C {lab_pin.sym} 540 80 0 0 {name=l14 lab=ck}
+N 580 -80 1040 -80 {lab=b}
+N 1040 -140 1040 80 {lab=b}
+N 1040 -140 1100 -140 {lab=b}
+N 1040 80 1100 80 {lab=b}
+N 1140 -110 1140 -50 {lab=qb}
+N 1140 10 1140 50 {lab=s3}
+C {lab_pin.sym} 1100 -20 0 0 {name=l15 lab=ck}
+N 1140 -80 1320 -80 {lab=qb}
+N 1320 -80 1320 0 {lab=qb}
+N 1320 0 1620 0 {lab=qb}
+N 1620 -60 1620 60 {lab=qb}
+N 1620 -60 1660 -60 {lab=qb}
+N 1620 60 1660 60 {lab=qb}
+N 1700 -30 1700 30 {lab=q}
+N 1700 0 1880 0 {lab=q}
+T {tspc_dff: positive-edge true-single-phase-clock flop, stage 1, precharged stage 2, stage 3, output inverter} -200 -330 0 0 0.25 0.25 {}
+T {L = 0.13 um throughout} -200 320 0 0 0.2 0.2 {}
+C {lab_wire.sym} 20 -100 0 0 {name=w0 lab=s1}
+C {lab_wire.sym} 250 0 0 0 {name=w1 lab=a}
+C {lab_wire.sym} 580 -70 0 0 {name=w2 lab=b}
+C {lab_wire.sym} 580 30 0 0 {name=w3 lab=s2}
+C {lab_wire.sym} 880 -80 0 0 {name=w4 lab=b}
+C {lab_wire.sym} 1240 -80 0 0 {name=w5 lab=qb}
+C {lab_wire.sym} 1140 30 0 0 {name=w6 lab=s3}
