@@ -142,3 +142,8 @@ ali_step ended before the last turn-on was confirmed
 ----------------------------------------------------
 
 Once the windows came about 48 degrees later, ali_step at tt and fs = 150 MHz counted 7 sub-switches for the Q step after the sign change (a scratch run through ``signoff sim``, not kept). Slice 7 turned on, but the bench counts a turn-on only when the slice pulses again 1.5 to 2.5 cycles later, and the record ended before that. The deck now runs two carrier cycles longer, and the sign-off run of this revision counts 8 at tt and fast_cold at both speeds.
+
+Runt windows at the slow corners
+--------------------------------
+
+With the tristate-mux quadgen the windows at the spines were 24 to 36 ps wide at slow_hot and peaked at 53 % of vdd (windows bench). Two causes added up. The opening phase came 15 degrees late against the closing phase at the window NAND2, because the I closing path had one stage fewer and the tristate mux rose about 36 ps slower than it fell at slow_hot, so the phases overlapped for only 87 ps. The window NAND2 (120/130 um) then drove a 450 um spine inverter at a fanout near seven and reached only 0.25 V at its low point, so the spine inverter gave a runt. The muxes are now two levels of NAND2 with the pmos 1.25 times the stacked nmos, all four phase paths are copies of one another, the splitter's t and c outputs are tied by a cross-coupled pair, and the window NAND2 and the spine run at a fanout near two. The windows are now 112 to 126 ps wide at every corner and peak at 96 % or more. The sizing steps are in runs/clocking/window_sizing/README.txt.
