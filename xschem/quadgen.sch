@@ -154,10 +154,10 @@ T {like the chain gates} 940 3710 0 0 0.16 0.16 {}
 C {inv.sym} 1300 3600 0 0 {name=xcks_q wn=2u wp=4u ng=1 m='m'}
 T {one flop clock} 1240 3710 0 0 0.16 0.16 {}
 T {sclk detection, divider and strobes, flops on ck90} 0 3740 0 0 0.3 0.3 {}
-C {inv.sym} 0 3900 0 0 {name=xsclk_n wn=1u wp=2u ng=1 m='m'}
+C {inv.sym} 0 3900 0 0 {name=xsclk_n wn=3u wp=6u ng=1 m='m'}
 C {tspc_dff.sym} 400 3900 0 0 {name=xsample m='m'}
 T {sclk sampled} 340 4010 0 0 0.16 0.16 {}
-C {nor2.sym} 800 3900 0 0 {name=xfirst wn=2u wp=6u ng=1 m='m'}
+C {nor2.sym} 800 3900 0 0 {name=xfirst wn=4u wp=12u ng=1 m='m'}
 T {sclk high, not yet sampled} 740 4010 0 0 0.16 0.16 {}
 C {tspc_dff.sym} 1200 3900 0 0 {name=xcycle1_flop m='m'}
 T {high in cycle 1} 1140 4010 0 0 0.16 0.16 {}
@@ -167,47 +167,47 @@ C {tspc_dff.sym} 2000 3900 0 0 {name=xstrobe_3 m='m'}
 T {cycle 3} 1940 4010 0 0 0.16 0.16 {}
 C {tspc_dff.sym} 0 4200 0 0 {name=xfsel_flop m='m'}
 T {fsel retimed} -60 4310 0 0 0.16 0.16 {}
-C {inv.sym} 400 4200 0 0 {name=xfsel_n wn=1u wp=2u ng=1 m='m'}
-C {nand2.sym} 800 4200 0 0 {name=xload_fast wn=1u wp=2u ng=1 m='m'}
-C {nand2.sym} 1200 4200 0 0 {name=xload_slow wn=1u wp=2u ng=1 m='m'}
-C {nand2.sym} 1600 4200 0 0 {name=xload_select wn=1u wp=2u ng=1 m='m'}
+C {inv.sym} 400 4200 0 0 {name=xfsel_n wn=3u wp=6u ng=1 m='m'}
+C {nand2.sym} 800 4200 0 0 {name=xload_fast wn=3u wp=6u ng=1 m='m'}
+C {nand2.sym} 1200 4200 0 0 {name=xload_slow wn=3u wp=6u ng=1 m='m'}
+C {nand2.sym} 1600 4200 0 0 {name=xload_select wn=3u wp=6u ng=1 m='m'}
 C {tspc_dff.sym} 2000 4200 0 0 {name=xload_flop m='m'}
 T {cycle 3 at fsel = 1, 4 at fsel = 0} 1940 4310 0 0 0.16 0.16 {}
-C {nor2.sym} 800 4500 0 0 {name=xdivider_hold wn=2u wp=6u ng=1 m='m'}
+C {nor2.sym} 800 4500 0 0 {name=xdivider_hold wn=4u wp=12u ng=1 m='m'}
 T {neither fsel nor cycle 1} 740 4610 0 0 0.16 0.16 {}
-C {nand2.sym} 1200 4500 0 0 {name=xdivider_next wn=1u wp=2u ng=1 m='m'}
+C {nand2.sym} 1200 4500 0 0 {name=xdivider_next wn=3u wp=6u ng=1 m='m'}
 T {toggles unless held} 1140 4610 0 0 0.16 0.16 {}
 C {tspc_dff.sym} 1600 4500 0 0 {name=xdivider m='m'}
 T {divide-by-two, set in cycle 2} 1540 4610 0 0 0.16 0.16 {}
 T {enable latches: I while k90 is low, Q while k180 is low, Q after I} 2150 3740 0 0 0.3 0.3 {}
-C {tinv.sym} 2150 3900 0 0 {name=xlatch_in_encka_i wn=6u wp=12u ng=1 m='m'}
-C {inv.sym} 2450 3900 0 0 {name=xlatch_out_encka_i wn=8u wp=16u ng=2 m='m'}
-T {drives one gate} 2390 4010 0 0 0.16 0.16 {}
+C {tinv.sym} 2150 3900 0 0 {name=xlatch_in_encka_i wn=8u wp=16u ng=1 m='m'}
+C {inv.sym} 2450 3900 0 0 {name=xlatch_out_encka_i wn=4u wp=8u ng=1 m='m'}
+T {drives one gate input, light so the latch settles in half a cycle} 2390 4010 0 0 0.16 0.16 {}
 C {tinv.sym} 2750 3900 0 0 {name=xlatch_hold_encka_i wn=1u wp=2u ng=1 m='m'}
 T {keeper} 2690 4010 0 0 0.16 0.16 {}
-C {tinv.sym} 2150 4150 0 0 {name=xlatch_in_enckl_i wn=6u wp=12u ng=1 m='m'}
-C {inv.sym} 2450 4150 0 0 {name=xlatch_out_enckl_i wn=8u wp=16u ng=2 m='m'}
-T {drives one gate} 2390 4260 0 0 0.16 0.16 {}
+C {tinv.sym} 2150 4150 0 0 {name=xlatch_in_enckl_i wn=8u wp=16u ng=1 m='m'}
+C {inv.sym} 2450 4150 0 0 {name=xlatch_out_enckl_i wn=4u wp=8u ng=1 m='m'}
+T {drives one gate input, light so the latch settles in half a cycle} 2390 4260 0 0 0.16 0.16 {}
 C {tinv.sym} 2750 4150 0 0 {name=xlatch_hold_enckl_i wn=1u wp=2u ng=1 m='m'}
 T {keeper} 2690 4260 0 0 0.16 0.16 {}
-C {tinv.sym} 2150 4400 0 0 {name=xlatch_in_encks_i wn=6u wp=12u ng=1 m='m'}
-C {inv.sym} 2450 4400 0 0 {name=xlatch_out_encks_i wn=8u wp=16u ng=2 m='m'}
-T {drives one gate} 2390 4510 0 0 0.16 0.16 {}
+C {tinv.sym} 2150 4400 0 0 {name=xlatch_in_encks_i wn=8u wp=16u ng=1 m='m'}
+C {inv.sym} 2450 4400 0 0 {name=xlatch_out_encks_i wn=4u wp=8u ng=1 m='m'}
+T {drives one gate input, light so the latch settles in half a cycle} 2390 4510 0 0 0.16 0.16 {}
 C {tinv.sym} 2750 4400 0 0 {name=xlatch_hold_encks_i wn=1u wp=2u ng=1 m='m'}
 T {keeper} 2690 4510 0 0 0.16 0.16 {}
-C {tinv.sym} 2150 4650 0 0 {name=xlatch_in_encka_q wn=6u wp=12u ng=1 m='m'}
-C {inv.sym} 2450 4650 0 0 {name=xlatch_out_encka_q wn=8u wp=16u ng=2 m='m'}
-T {drives one gate} 2390 4760 0 0 0.16 0.16 {}
+C {tinv.sym} 2150 4650 0 0 {name=xlatch_in_encka_q wn=8u wp=16u ng=1 m='m'}
+C {inv.sym} 2450 4650 0 0 {name=xlatch_out_encka_q wn=4u wp=8u ng=1 m='m'}
+T {drives one gate input, light so the latch settles in half a cycle} 2390 4760 0 0 0.16 0.16 {}
 C {tinv.sym} 2750 4650 0 0 {name=xlatch_hold_encka_q wn=1u wp=2u ng=1 m='m'}
 T {keeper} 2690 4760 0 0 0.16 0.16 {}
-C {tinv.sym} 2150 4900 0 0 {name=xlatch_in_enckl_q wn=6u wp=12u ng=1 m='m'}
-C {inv.sym} 2450 4900 0 0 {name=xlatch_out_enckl_q wn=8u wp=16u ng=2 m='m'}
-T {drives one gate} 2390 5010 0 0 0.16 0.16 {}
+C {tinv.sym} 2150 4900 0 0 {name=xlatch_in_enckl_q wn=8u wp=16u ng=1 m='m'}
+C {inv.sym} 2450 4900 0 0 {name=xlatch_out_enckl_q wn=4u wp=8u ng=1 m='m'}
+T {drives one gate input, light so the latch settles in half a cycle} 2390 5010 0 0 0.16 0.16 {}
 C {tinv.sym} 2750 4900 0 0 {name=xlatch_hold_enckl_q wn=1u wp=2u ng=1 m='m'}
 T {keeper} 2690 5010 0 0 0.16 0.16 {}
-C {tinv.sym} 2150 5150 0 0 {name=xlatch_in_encks_q wn=6u wp=12u ng=1 m='m'}
-C {inv.sym} 2450 5150 0 0 {name=xlatch_out_encks_q wn=8u wp=16u ng=2 m='m'}
-T {drives one gate} 2390 5260 0 0 0.16 0.16 {}
+C {tinv.sym} 2150 5150 0 0 {name=xlatch_in_encks_q wn=8u wp=16u ng=1 m='m'}
+C {inv.sym} 2450 5150 0 0 {name=xlatch_out_encks_q wn=4u wp=8u ng=1 m='m'}
+T {drives one gate input, light so the latch settles in half a cycle} 2390 5260 0 0 0.16 0.16 {}
 C {tinv.sym} 2750 5150 0 0 {name=xlatch_hold_encks_q wn=1u wp=2u ng=1 m='m'}
 T {keeper} 2690 5260 0 0 0.16 0.16 {}
 T {sign flops and select buffers} 3200 3740 0 0 0.3 0.3 {}

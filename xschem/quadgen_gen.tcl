@@ -94,11 +94,11 @@ set size(ckl_1)             {6 12 1}
 set size(ckl_2)             {6 12 1}
 set size(ckl_3)             {14 28 2}
 set size(cks)               {2 4 1}
-set size(logic)             {1 2 1}
-set size(logic_nor)         {2 6 1}
-set size(latch_i)           {6 12 1}
-set size(latch_q)           {6 12 1}
-set size(latch_out)         {8 16 2}
+set size(logic)             {3 6 1}
+set size(logic_nor)         {4 12 1}
+set size(latch_i)           {8 16 1}
+set size(latch_q)           {8 16 1}
+set size(latch_out)         {4 8 1}
 set size(keeper)            {1 2 1}
 set size(select)            {4 8 1}
 
@@ -229,7 +229,7 @@ foreach {path open shut} {i k270 k90 q k0 k180} {
             set input en${kind}_i
         }
         gate tinv latch_in_$output 2150 $y $size(latch_$path) [list $input $open $shut ${output}_n] ""
-        gate inv latch_out_$output 2450 $y $size(latch_out) [list ${output}_n $output] "drives one gate"
+        gate inv latch_out_$output 2450 $y $size(latch_out) [list ${output}_n $output] "drives one gate input, light so the latch settles in half a cycle"
         gate tinv latch_hold_$output 2750 $y $size(keeper) [list $output $shut $open ${output}_n] "keeper"
         incr y 250
     }

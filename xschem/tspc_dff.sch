@@ -16,25 +16,25 @@ T {stage 1 pull-down, minimum d load} 150 52 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=Mp3 l=0.13u w=1.2u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -140 2 0 {name=l4 lab=vdd}
 T {precharge, must finish in the 200 ps low phase at slow_hot} 710 -148 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -20 0 0 {name=Mn2 l=0.13u w=2u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -20 0 0 {name=Mn2 l=0.13u w=3u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -20 2 0 {name=l5 lab=vss}
-T {evaluate stack, 2x: a falling q waits for b} 710 -28 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 80 0 0 {name=Mn3 l=0.13u w=2u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+T {evaluate stack, a falling q waits for b} 710 -28 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 80 0 0 {name=Mn3 l=0.13u w=3u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 80 2 0 {name=l6 lab=vss}
 T {evaluate stack, as Mn2} 710 72 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -140 0 0 {name=Mp4 l=0.13u w=2.4u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -140 0 0 {name=Mp4 l=0.13u w=3.5u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -140 2 0 {name=l7 lab=vdd}
-T {qb pull-up, wins over Mn4/Mn5 while b falls} 1270 -148 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -20 0 0 {name=Mn4 l=0.13u w=1u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+T {qb pull-up, sets clock-to-q of a falling q} 1270 -148 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -20 0 0 {name=Mn4 l=0.13u w=1.5u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 -20 2 0 {name=l8 lab=vss}
 T {qb stack, sets clock-to-q of a rising q} 1270 -28 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 80 0 0 {name=Mn5 l=0.13u w=1u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 80 0 0 {name=Mn5 l=0.13u w=1.5u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 80 2 0 {name=l9 lab=vss}
 T {qb stack, as Mn4} 1270 72 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -60 0 0 {name=Mp6 l=0.13u w=4u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -60 2 0 {name=l10 lab=vdd}
-T {output, 1.6x nmos for equal edges} 1830 -68 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 60 0 0 {name=Mn6 l=0.13u w=2.5u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+T {output, pmos 1.3x the nmos, whose edge ends the falling path} 1830 -68 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 60 0 0 {name=Mn6 l=0.13u w=3u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 60 2 0 {name=l11 lab=vss}
 T {output, next d and one modulator or latch input} 1830 52 0 0 0.12 0.12 {}
 C {ipin.sym} -200 -40 0 0 {name=p1 lab=d}
