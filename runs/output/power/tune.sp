@@ -4,6 +4,9 @@ output stage tuning bench: fifteen units at full code, sizes as parameters
 .param wadd=0 k1=40 tper=416.667p tr=25p
 .param wwin=3u wdata=3u wlastp=4u wlastn=4u nglast=2 wsw=5u lsw=0.3u ngsw=2 wcas=60u lcas=0.5u ngcas=12
 .param dqon=1
+
+* Data devices default to wdata; wiring on a, b and g defaults to none.
+.param wdatap=0 wdatan=0 cwa=0 cwb=0 cwg=0
 .param lpri_h=0.9n lsec_h=1.55n kxf_c=0.75 wcout=25.2u
 
 .subckt inv a y vdd vss wn=1u wp=2u ng=1
@@ -14,17 +17,20 @@ xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
 * modulator and slice with sizes from the parameters above
 .subckt mod_t di dq cki ckq g vdd vss m=1
 xm1 a cki vdd vdd sg13_lv_pmos w={wwin} l=0.13u ng=1 m={m}
-xm2 a di vdd vdd sg13_lv_pmos w={wdata} l=0.13u ng=1 m={m}
+xm2 a di vdd vdd sg13_lv_pmos w={wdatap > 0 ? wdatap : wdata} l=0.13u ng=1 m={m}
 xm3 a cki a_mid vss sg13_lv_nmos w={wwin} l=0.13u ng=1 m={m}
-xm4 a_mid di vss vss sg13_lv_nmos w={wdata} l=0.13u ng=1 m={m}
+xm4 a_mid di vss vss sg13_lv_nmos w={wdatan > 0 ? wdatan : wdata} l=0.13u ng=1 m={m}
 xm5 b ckq vdd vdd sg13_lv_pmos w={wwin} l=0.13u ng=1 m={m}
-xm6 b dq vdd vdd sg13_lv_pmos w={wdata} l=0.13u ng=1 m={m}
+xm6 b dq vdd vdd sg13_lv_pmos w={wdatap > 0 ? wdatap : wdata} l=0.13u ng=1 m={m}
 xm7 b ckq b_mid vss sg13_lv_nmos w={wwin} l=0.13u ng=1 m={m}
-xm8 b_mid dq vss vss sg13_lv_nmos w={wdata} l=0.13u ng=1 m={m}
+xm8 b_mid dq vss vss sg13_lv_nmos w={wdatan > 0 ? wdatan : wdata} l=0.13u ng=1 m={m}
 xm9 g a vdd vdd sg13_lv_pmos w={wlastp} l=0.13u ng={nglast} m={m}
 xm10 g b vdd vdd sg13_lv_pmos w={wlastp} l=0.13u ng={nglast} m={m}
 xm11 g a g_mid vss sg13_lv_nmos w={wlastn} l=0.13u ng={nglast} m={m}
 xm12 g_mid b vss vss sg13_lv_nmos w={wlastn} l=0.13u ng={nglast} m={m}
+cwa a vss {cwa} m={m}
+cwb b vss {cwb} m={m}
+cwg g vss {cwg} m={m}
 .ends
 .subckt pa_t g vcas drain vss m=1
 xm1 drain vcas mid vss sg13_hv_nmos w={wcas} l={lcas} ng={ngcas} m={m}
