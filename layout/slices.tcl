@@ -2,12 +2,15 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/slices.tcl
 
 # Device sizes, as in xschem/modulator.sch and xschem/pa_slice.sch (total width, length, fingers)
-set clock_w 2.0
+set clock_n_w 3.0
+set clock_p_w 2.0
 set clock_l 0.13
 set clock_nf 1
-set data_w 3.0
+set data_n_w 6.0
+set data_n_nf 2
+set data_p_w 1.0
 set data_l 0.13
-set data_nf 1
+set data_p_nf 1
 set output_w 3.0
 set output_l 0.13
 set output_nf 2
@@ -139,10 +142,10 @@ box values 0 0 0 0
 
 # The rings are pushed out because the kit's spacing on the side without gate
 # contacts leaves the ring's pSD too close to the gates (pSD.j, pSD.j1).
-foreach kind {clock data} {
-    device ${kind}_n sg13_lv_nmos [set ${kind}_w] [set ${kind}_l] [set ${kind}_nf] top viagate 0
-    device ${kind}_p sg13_lv_pmos [set ${kind}_w] [set ${kind}_l] [set ${kind}_nf] bottom viagate 0
-}
+device clock_n sg13_lv_nmos $clock_n_w $clock_l $clock_nf top viagate 0
+device clock_p sg13_lv_pmos $clock_p_w $clock_l $clock_nf bottom viagate 0
+device data_n sg13_lv_nmos $data_n_w $data_l $data_n_nf top viagate 0
+device data_p sg13_lv_pmos $data_p_w $data_l $data_p_nf bottom viagate 0
 device output_n sg13_lv_nmos $output_w $output_l $output_nf top viagate 0
 device output_p sg13_lv_pmos $output_w $output_l $output_nf bottom viagate 0
 device switch sg13_lv_nmos $switch_w $switch_l $switch_nf top guard 1 viagate 100 set_y_to_guard 0.45
@@ -159,7 +162,7 @@ set vss_rail [list [expr {$switch_y + $switch_ring + $rail_space}] \
     [expr {$switch_y + $switch_ring + $rail_space + $rail_width}]]
 set nmos_top [expr {[lindex $vss_rail 1] + $row_space}]
 set pmos_bottom [expr {$nmos_top + $row_space}]
-set pmos_height [expr {max($clock_w / $clock_nf, $data_w / $data_nf, $output_w / $output_nf)}]
+set pmos_height [expr {max($clock_p_w / $clock_nf, $data_p_w / $data_p_nf, $output_w / $output_nf)}]
 set vdd_rail [list [expr {$pmos_bottom + $pmos_height + $rail_space}] \
     [expr {$pmos_bottom + $pmos_height + $rail_space + $rail_width}]]
 set port_top [expr {[lindex $vdd_rail 1] + 0.8}]
@@ -200,6 +203,30 @@ proc switch_x {xc} {
     strip_x output_n [expr {$xc + [lindex $columns 4]}] 0
 }
 
+# Metal1 span of the gate wire of a column, wider where the nmos has two fingers
+proc gate_span {kind} {
+    global devices
+    if {[dict get $devices ${kind}_n nf] > 1} {
+        return {-0.385 0.65}
+    }
+    return {-0.2 0.4}
+}
+
+# Strips of the data nmos: drains on the series node, sources on vss
+proc data_strips {} {
+    global devices
+    set nf [dict get $devices data_n nf]
+    if {$nf == 1} {
+        return {0 1}
+    }
+    set drains {}
+    set sources {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend [expr {$i % 2 ? "drains" : "sources"}] $i
+    }
+    return [list $drains $sources]
+}
+
 # Real slice wiring
 
 proc slice_wiring {s xc k} {
@@ -211,10 +238,9 @@ proc slice_wiring {s xc k} {
 
     # gates: one metal1 wire from each nmos contact to the pmos contact above
     foreach xg $x kind $kinds {
-        set left [expr {$kind ne "output" ? $xg - 0.2 : $xg - 0.385}]
-        set right [expr {$kind ne "output" ? $xg + 0.4 : $xg + 0.65}]
-        rect metal1 $left [expr {[gate_y ${kind}_n $row_n($kind)] - 0.08}] \
-            $right [expr {[gate_y ${kind}_p $row_p($kind)] + 0.08}]
+        lassign [gate_span $kind] left right
+        rect metal1 [expr {$xg + $left}] [expr {[gate_y ${kind}_n $row_n($kind)] - 0.08}] \
+            [expr {$xg + $right}] [expr {[gate_y ${kind}_p $row_p($kind)] + 0.08}]
     }
 
     # input NANDs: a = nand(cki, di) in columns 1 and 2, b = nand(ckq, dq) in 3 and 4
@@ -235,16 +261,22 @@ proc slice_wiring {s xc k} {
         pad_vias $xa $track($net) 3 2
         pad_vias $xb $track($net) 3 2
 
-        # series node between the nmos pair
+        # series node between the nmos pair, on the data nmos drain strips
+        lassign [data_strips] drains sources
         set xm [strip_x clock_n $xc_clock 1]
         vias $xm [expr {$n_low + 0.05}] [expr {$n_low + 0.45}] 2
-        vias $xb [expr {$n_low + 0.05}] [expr {$n_low + 0.45}] 2
-        rect metal2 [expr {$xm - 0.13}] $n_low [expr {$xb + 0.13}] [expr {$n_low + 0.5}]
+        foreach i $drains {
+            vias [strip_x data_n $xc_data $i] [expr {$n_low + 0.05}] [expr {$n_low + 0.45}] 2
+        }
+        rect metal2 [expr {$xm - 0.13}] $n_low \
+            [expr {[strip_x data_n $xc_data [lindex $drains end]] + 0.13}] [expr {$n_low + 0.5}]
 
         # supplies
         wire metal1 [strip_x clock_p $xc_clock 1] [strip_y clock_p $row_p(clock) top] [lindex $vdd_rail 0]
         wire metal1 [strip_x data_p $xc_data 1] [strip_y data_p $row_p(data) top] [lindex $vdd_rail 0]
-        wire metal1 [strip_x data_n $xc_data 1] [lindex $vss_rail 1] [strip_y data_n $row_n(data) bottom]
+        foreach i $sources {
+            wire metal1 [strip_x data_n $xc_data $i] [lindex $vss_rail 1] [strip_y data_n $row_n(data) bottom]
+        }
 
         # clock from its row track, data from its port above the vdd rail
         pad_vias [expr {$xc_clock + 0.255}] $track($clock) 4
@@ -385,16 +417,18 @@ proc dummy_wiring {xc} {
 
     foreach offset $columns kind $kinds {
         set xg [expr {$xc + $offset}]
-        set nf [dict get $devices ${kind}_n nf]
         set yn $row_n($kind)
         set yp $row_p($kind)
-        for {set i 0} {$i <= $nf} {incr i} {
+        for {set i 0} {$i <= [dict get $devices ${kind}_n nf]} {incr i} {
             wire metal1 [strip_x ${kind}_n $xg $i] [lindex $vss_rail 1] [strip_y ${kind}_n $yn bottom]
+        }
+        for {set i 0} {$i <= [dict get $devices ${kind}_p nf]} {incr i} {
             wire metal1 [strip_x ${kind}_p $xg $i] [strip_y ${kind}_p $yp top] [lindex $vdd_rail 0]
         }
-        set left [expr {$kind ne "output" ? $xg - 0.2 : $xg - 0.385}]
-        set right [expr {$kind ne "output" ? $xg + 0.4 : $xg + 0.65}]
-        set xv [expr {$kind ne "output" ? $xg + 0.255 : $xg + 0.51}]
+        lassign [gate_span $kind] left right
+        set left [expr {$xg + $left}]
+        set right [expr {$xg + $right}]
+        set xv [expr {[dict get $devices ${kind}_n nf] == 1 ? $xg + 0.255 : $xg + 0.51}]
 
         # nmos gate down to vss, pmos gate up to vdd, each through metal2
         set gn [gate_y ${kind}_n $yn]

@@ -13,9 +13,9 @@ C {opin.sym} 1100 0 0 0 {name=p5 lab=g}
 C {iopin.sym} -700 -560 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -700 560 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -420 0 0 {name=M1 l=0.13u w=2u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -340 -420 0 0 {name=M2 l=0.13u w=3u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 -290 0 0 {name=M3 l=0.13u w=2u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 -190 0 0 {name=M4 l=0.13u w=3u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -420 0 0 {name=M2 l=0.13u w=1u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -290 0 0 {name=M3 l=0.13u w=3u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -190 0 0 {name=M4 l=0.13u w=6u ng=2 m='m' model=sg13_lv_nmos spiceprefix=X}
 N -480 -450 -480 -480 {lab=vdd}
 N -480 -480 -320 -480 {lab=vdd}
 N -320 -480 -320 -450 {lab=vdd}
@@ -48,9 +48,9 @@ N -380 -420 -360 -420 {lab=di}
 N -700 -420 -620 -420 {lab=cki}
 N -700 -190 -620 -190 {lab=di}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 180 0 0 {name=M5 l=0.13u w=2u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -340 180 0 0 {name=M6 l=0.13u w=3u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 310 0 0 {name=M7 l=0.13u w=2u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 410 0 0 {name=M8 l=0.13u w=3u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 180 0 0 {name=M6 l=0.13u w=1u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 310 0 0 {name=M7 l=0.13u w=3u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 410 0 0 {name=M8 l=0.13u w=6u ng=2 m='m' model=sg13_lv_nmos spiceprefix=X}
 N -480 150 -480 120 {lab=vdd}
 N -480 120 -320 120 {lab=vdd}
 N -320 120 -320 150 {lab=vdd}
@@ -82,12 +82,13 @@ N -380 80 -380 180 {lab=dq}
 N -380 180 -360 180 {lab=dq}
 N -700 180 -620 180 {lab=ckq}
 N -700 410 -620 410 {lab=dq}
-T {a = nand(di, cki): window devices 2u, data devices 3u, L 0.13 um} -500 -490 0 0 0.25 0.25 {}
+T {a = nand(di, cki): window nmos 3u, pmos 2u; data nmos 6u in 2, pmos 1u; L 0.13 um} -500 -490 0 0 0.25 0.25 {}
 T {b = nand(dq, ckq), as M1 to M4} -500 520 0 0 0.25 0.25 {}
-T {window input 2 um on the top nmos, since it arrives last.} -250 -610 0 0 0.2 0.2 {}
-T {2 um still passes a 98 ps window at slow_cold and loads} -250 -588 0 0 0.2 0.2 {}
-T {each spine with about 7 fF per modulator. Data devices 3 um} -250 -566 0 0 0.2 0.2 {}
-T {keep the pull-down stack strong, and their gates hold still.} -250 -544 0 0 0.2 0.2 {}
+T {Window nmos 3 um on top of the stack, since it arrives last.} -250 -610 0 0 0.2 0.2 {}
+T {At 2 um the gate pulse was a runt at slow_hot, and its} -250 -588 0 0 0.2 0.2 {}
+T {drive set the slice spread. Data nmos 6 um in two fingers} -250 -566 0 0 0.2 0.2 {}
+T {speed the fall at no cost, since a_mid holds still. Data pmos} -250 -544 0 0 0.2 0.2 {}
+T {1 um only holds a high, so node a carries less.} -250 -522 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -120 0 0 {name=M9 l=0.13u w=3u ng=2 m='m' model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -120 0 0 {name=M10 l=0.13u w=3u ng=2 m='m' model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 10 0 0 {name=M11 l=0.13u w=3u ng=2 m='m' model=sg13_lv_nmos spiceprefix=X}
