@@ -27,19 +27,19 @@ The row holds ten columns at a pitch of 13.2 µm, a dummy at each end and slices
    * - vss rail
      - Metal1 over a row of substrate ties. Both guard rings are strapped to it.
    * - modulator nmos
-     - the four input NAND nmos (2 µm clock, 3 µm data) and the two output NAND nmos (3 µm in 2 fingers), tops aligned
+     - the four input NAND nmos (3 µm clock, 6 µm data in 2 fingers) and the two output NAND nmos (3 µm in 2 fingers), tops aligned
    * - track gap
      - Metal1 gate wires joining each nmos to the pmos above it, ``a`` and ``b`` on Metal3 inside the slice, and ``cki`` and ``ckq`` on narrow Metal4 over all eight slices, with ``a`` and ``b`` between them
    * - modulator pmos
-     - the six pmos in one n-well, bottoms aligned
+     - the six pmos (2 µm clock, 1 µm data, 3 µm output in 2 fingers) in one n-well, bottoms aligned
    * - vdd rail
      - Metal1 over a row of n-well ties
    * - pins
      - ``di[k]`` and ``dq[k]`` on Metal2 stubs above the rail
 
-Each of the six modulator columns pairs an nmos with the pmos that shares its gate, in the order cki, di, ckq, dq, a, b. Drains go down or up on Metal2 and meet their tracks through Via2. The switch sits under the output NAND's left drain finger, so ``g`` drops straight onto the switch's gate bar. All device sizes are variables at the top of the script and follow ``xschem/modulator.sch`` and ``xschem/pa_slice.sch``.
+Each of the six modulator columns pairs an nmos with the pmos that shares its gate, in the order cki, di, ckq, dq, a, b. Drains go down or up on Metal2 and meet their tracks through Via2. The data nmos has its middle strip on the series node and its outer strips on vss. The script takes the width and finger count of each polarity separately, because the input NANDs are no longer symmetric. The switch sits under the output NAND's left drain finger, so ``g`` drops straight onto the switch's gate bar. All device sizes are variables at the top of the script and follow ``xschem/modulator.sch`` and ``xschem/pa_slice.sch``.
 
-The row measures 131.4 µm by 26.55 µm, 3489 µm² (``slices.area_um2`` of the LVS check).
+The row covers 3357 µm² (``slices.area_um2`` of the LVS check).
 
 Ports
 -----
@@ -77,7 +77,7 @@ Matching
 
 The row is laid out so that the eight slices see the same wiring:
 
-- One orientation and one set of procedures for every slice. The extraction gives every slice the same wiring capacitance within 0.01 fF on ``g`` (4.25 fF), ``a`` (5.19 fF), ``b`` (4.99 fF), the switch-cascode node (7.05 fF), ``di`` (1.76 fF) and ``dq`` (1.84 fF).
+- One orientation and one set of procedures for every slice. The extraction gives every slice the same wiring capacitance within 0.01 fF on ``g`` (4.37 fF), ``a`` (5.08 fF), ``b`` (4.88 fF), the switch-cascode node (7.05 fF), ``di`` (2.00 fF) and ``dq`` (2.13 fF).
 - A dummy column at each end, with every device's terminals tied to vss or vdd, so that slices 0 and 7 have the same neighbours as the inner ones. LVS drops the dummies.
 - The drain bus is a 4.6 µm wide Metal5 sheet over the whole row, dummies included. Each cascode reaches it through seven identical via columns (Via1 to Via4) straight up from its drain fingers, so no slice has a longer path to the bus than another.
 - ``cki`` and ``ckq`` run over the whole width of every slice, and every modulator takes its clock from the same via stack at the same place in its column. The tracks stop short of the dummies, which need no clock.
@@ -86,7 +86,7 @@ The row is laid out so that the eight slices see the same wiring:
 Extraction
 ----------
 
-``signoff extract signoff/slices.toml slices`` writes ``build/extracted/slices.spice``, a flat netlist of 300 devices (60 of them the shorted dummies) and 491 wiring capacitors, 309 fF in all. Each cascode and switch finger is its own device there, so each finger also draws its own mismatch. The schematic's estimated drain load (``cbus``, 30 fF) has left ``spice/slices.spice`` because the extracted row carries its own wiring.
+``signoff extract signoff/slices.toml slices`` writes ``build/extracted/slices.spice``, a flat netlist of 320 devices (64 of them the shorted dummies) and 500 wiring capacitors, 321 fF in all. Each cascode and switch finger is its own device there, so each finger also draws its own mismatch. The schematic's estimated drain load (``cbus``, 30 fF) has left ``spice/slices.spice`` because the extracted row carries its own wiring.
 
 .. list-table:: Wiring capacitance of one row against the schematic estimates (runs/layout/net_capacitance.txt)
    :header-rows: 1
@@ -99,16 +99,16 @@ Extraction
      - 80.9 fF
      - 30 fF (``cbus`` in ``spice/slices.spice``, now removed)
    * - cki
-     - 18.1 fF, of which 3.3 fF to ckq
+     - 18.5 fF, of which 3.4 fF to ckq
      - none per unit; 100 fF for the spine past all fifteen units (``cwire_cki`` in ``spice/nipali.spice``)
    * - ckq
-     - 18.1 fF
+     - 18.7 fF
      - none per unit; 100 fF for the spine (``cwire_ckq``)
    * - vcas
      - 82.1 fF
      - none
    * - vdd, vss
-     - 45.7 fF, 144.5 fF
+     - 38.3 fF, 157.6 fF
      - none
 
 The drain carries almost three times its estimate. Of its 80.9 fF, 33.4 fF couples to the eight switch-cascode nodes (4.2 fF each), 25.7 fF goes to vss and 21.7 fF to vcas. Over fifteen units the row tracks add about 270 fF to each window spine, which the spine estimates do not hold.
@@ -122,7 +122,7 @@ Sign-off
 
 ``signoff/slices.toml`` (kind analog) includes the locked ``signoff/slices.limits.toml``, lists the cell with its GDS and schematic and runs the slices bench on the extracted row. The bench's bias divider comes from ``build/netlist/bias.spice`` through ``[spice] include``.
 
-The LVS runs used the modulator with 2 µm clock inputs and the pa_slice of the output-stage revision, whose sizes the script follows. The kit's KLayout deck found 654 errors in the first drawing, 243 in the second and none in the third (runs/layout/drc_iterations.txt). LVS matched at the second attempt (runs/layout/lvs_iterations.txt). The final layout passes DRC, LVS and extraction (``signoff run signoff/slices.toml --only drc,lvs,pex``), and its row and fault were run with ``--only spec,faults`` (runs/layout/spec.txt). The one whole ``signoff run signoff/slices.toml`` was made on the layout with the Metal3 clock tracks, and missed the row at slow_hot as described above.
+The first LVS runs used the modulator with 2 µm clock inputs and the pa_slice of the output-stage revision. The kit's KLayout deck found 654 errors in the first drawing, 243 in the second and none in the third (runs/layout/drc_iterations.txt). LVS matched at the second attempt (runs/layout/lvs_iterations.txt). The slice matching revision redrew the input NANDs (3 µm window nmos, 6 µm data nmos in two fingers, 1 µm data pmos). Its first drawing had two M1.b notches in the dummies, where the dummy wiring drew a third strip for the one-finger data pmos. With that mended, the whole ``signoff run signoff/slices.toml`` ends with SIGNOFF PASS: DRC, LVS, extraction, the row at its three corners and the planted fault (runs/layout/spec.txt, 2.1 CPU minutes).
 
 .. list-table:: slice_match_drawn on the extracted row, no mismatch (runs/layout/spec.txt)
    :header-rows: 1
@@ -133,22 +133,22 @@ The LVS runs used the modulator with 2 µm clock inputs and the pa_slice of the 
      - Array current from vddpa
      - Status
    * - tt
-     - 0.090 %
-     - 417 µA
+     - 0.043 %
+     - 238 µA
      - met
    * - slow_hot
-     - 0.995 %
-     - 131 µA
+     - 0.158 %
+     - 100 µA
      - met
    * - fast_cold
-     - 0.059 %
-     - 734 µA
+     - 0.021 %
+     - 399 µA
      - met
 
-At every corner slice 0, the bench's first segment, sets the worst figure, as it does on the schematic. At slow_hot the array draws 68 % of the schematic's 193 µA. The clock wiring is the likely reason, as it was on the first layout, though that was not measured again.
+Slice 7, which also leads each pass in the bench, sets the worst figure at tt and slow_hot, and slice 0 at fast_cold. The array current is the mean over both passes of the bench as it stands now, so it does not compare with the figures of the first layout.
 
 In ``signoff/nipali.toml`` the slices cell has its layout key, so every bench there simulates the extracted row. On Magic's unmerged netlist the slices bench at tt with six mismatch samples gave deviations from 0.65 % to 1.34 % (runs/layout/nipali_slices_tt.txt), well below the schematic's, because the kit's MOS models draw the length and width deviations once per instance, with a spread that does not shrink with the device's area, and the twelve separate cascode fingers averaged them. With the fingers merged each device takes one draw again, and the figures of the sign-off run in the README apply.
 
-Each run of the slices bench on Magic's netlist took about 5 CPU minutes, against 1 to 2 minutes on the schematic, because every cascode and switch finger is a device of its own there (240 devices and 60 dummies, against 112 instances in the schematic), and the held units at ``m=14`` are a second copy of it. The wiring capacitors cost little: the same deck without them took as long. ``make layout`` therefore runs ``signoff extract`` and then ``layout/merge_fingers.tcl``, which joins the fingers that share their nets, model and size into one device with ``ng`` fingers and the widths, diffusion areas and perimeters summed, drops the shorted dummies, and names each child net by the schematic's path (``xpa0.mid`` for Magic's ``xpa0_mid``), so the benches' probes reach it. The result, ``build/layout/slices.spice``, holds 120 devices and every wiring capacitor of Magic's netlist. Both configurations simulate it through their ``extracted`` key, and signoff's pex check holds it against the schematic and against Magic's capacitance. The slices bench at tt took about 2.3 CPU minutes on it in a scratch run, and a slice alone drew 192 µA against 197 µA on the schematic. Merging the fingers also gives each cascode and switch one mismatch draw again, as in the schematic.
+Each run of the slices bench on Magic's netlist took about 5 CPU minutes, against 1 to 2 minutes on the schematic, because every cascode and switch finger is a device of its own there (240 devices and 60 dummies, against 112 instances in the schematic), and the held units at ``m=14`` are a second copy of it. The wiring capacitors cost little: the same deck without them took as long. ``make layout`` therefore runs ``signoff extract`` and then ``layout/merge_fingers.tcl``, which joins the fingers that share their nets, model and size into one device with ``ng`` fingers and the widths, diffusion areas and perimeters summed, drops the shorted dummies, and names each child net by the schematic's path (``xpa0.mid`` for Magic's ``xpa0_mid``), so the benches' probes reach it. The result, ``build/layout/slices.spice``, holds 120 devices and every wiring capacitor of Magic's netlist. Both configurations simulate it through their ``extracted`` key, and signoff's pex check holds it against the schematic and against Magic's capacitance. The slices bench at tt took about 2.3 CPU minutes on it in a scratch run, and a slice alone drew 192 µA against 197 µA on the schematic. Merging the fingers also gives each switch one mismatch draw again, as in the schematic. Each cascode comes out as two devices, its ten inner fingers and its two end fingers, because the end fingers have other diffusion areas, so it takes two draws.
 
 The planted fault ``tests/faults/slices_layout_drain_via.patch`` stops the cascode drain via loop one finger short, so the last drain finger of every cascode never reaches the bus. LVS must fail on it, and does (runs/layout/spec.txt).

@@ -20,7 +20,7 @@ Cells
      - sg13_hv_nmos cascode W = 60 µm, L = 0.5 µm, 12 fingers; sg13_lv_nmos switch W = 5 µm, L = 0.3 µm, 2 fingers; bodies to vss
    * - modulator
      - di dq cki ckq g vdd vss
-     - a = nand(di, cki) and b = nand(dq, ckq), window devices 2 µm on the top of the stack, data devices 3 µm; g = nand(a, b) with 3 µm devices in two fingers
+     - a = nand(di, cki) and b = nand(dq, ckq), window nmos 3 µm on the top of the stack and window pmos 2 µm, data nmos 6 µm in two fingers and data pmos 1 µm; g = nand(a, b) with 3 µm devices in two fingers
    * - bias
      - vdd vcas vss
      - rppd 2 µm x 2.4 µm over rppd 1 µm x 120 µm, ratio 0.989; cap_cmim 128 x 40 µm x 40 µm (about 310 pF)
@@ -40,7 +40,9 @@ Sizing
 
 The cascode has 30 µm² of gate for matching, and its W/L of 120 at L = 0.5 µm gives the current that the slow corners need. The switch length of 0.3 µm keeps the kit's 2 nm length draw at 0.7 %, and its width of 5 µm sets the output power at slow_hot (4 µm gave +5.8 dBm there). Neither changed in this revision.
 
-The modulator was made smaller to save power. Its window inputs went from 3 µm to 2 µm and its gate driver from 4 µm to 3 µm. In the tuning bench (``runs/output/power``) the 3 µm driver gives the same output power at slow_hot as the 4 µm one (+6.48 against +6.46 dBm, ``m_last3_sh`` and ``sh_w8p``) and takes 4.2 mW less at tt. The 2 µm window input costs about 0.14 dB at slow_hot with 98 ps windows. At tt it saves 2.0 mW in the modulators and 3.6 mW in the bench's window buffers (``c3_tt`` against ``s1_tt``), and 1.5 mW in quadgen in pa_full. We did not go down to 1.5 µm, which cost 0.4 dB at slow_hot (``cc5_sh``, ``c1_sh``). The window input sits on the top nmos of its NAND because it arrives last. The data devices stay at 3 µm, because with 1.5 µm the nmos stack left a 57 ps gate pulse at slow_hot (``m_dat15_sh``).
+The modulator was made smaller to save power. Its window inputs went from 3 µm to 2 µm and its gate driver from 4 µm to 3 µm. In the tuning bench (``runs/output/power``) the 3 µm driver gives the same output power at slow_hot as the 4 µm one (+6.48 against +6.46 dBm, ``m_last3_sh`` and ``sh_w8p``) and takes 4.2 mW less at tt. The 2 µm window input costs about 0.14 dB at slow_hot with 98 ps windows. At tt it saves 2.0 mW in the modulators and 3.6 mW in the bench's window buffers (``c3_tt`` against ``s1_tt``), and 1.5 mW in quadgen in pa_full. We did not go down to 1.5 µm, which cost 0.4 dB at slow_hot (``cc5_sh``, ``c1_sh``). The window input sits on the top nmos of its NAND because it arrives last. The data devices stayed at 3 µm in that revision, because with 1.5 µm the nmos stack left a 57 ps gate pulse at slow_hot (``m_dat15_sh``).
+
+The slice matching revision then resized the input NANDs for the gate pulse of a single window (see Slice matching below). The window nmos went from 2 µm to 3 µm, the data nmos to 6 µm in two fingers and the data pmos down to 1 µm. The data nmos holds ``a_mid`` at vss while its tap is set, so its width costs no switching power, and the data pmos only holds ``a`` high while the tap is clear, so 1 µm is enough and takes load off ``a``. The window pmos and the output NAND are unchanged.
 
 The bias divider holds 0.9888 to 0.9891 of vdd over the four corners and draws 31 to 47 µA. The decoupling is about 35 times the cascodes' gate capacitance.
 
@@ -158,7 +160,7 @@ stress runs the same array with three samples of full code, a zero sample and fo
 Results
 -------
 
-The figures of this section were made on the schematic netlists with the first quadgen, before the gate-level quadgen and the extracted row of slices came in. In the sign-off run of this revision, with the extracted row, pa_full gave +10.35 dBm and 29.7 % at tt and +11.59 dBm and 25.5 % at fast_cold, and drew 110.7 mW at tt (vddpa 36.8, quadgen 47.0, modulators 26.7 mW). The slices bench on the extracted row read 3.00 to 4.24 % at tt, 2.17 to 3.15 % at fast_cold, and 16 to 54 % and 25 to 75 % at slow_cold and slow_hot, where the drawn clock tracks add to the load of the window inputs (doc/layout.rst).
+The figures of this section were made on the schematic netlists with the first quadgen, before the gate-level quadgen and the extracted row of slices came in. In the sign-off run of this revision, with the extracted row, pa_full gave +10.35 dBm and 29.7 % at tt and +11.59 dBm and 25.5 % at fast_cold, and drew 110.7 mW at tt (vddpa 36.8, quadgen 47.0, modulators 26.7 mW). The slices bench on the extracted row then read 3.00 to 4.24 % at tt, 2.17 to 3.15 % at fast_cold, and 16 to 54 % and 25 to 75 % at slow_cold and slow_hot, and the slice matching revision below brought it to 1.92 to 3.64 %, 1.40 to 2.46 %, 3.70 to 6.55 % and 3.99 to 8.11 %.
 
 All figures below are from the schematic netlists. pa_full at the slow corners is dead until quadgen's windows reach the spines there, so the slow corners are shown from the tuning bench with bench windows of about 98 ps instead. pa_full starts with ``vcas`` at its no-load value, and the 310 pF recovers with a time constant near 100 ns, which is longer than the bench. Its output power therefore reads a few tenths of a dB pessimistic at the slow corners once they run.
 
@@ -208,52 +210,101 @@ Slice matching
 
 Without mismatch the eight slices agree within 0.06 % at tt and 0.27 % at slow_hot, which is the floor of the bench (a scratch run with ``--samples 0`` at tt, not kept, and ``tclsh runs/output/match/group.tcl group none 1 slow_hot``). One run takes about 64 CPU seconds at tt.
 
-At slow_hot a single window makes a runt gate pulse (see doc/failures.rst), and mismatch acts mostly through the modulator. We drew mismatch on one device group at a time at slow_hot, with the first sizes over seeds 1 to 3 (``runs/output/match/study_slow_hot_first.txt``) and with this revision over seeds 1 and 2 (``study_slow_hot.txt``). The other groups get ``mm_ok = 0``, which the kit's MOS subcircuits take as no mismatch draw.
+A slice switched on one tap alone sees one 104 ps window, and at the slow corners the modulator was too slow for it. ``runs/output/match/gate_pulse.sp`` switches slice 3 of the extracted row alone with the bench's windows and times each node. On the row before this revision (``gate_pulse_before.txt``), ``a`` fell 54 ps after the window opened at slow_hot, and the gate took another 60 ps (I) or 67 ps (Q) to cross half the supply. The window closed before the gate had risen, so the gate peaked at 75 % (I) and 66 % (Q) of the supply. The switch current then hangs on the height of a runt pulse, and every ps of edge moves it by several percent (see doc/failures.rst).
 
-.. list-table::
+We drew mismatch on one device group at a time on the extracted row, seeds 1 and 2 (``tclsh runs/output/match/group.tcl study CORNER 1 2``, ``study_slow_hot_extracted.txt`` and ``study_slow_cold_extracted.txt``). The other devices get ``mm_ok = 0``, which the kit's MOS subcircuits take as no mismatch draw. Note that the draws of a device are not the same from one group to the next, so the groups do not add up to the figure of the whole row.
+
+.. list-table:: Deviation with mismatch on one group, row before this revision, seeds 1 and 2
    :header-rows: 1
    :widths: 40 30 30
 
    * - Group with mismatch
-     - First sizes
-     - This revision
-   * - cascode
-     - 1.2 to 1.8 %
-     - 1.0 to 1.7 %
+     - slow_hot
+     - slow_cold
+   * - window devices (cki, ckq gates)
+     - 28.6 and 35.5 %
+     - 17.8 and 18.6 %
+   * - output NAND
+     - 19.1 and 12.1 %
+     - 11.9 and 8.2 %
+   * - data devices
+     - 10.0 and 7.1 %
+     - 5.6 and 3.5 %
    * - switch
-     - 1.5 to 3.5 %
-     - 0.9 to 2.5 %
-   * - modulator
-     - 20 to 33 %
-     - 11 to 12 %
+     - 6.4 and 3.1 %
+     - 4.0 and 2.3 %
+   * - cascode
+     - 1.5 and 2.2 %
+     - 1.5 and 1.8 %
 
-The same study at tt gives 0.83 % for the cascode alone, 0.48 % for the switch alone and 3.1 % for the modulator alone (seed 1, ``runs/output/match/variants.txt``). The modulator carries the spread at every corner we looked at, through the timing of its edges: at 0.75 % of fundamental per ps of window, 3 % is 4 ps between slices. At slow_hot a lighter driver helped and a heavier one hurt (9.7 % with a 2 µm driver, 15.6 % with a 6 µm pmos and 27 % with 4 µm devices, against 12.3 % for this revision). A 2 µm driver also saves 4.2 mW at tt, but gives +6.16 dBm at slow_hot with 98.8 ps windows (``d2_sh``), too close to the specification's +6 dBm, so it was not taken.
+The window nmos and the output pmos, the two devices that open the gate pulse, carry most of it. Their threshold draw counts most. With mismatch on the modulator alone at slow_hot, seed 1, the row read 57 % with the kit's length and width draws set to zero and 14 % with its threshold and mobility draws set to zero (scratch runs with those parameters zeroed in a copy of the corner header, not kept).
 
-The slices bench at each corner, with six mismatch samples of the sign-off (schematic, ``runs/output/match/slices_CORNER.txt``):
+Each attempt resized the modulator on a copy of the extracted row and was run at slow_hot over seeds 1 and 2 with every device drawn (``runs/output/match/attempts.txt``, every run in ``variants_extracted.txt``). The power comes from ``full_code.sp``, fifteen extracted rows at full code with bench windows, at tt without mismatch. pclk_mw is the power of the bench's window buffers, which carry the spine load.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 40 15 15 15 15
+
+   * - Modulator
+     - slow_hot, seeds 1 and 2
+     - Modulators at tt
+     - Windows at tt
+     - vddpa at tt
+   * - before: window inputs 2 µm, data 3 µm
+     - 74.9 and 50.0 %
+     - 26.85 mW
+     - 37.21 mW
+     - 35.52 mW
+   * - 1: data nmos 6 µm, data pmos 1 µm
+     - 20.4 and 13.4 %
+     - 25.76 mW
+     - 37.33 mW
+     - 36.43 mW
+   * - 2: as 1, output pmos 6 µm
+     - 16.5 and 7.3 %
+     - 29.21 mW
+     - 37.26 mW
+     - 40.78 mW
+   * - 3: as 1, window nmos 3 µm (drawn)
+     - 4.35 and 5.77 %
+     - 26.62 mW
+     - 38.81 mW
+     - 38.23 mW
+
+Attempt 3 was drawn. It costs about 1.6 mW in the window buffers (120 more µm of gate on each spine) and 2.7 mW from vddpa at tt, because the wider gate pulses lengthen conduction, and the modulators draw 0.2 mW less. A stronger output pmos widens the gate pulse much more, and with it the vddpa power: attempt 2 took 5.3 mW more from vddpa and gave 23.9 % efficiency at slow_hot. Larger window nmos (4 µm) or output nmos (4 µm) variants did no better than attempt 3 at slow_hot and cost more. Output power at slow_hot rises with the change, from +6.57 to +7.38 dBm with 98.6 ps windows, and the efficiency there stays at 25.9 %.
+
+On the drawn row the gate of a single window now peaks at 93 % (I) and 89 % (Q) of the supply at slow_hot and 97 % and 93 % at slow_cold, 136 to 151 ps wide at half the supply (``gate_pulse_CORNER.txt``). It is still not flat at slow_hot, which is why that corner stays the worst.
+
+The slices bench at each corner on the drawn row, with the six mismatch samples of the sign-off (extracted row, ``signoff sim signoff/nipali.toml slices --corner CORNER --samples 6``, ``runs/output/match/slices_drawn_CORNER.txt``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
 
    * - Corner
+     - Before this revision
      - deviation_pct, six samples
      - Samples above 3 %
-     - CPU per run
+     - CPU, six samples
    * - tt
-     - 2.39 to 4.44 %
-     - 4
-     - 45 s
+     - 3.00 to 4.24 %
+     - 1.92 to 3.64 %
+     - 2
+     - 3.3 min
    * - fast_cold
-     - 1.82 to 3.35 %
-     - 3
-     - 46 s
+     - 2.17 to 3.15 %
+     - 1.40 to 2.46 %
+     - 0
+     - 4.5 min
    * - slow_cold
-     - 5.57 to 9.82 %
+     - 16 to 54 %
+     - 3.70 to 6.55 %
      - 6
-     - 39 s
+     - 3.8 min
    * - slow_hot
-     - 6.08 to 13.92 %
+     - 25 to 75 %
+     - 3.99 to 8.11 %
      - 6
-     - 39 s
+     - 3.3 min
 
-slice_match is not met at any corner. The first circuit read 2.80 % at tt and 5.12 % at slow_hot with both taps set and magnitudes alone, which hid the inner edges and the timing. Halving the modulator's timing spread would take about four times its gate area, which the DC power row cannot afford, so the next step is a change in how the gate pulse is timed rather than in sizes.
+slice_match is met at fast_cold only. At slow_hot the cascode and switch alone already read 1.5 to 2 % each (``study_slow_hot_extracted.txt``), so the modulator has little of the 3 % left there. The modulator's spread falls only with the square root of its gate area, and its output pmos and window nmos are the devices that load the spines and widen the gate pulse, so the sizes that would meet 3 % at the slow corners cost more power than the DC power row has.

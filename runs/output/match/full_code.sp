@@ -1,6 +1,7 @@
 full_code: fifteen extracted rows at full code with bench windows
 * The windows come from the buffers of runs/output/power/tune.sp, so the slow
 * corners can be judged while quadgen gives no window there. wadd widens them.
+* pclk_mw is the power of the window buffers, which carry the spine load.
 .include spice/match.spice
 .include build/layout/slices.spice
 .include build/netlist/bias.spice
@@ -45,7 +46,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-save v(vddpa) v(vmod) v(cki) v(rfout) i(vpa) i(vmod) i(vbias) v(xrows.g3)
+save v(vddpa) v(vmod) v(cki) v(rfout) i(vpa) i(vmod) i(vbias) i(vclk) v(xrows.g3)
 run
 let t0 = 12*416.667e-12
 let t1 = 24*416.667e-12
@@ -59,6 +60,7 @@ meas tran fs avg vs from=$&t0 to=$&t1
 meas tran ipa avg i(vpa) from=$&t0 to=$&t1
 meas tran imod avg i(vmod) from=$&t0 to=$&t1
 meas tran ibias avg i(vbias) from=$&t0 to=$&t1
+meas tran iclk avg i(vclk) from=$&t0 to=$&t1
 
 * window and gate pulse of one slice
 let half = v(vmod)[0]/2
@@ -72,10 +74,11 @@ let pout_dbm = 10*log10(pfund/1e-3)
 let ppa_mw = -ipa*1e3*v(vddpa)[0]
 let pmod_mw = -imod*1e3*v(vmod)[0]
 let pbias_mw = -ibias*1e3*v(vmod)[0]
+let pclk_mw = -iclk*1e3*v(vmod)[0]
 let eff_pct = 100*pfund*1e3/ppa_mw
 let ckw_ps = ckw*1e12
 let gate_ps = (goff - gon)*1e12
-print pout_dbm eff_pct ppa_mw pmod_mw pbias_mw ckw_ps gmax gate_ps
+print pout_dbm eff_pct ppa_mw pmod_mw pbias_mw pclk_mw ckw_ps gmax gate_ps
 .endc
 
 .end

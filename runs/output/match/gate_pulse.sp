@@ -53,6 +53,9 @@ let vsupply = v(vdd)[0]
 let vh = 0.5*vsupply
 let vtop = 0.9*vsupply
 
+* time the gate spends above 90 % of the supply
+let top = v(xdut.g3) gt vtop
+
 * Each pass is measured over one period from just before its window opens in the
 * next to last cycle, so the whole gate pulse falls inside and the tap holds still.
 
@@ -68,8 +71,7 @@ meas tran i_nd_up when v(xdut.xmod3.a)=$&vh rise=1 from=$&t0 to=$&t1
 meas tran i_g_max max v(xdut.g3) from=$&t0 to=$&t1
 meas tran i_g_up when v(xdut.g3)=$&vh rise=1 from=$&t0 to=$&t1
 meas tran i_g_dn when v(xdut.g3)=$&vh fall=1 from=$&t0 to=$&t1
-meas tran i_top_up when v(xdut.g3)=$&vtop rise=1 from=$&t0 to=$&t1
-meas tran i_top_dn when v(xdut.g3)=$&vtop fall=1 from=$&t0 to=$&t1
+meas tran i_top integ top from=$&t0 to=$&t1
 meas tran i_i_peak max i(vprobe) from=$&t0 to=$&t1
 meas tran i_i_avg avg i(vprobe) from=$&t0 to=$&t1
 let i_window_ps = (i_ck_dn - i_ck_up)*1e12
@@ -79,7 +81,7 @@ let i_nand_fall_ps = (i_nd_dn - i_ck_up)*1e12
 let i_gate_rise_ps = (i_g_up - i_nd_dn)*1e12
 let i_nand_rise_ps = (i_nd_up - i_ck_dn)*1e12
 let i_gate_fall_ps = (i_g_dn - i_nd_up)*1e12
-let i_gate_top_ps = (i_top_dn - i_top_up)*1e12
+let i_gate_top_ps = i_top*1e12
 let i_gate_peak_pct = 100*i_g_max/vsupply
 let i_i_peak_ua = 1e6*i_i_peak
 let i_i_avg_ua = 1e6*i_i_avg
@@ -107,8 +109,7 @@ meas tran q_nd_up when v(xdut.xmod3.b)=$&vh rise=1 from=$&t0 to=$&t1
 meas tran q_g_max max v(xdut.g3) from=$&t0 to=$&t1
 meas tran q_g_up when v(xdut.g3)=$&vh rise=1 from=$&t0 to=$&t1
 meas tran q_g_dn when v(xdut.g3)=$&vh fall=1 from=$&t0 to=$&t1
-meas tran q_top_up when v(xdut.g3)=$&vtop rise=1 from=$&t0 to=$&t1
-meas tran q_top_dn when v(xdut.g3)=$&vtop fall=1 from=$&t0 to=$&t1
+meas tran q_top integ top from=$&t0 to=$&t1
 meas tran q_i_peak max i(vprobe) from=$&t0 to=$&t1
 meas tran q_i_avg avg i(vprobe) from=$&t0 to=$&t1
 let q_window_ps = (q_ck_dn - q_ck_up)*1e12
@@ -118,7 +119,7 @@ let q_nand_fall_ps = (q_nd_dn - q_ck_up)*1e12
 let q_gate_rise_ps = (q_g_up - q_nd_dn)*1e12
 let q_nand_rise_ps = (q_nd_up - q_ck_dn)*1e12
 let q_gate_fall_ps = (q_g_dn - q_nd_up)*1e12
-let q_gate_top_ps = (q_top_dn - q_top_up)*1e12
+let q_gate_top_ps = q_top*1e12
 let q_gate_peak_pct = 100*q_g_max/vsupply
 let q_i_peak_ua = 1e6*q_i_peak
 let q_i_avg_ua = 1e6*q_i_avg

@@ -4,7 +4,8 @@
 #   tclsh runs/output/match/group.tcl variant NAME CORNER GROUP SEED ... -- ROLE=W[/NG] ...
 #   tclsh runs/output/match/group.tcl pulse|power NAME CORNER ROLE=W[/NG] ... [PARAM=VALUE ...]
 #
-# GROUP is cascode, switch, window, data, output, modulator, all or none. The
+# GROUP is cascode, switch, window, data, output, modulator, all, none or one
+# role (window_n, output_p, ...). The
 # kit's MOS subcircuits draw mismatch only where mm_ok is 1, so the devices of
 # the other groups get mm_ok = 0. NETLIST defaults to the extracted row
 # (build/layout/slices.spice); the schematic build/netlist/slices.spice works too.
@@ -64,7 +65,7 @@ proc in_group {role group} {
         none { return 0 }
         modulator { return [regexp {^(window|data|output)_} $role] }
         cascode - switch { return [expr {$role eq $group}] }
-        default { return [string match ${group}_* $role] }
+        default { return [expr {$role eq $group || [string match ${group}_* $role]}] }
     }
 }
 
