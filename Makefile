@@ -25,13 +25,15 @@ netlist: $(NETLISTS)
 
 # xschem wants its own folder in HOME, and parallel runs keep undo in memory.
 # ngspice takes no m on a subcircuit call, so every cell gets a parameter m
-# that its devices and child cells take as m='m'.
+# that its devices and child cells take as m='m'. tspc_dff also scales its
+# widths by s.
 $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p $(NETLIST) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" \
 	  -o $(CURDIR)/$(NETLIST) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@" >&2; exit 1; }
+	sed -i -E '/^\.subckt tspc_dff [^=]*$$/ s/$$/ s=1 m=1/' $@
 	sed -i -E '/^\.subckt [^=]*$$/ s/$$/ m=1/' $@
 
 # slices is hand-written SPICE over two leaf cells

@@ -14,10 +14,12 @@ How quadgen works
 -----------------
 
 Only 50% signals travel through quadgen. Each LO input is split into a
-true phase (t, two inverters) and a complement (c, one inverter). Four
-tristate muxes pick, for each window, the two phases whose overlap is the
-window, and two inverters buffer each pick. The 25% window exists only
-between the window NAND2 and the last inverter, which drives the spine.
+true phase (t, two inverters) and a complement (c, one inverter), and a
+small cross-coupled inverter pair ties t and c together so that their
+edges cross at the same time. For each window two muxes, each two levels of
+NAND2, pick the phases whose overlap is the window, and four inverters
+buffer each pick. The 25% window exists only between the window NAND2 and
+the last inverter, which drives the spine.
 
 .. list-table:: Window phases at the NAND2 inputs
    :header-rows: 1
@@ -30,33 +32,35 @@ between the window NAND2 and the last inverter, which drives the spine.
    * - ck_i
      - positive
      - W0
-     - lo_i, from lo_i_c
+     - lo_i, from lo_i_t
      - lo_q inverted, from lo_q_c
    * - ck_i
      - negative
      - W2
-     - lo_i inverted, from lo_i_t
+     - lo_i inverted, from lo_i_c
      - lo_q, from lo_q_t
    * - ck_q
      - positive
      - W1
-     - lo_q, from lo_q_c
-     - lo_i, from lo_i_c
+     - lo_q, from lo_q_t
+     - lo_i, from lo_i_t
    * - ck_q
      - negative
      - W3
-     - lo_q inverted, from lo_q_t
-     - lo_i inverted, from lo_i_t
+     - lo_q inverted, from lo_q_c
+     - lo_i inverted, from lo_i_c
 
-Both phases of a window come from the same side of the splitters, so a
-delay difference between t and c moves both edges of a window alike and
-does not change its width. The I closing phase needs one inversion fewer
-than the others, so its path is a mux and one inverter where the others
-have a mux and two. Each pick first passes two small inverters (4/8 and
-8/16 um), which delay the windows by about 48 degrees against the chain
-clocks at tt. An even count of stages moves both edges of a window alike,
-so the delay leaves the width as it was. That one stage is the part of the design whose delay
-does not track the other paths over the corners.
+The four phase paths are copies of one another from the mux to the window
+NAND2, so their delays track over the corners, and the polarity of each
+phase is chosen at the splitter. The mux NAND2s have their pmos 1.25 times
+the stacked nmos, which keeps rise and fall within a few ps at every
+corner. A tristate mux, which the first gate-level cut used, rose about
+36 ps slower than it fell at slow_hot. The first two inverters of each
+path (2/4 and 4/8 um) delay the windows against the chain clocks, and an
+even count of stages moves both edges of a window alike. The window NAND2
+(140/175 um) and the spine inverter (175/350 um) run at a fanout near two,
+because a 104 ps pulse through a fanout of three came out as a runt at
+slow_hot (doc/failures.rst).
 
 The chain clocks come from the same splitters. lo_q_c and lo_i_t each drive
 one inverter to ck90 and ck180, which feed three clock gates per path, all

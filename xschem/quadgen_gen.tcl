@@ -10,6 +10,7 @@ set pins(nand2)    {a {-60 -20} b {-60 20} y {60 0} vdd {0 -80} vss {0 80}}
 set pins(nor2)     {a {-60 -20} b {-60 20} y {60 0} vdd {0 -80} vss {0 80}}
 set pins(tinv)     {a {-60 0} en {-60 -40} enb {-60 40} y {60 0} vdd {0 -100} vss {0 100}}
 set pins(tspc_dff) {d {-60 -20} ck {-60 20} q {60 0} vdd {0 -60} vss {0 60}}
+set pins(tgate)    {a {-60 0} y {60 0} en {0 -60} enb {0 60} vdd {80 -40} vss {80 40}}
 
 set lines {}
 set label 0
@@ -29,7 +30,14 @@ proc note {x y text {size 0.2}} {
 proc gate {cell name x y sizes nets reason} {
     global pins netpins
     set attributes "name=x$name"
-    if {$sizes ne ""} {
+    if {$cell eq "tspc_dff"} {
+        if {$sizes ne ""} {
+            append attributes " s=$sizes"
+        }
+    } elseif {$cell eq "tgate"} {
+        lassign $sizes wn wp
+        append attributes " wn=${wn}u wp=${wp}u"
+    } elseif {$sizes ne ""} {
         lassign $sizes wn wp ng
         append attributes " wn=${wn}u wp=${wp}u ng=$ng"
     }
@@ -81,10 +89,13 @@ set size(merge_gate)        {3 4 1}
 set size(delay_first)       {2 4 1}
 set size(delay_second)      {4 8 1}
 set size(phase_small)       {10 20 2}
-set size(phase_large)       {44 88 8}
-set size(window)            {140 175 14}
-set size(spine)             {175 350 35}
+set size(phase_large)       {52 104 8}
+set size(window)            {170 210 17}
+set size(spine)             {210 420 42}
 set size(tap_first)         {8 16 2}
+set size(tap_clock)         {12 24 2}
+set size(strobe_flop)       2
+set size(select_pass)       {2 2}
 set size(tap_second)        {14 28 2}
 set size(gate)              {8 8 1}
 set size(cka_1)             {6 12 1}
@@ -165,13 +176,13 @@ foreach {path spine} {i ck_i q ck_q} {
 # The strobe flops are clocked from lo_q_c, two stages ahead of k90, so that
 # their outputs settle early in the low phase of k90 at slow_hot.
 note 0 1000 "clock taps: k90 and k180 time the enable latches, ck90 and ck180 the gates" 0.3
-gate inv tap_first_q 0 1100 $size(tap_first) {lo_q_t k270} "one tap on each splitter output"
+gate inv tap_first_q 0 1100 $size(tap_clock) {lo_q_t k270} "one tap on each splitter output"
 gate inv tap_second_q 300 1100 $size(tap_second) {k270 k90} "three gates and the latches"
-gate inv tap_first_i 0 1300 $size(tap_first) {lo_i_c k0} "one tap on each splitter output"
+gate inv tap_first_i 0 1300 $size(tap_clock) {lo_i_c k0} "one tap on each splitter output"
 gate inv tap_second_i 300 1300 $size(tap_second) {k0 k180} "three gates and the latches"
 
-gate inv flop_clock 0 1500 $size(tap_first) {lo_q_c ck90} "seven flop clocks and the I gates, two stages ahead of k90"
-gate inv gate_clock_q 0 1700 $size(tap_first) {lo_i_t ck180} "the Q gates, two stages ahead of k180"
+gate inv flop_clock 0 1500 $size(tap_clock) {lo_q_c ck90} "seven flop clocks and the I gates, two stages ahead of k90"
+gate inv gate_clock_q 0 1700 $size(tap_clock) {lo_i_t ck180} "the Q gates, two stages ahead of k180"
 gate inv gate_clock_load 300 1700 $size(tap_first) {ck180 ck180_n} "as the seven flop clocks on ck90"
 
 # Chain clock gates: cka every enabled cycle, ckl on the load cycle, cks on the sign cycle
@@ -194,26 +205,28 @@ foreach {path clock} {i ck90 q ck180} {
 }
 
 # Sample clock detection and strobes, all flops on ck90
+# The strobe flops are twice the chain flop and the load select is a pair of
+# pass gates, so that a strobe passes its enable latch within the cycle at
+# slow_hot, where the chain flop takes about 0.55 cycle from clock to output.
 # r1 is sclk sampled once. cycle1 is high in the first cycle after sclk rose,
 # and strobe_2 and strobe_3 shift it on, so each strobe lasts exactly one
 # cycle. Every flop input is at most two gates from a flop output, which
 # leaves the whole low phase of ck90 to the enable latches at slow_hot.
 note 0 3740 "sclk detection, divider and strobes, flops on ck90" 0.3
 gate inv sclk_n 0 3900 $size(logic) {sclk sclk_n} ""
-gate tspc_dff sample 400 3900 {} {sclk ck90 r1} "sclk sampled"
+gate tspc_dff sample 400 3900 $size(strobe_flop) {sclk ck90 r1} "sclk sampled"
 gate nor2 first 800 3900 $size(logic_nor) {sclk_n r1 first_next} "sclk high, not yet sampled"
-gate tspc_dff cycle1_flop 1200 3900 {} {first_next ck90 cycle1} "high in cycle 1"
-gate tspc_dff strobe_2 1600 3900 {} {cycle1 ck90 sign_strobe} "cycle 2, sign edge"
-gate tspc_dff strobe_3 2000 3900 {} {sign_strobe ck90 strobe3} "cycle 3"
-gate tspc_dff fsel_flop 0 4200 {} {fsel ck90 fsel_r} "fsel retimed"
+gate tspc_dff cycle1_flop 1200 3900 $size(strobe_flop) {first_next ck90 cycle1} "high in cycle 1"
+gate tspc_dff strobe_2 1600 3900 $size(strobe_flop) {cycle1 ck90 sign_strobe} "cycle 2, sign edge"
+gate tspc_dff strobe_3 2000 3900 $size(strobe_flop) {sign_strobe ck90 strobe3} "cycle 3"
+gate tspc_dff fsel_flop 0 4200 $size(strobe_flop) {fsel ck90 fsel_r} "fsel retimed"
 gate inv fsel_n 400 4200 $size(logic) {fsel_r fsel_rn} ""
-gate nand2 load_fast 800 4200 $size(logic) {sign_strobe fsel_r load_fast_n} ""
-gate nand2 load_slow 1200 4200 $size(logic) {strobe3 fsel_rn load_slow_n} ""
-gate nand2 load_select 1600 4200 $size(logic) {load_fast_n load_slow_n load_next} ""
-gate tspc_dff load_flop 2000 4200 {} {load_next ck90 load} "cycle 3 at fsel = 1, 4 at fsel = 0"
+gate tgate load_fast 900 4200 $size(select_pass) {sign_strobe load_next fsel_r fsel_rn} "passes the sign strobe at fsel = 1"
+gate tgate load_slow 1300 4200 $size(select_pass) {strobe3 load_next fsel_rn fsel_r} "passes strobe 3 at fsel = 0"
+gate tspc_dff load_flop 2000 4200 $size(strobe_flop) {load_next ck90 load} "cycle 3 at fsel = 1, 4 at fsel = 0"
 gate nor2 divider_hold 800 4500 $size(logic_nor) {fsel_r cycle1 divider_hold} "neither fsel nor cycle 1"
 gate nand2 divider_next 1200 4500 $size(logic) {enable divider_hold enable_next} "toggles unless held"
-gate tspc_dff divider 1600 4500 {} {enable_next ck90 enable} "divide-by-two, set in cycle 2"
+gate tspc_dff divider 1600 4500 $size(strobe_flop) {enable_next ck90 enable} "divide-by-two, set in cycle 2"
 
 # Clock-gate latches, transparent while their gate clock is low, so that an
 # enable never changes while its gate passes a pulse. They open on k270 and

@@ -4,37 +4,37 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=Mp1 l=0.13u w=1.5u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -140 0 0 {name=Mp1 l=0.13u w='1.5u*s' ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -140 2 0 {name=l1 lab=vdd}
 T {stage 1 pull-up, lets a late falling d through at slow_hot} 150 -148 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=Mp2 l=0.13u w=1.5u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=Mp2 l=0.13u w='1.5u*s' ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 2 0 {name=l2 lab=vdd}
 T {stage 1 clock, as Mp1} 150 -68 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Mn1 l=0.13u w=0.42u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Mn1 l=0.13u w='0.42u*s' ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 60 2 0 {name=l3 lab=vss}
 T {stage 1 pull-down, minimum d load} 150 52 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=Mp3 l=0.13u w=1.2u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -140 0 0 {name=Mp3 l=0.13u w='1.2u*s' ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -140 2 0 {name=l4 lab=vdd}
 T {precharge, must finish in the 200 ps low phase at slow_hot} 710 -148 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -20 0 0 {name=Mn2 l=0.13u w=3u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -20 0 0 {name=Mn2 l=0.13u w='3u*s' ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -20 2 0 {name=l5 lab=vss}
 T {evaluate stack, a falling q waits for b} 710 -28 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 80 0 0 {name=Mn3 l=0.13u w=3u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 80 0 0 {name=Mn3 l=0.13u w='3u*s' ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 80 2 0 {name=l6 lab=vss}
 T {evaluate stack, as Mn2} 710 72 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -140 0 0 {name=Mp4 l=0.13u w=3.5u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -140 0 0 {name=Mp4 l=0.13u w='3.5u*s' ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -140 2 0 {name=l7 lab=vdd}
 T {qb pull-up, sets clock-to-q of a falling q} 1270 -148 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -20 0 0 {name=Mn4 l=0.13u w=1.5u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -20 0 0 {name=Mn4 l=0.13u w='1.5u*s' ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 -20 2 0 {name=l8 lab=vss}
 T {qb stack, sets clock-to-q of a rising q} 1270 -28 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 80 0 0 {name=Mn5 l=0.13u w=1.5u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 80 0 0 {name=Mn5 l=0.13u w='1.5u*s' ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 80 2 0 {name=l9 lab=vss}
 T {qb stack, as Mn4} 1270 72 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -60 0 0 {name=Mp6 l=0.13u w=4u ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -60 0 0 {name=Mp6 l=0.13u w='4u*s' ng=1 m='m' model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -60 2 0 {name=l10 lab=vdd}
 T {output, pmos 1.3x the nmos, whose edge ends the falling path} 1830 -68 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 60 0 0 {name=Mn6 l=0.13u w=3u ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 60 0 0 {name=Mn6 l=0.13u w='3u*s' ng=1 m='m' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 60 2 0 {name=l11 lab=vss}
 T {output, next d and one modulator or latch input} 1830 52 0 0 0.12 0.12 {}
 C {ipin.sym} -200 -40 0 0 {name=p1 lab=d}
@@ -82,7 +82,7 @@ N 1620 60 1660 60 {lab=qb}
 N 1700 -30 1700 30 {lab=q}
 N 1700 0 1880 0 {lab=q}
 T {tspc_dff: positive-edge true-single-phase-clock flop, stage 1, precharged stage 2, stage 3, output inverter} -200 -330 0 0 0.25 0.25 {}
-T {L = 0.13 um throughout} -200 320 0 0 0.2 0.2 {}
+T {L = 0.13 um throughout, widths scaled by s (1 in the chains, 2 for the strobe flops)} -200 320 0 0 0.2 0.2 {}
 C {lab_wire.sym} 20 -100 0 0 {name=w0 lab=s1}
 C {lab_wire.sym} 250 0 0 0 {name=w1 lab=a}
 C {lab_wire.sym} 580 -70 0 0 {name=w2 lab=b}

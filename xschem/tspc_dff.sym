@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname m=@m"
-template="name=x1 m=1"
+format="@name @pinlist @symname s=@s m=@m"
+template="name=x1 s=1 M=1"
 }
 V {}
 S {}
