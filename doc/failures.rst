@@ -152,3 +152,8 @@ Runt windows at the slow corners
 --------------------------------
 
 With the tristate-mux quadgen the windows at the spines were 24 to 36 ps wide at slow_hot and peaked at 53 % of vdd (windows bench). Two causes added up. The opening phase came 15 degrees late against the closing phase at the window NAND2, because the I closing path had one stage fewer and the tristate mux rose about 36 ps slower than it fell at slow_hot, so the phases overlapped for only 87 ps. The window NAND2 (120/130 um) then drove a 450 um spine inverter at a fanout near seven and reached only 0.25 V at its low point, so the spine inverter gave a runt. The muxes are now two levels of NAND2 with the pmos 1.25 times the stacked nmos, all four phase paths are copies of one another, the splitter's t and c outputs are tied by a cross-coupled pair, and the window NAND2 and the spine run at a fanout near two. The windows are now 112 to 126 ps wide at every corner and peak at 96 % or more. The sizing steps are in runs/clocking/window_sizing/README.txt.
+
+Strobes lost at slow_hot
+------------------------
+
+Once the windows reached the spines at the slow corners, ali_step at slow_hot still found no sign or load edge. The strobe flops took about 0.57 carrier cycle from clock to output there, and the enable latch behind them (a 6/12 um tristate inverter and an 8/16 um inverter) another 0.45 cycle, so the enable settled after ck90 had risen and the clock gate passed no pulse. Faster latches alone loaded the strobe flops and made them later. Every tspc_dff now has a stronger evaluate stack and qb stage, the seven strobe flops are twice that size, the load select is a pair of pass gates in place of two levels of NAND2, and the four clock taps on the splitters are 12/24 um, so that they stay alike. In the windows bench the sign enable then settles 67 ps and the load enable 42 ps before ck90 rises at slow_hot. The steps are in runs/clocking/strobe_timing/README.txt.
