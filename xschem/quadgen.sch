@@ -19,21 +19,21 @@ C {opin.sym} -600 240 0 0 {name=p12 lab=ckl_q}
 C {iopin.sym} -600 280 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -600 320 0 0 {name=p14 lab=vss}
 T {LO splitters: t keeps the LO polarity, c inverts it} 0 -300 0 0 0.3 0.3 {}
-C {inv.sym} 0 0 0 0 {name=xsplit_first_i wn=6u wp=14u ng=1 m='m'}
+C {inv.sym} 0 0 0 0 {name=xsplit_first_i wn=8u wp=18u ng=1 m='m'}
 T {t side, first stage} -60 110 0 0 0.16 0.16 {}
-C {inv.sym} 300 0 0 0 {name=xsplit_second_i wn=10u wp=24u ng=2 m='m'}
+C {inv.sym} 300 0 0 0 {name=xsplit_second_i wn=13u wp=31u ng=2 m='m'}
 T {two muxes and a tap} 240 110 0 0 0.16 0.16 {}
-C {inv.sym} 300 200 0 0 {name=xsplit_single_i wn=4u wp=13u ng=1 m='m'}
+C {inv.sym} 300 200 0 0 {name=xsplit_single_i wn=5u wp=17u ng=1 m='m'}
 T {c side, one stage, pmos sized so that c rises with t} 240 310 0 0 0.16 0.16 {}
 C {inv.sym} 600 100 0 0 {name=xcouple_tc_i wn=2u wp=4u ng=1 m='m'}
 T {aligns c to t} 540 210 0 0 0.16 0.16 {}
 C {inv.sym} 600 300 0 0 {name=xcouple_ct_i wn=2u wp=4u ng=1 m='m'}
 T {aligns t to c} 540 410 0 0 0.16 0.16 {}
-C {inv.sym} 0 450 0 0 {name=xsplit_first_q wn=6u wp=14u ng=1 m='m'}
+C {inv.sym} 0 450 0 0 {name=xsplit_first_q wn=8u wp=18u ng=1 m='m'}
 T {t side, first stage} -60 560 0 0 0.16 0.16 {}
-C {inv.sym} 300 450 0 0 {name=xsplit_second_q wn=10u wp=24u ng=2 m='m'}
+C {inv.sym} 300 450 0 0 {name=xsplit_second_q wn=13u wp=31u ng=2 m='m'}
 T {two muxes and a tap} 240 560 0 0 0.16 0.16 {}
-C {inv.sym} 300 650 0 0 {name=xsplit_single_q wn=4u wp=13u ng=1 m='m'}
+C {inv.sym} 300 650 0 0 {name=xsplit_single_q wn=5u wp=17u ng=1 m='m'}
 T {c side, one stage, pmos sized so that c rises with t} 240 760 0 0 0.16 0.16 {}
 C {inv.sym} 600 550 0 0 {name=xcouple_tc_q wn=2u wp=4u ng=1 m='m'}
 T {aligns c to t} 540 660 0 0 0.16 0.16 {}
@@ -106,17 +106,17 @@ T {opening phase on the input next to y} 2940 1210 0 0 0.16 0.16 {}
 C {inv.sym} 3300 1100 0 0 {name=xspine_q wn=210u wp=420u ng=42 m='m'}
 T {120 window inputs and their wire, fanout of two} 3240 1210 0 0 0.16 0.16 {}
 T {clock taps: k90 and k180 time the enable latches, ck90 and ck180 the gates} 0 1000 0 0 0.3 0.3 {}
-C {inv.sym} 0 1100 0 0 {name=xtap_first_q wn=12u wp=24u ng=2 m='m'}
+C {inv.sym} 0 1100 0 0 {name=xtap_first_q wn=16u wp=32u ng=2 m='m'}
 T {one tap on each splitter output} -60 1210 0 0 0.16 0.16 {}
 C {inv.sym} 300 1100 0 0 {name=xtap_second_q wn=14u wp=28u ng=2 m='m'}
 T {three gates and the latches} 240 1210 0 0 0.16 0.16 {}
-C {inv.sym} 0 1300 0 0 {name=xtap_first_i wn=12u wp=24u ng=2 m='m'}
+C {inv.sym} 0 1300 0 0 {name=xtap_first_i wn=16u wp=32u ng=2 m='m'}
 T {one tap on each splitter output} -60 1410 0 0 0.16 0.16 {}
 C {inv.sym} 300 1300 0 0 {name=xtap_second_i wn=14u wp=28u ng=2 m='m'}
 T {three gates and the latches} 240 1410 0 0 0.16 0.16 {}
-C {inv.sym} 0 1500 0 0 {name=xflop_clock wn=12u wp=24u ng=2 m='m'}
+C {inv.sym} 0 1500 0 0 {name=xflop_clock wn=16u wp=32u ng=2 m='m'}
 T {seven flop clocks and the I gates, two stages ahead of k90} -60 1610 0 0 0.16 0.16 {}
-C {inv.sym} 0 1700 0 0 {name=xgate_clock_q wn=12u wp=24u ng=2 m='m'}
+C {inv.sym} 0 1700 0 0 {name=xgate_clock_q wn=16u wp=32u ng=2 m='m'}
 T {the Q gates, two stages ahead of k180} -60 1810 0 0 0.16 0.16 {}
 C {inv.sym} 300 1700 0 0 {name=xgate_clock_load wn=8u wp=16u ng=2 m='m'}
 T {as the seven flop clocks on ck90} 240 1810 0 0 0.16 0.16 {}
@@ -124,14 +124,14 @@ T {chain clock gates and drivers, the ckl drivers are scaled to the same delay} 
 C {nand2.sym} 1000 2300 0 0 {name=xgate_cka_i wn=8u wp=8u ng=1 m='m'}
 T {like the other chain gate} 940 2410 0 0 0.16 0.16 {}
 C {inv.sym} 1300 2300 0 0 {name=xcka_1_i wn=6u wp=12u ng=1 m='m'}
-C {inv.sym} 1600 2300 0 0 {name=xcka_2_i wn=18u wp=36u ng=4 m='m'}
-C {inv.sym} 1900 2300 0 0 {name=xcka_3_i wn=50u wp=100u ng=10 m='m'}
+C {inv.sym} 1600 2300 0 0 {name=xcka_2_i wn=22u wp=44u ng=4 m='m'}
+C {inv.sym} 1900 2300 0 0 {name=xcka_3_i wn=64u wp=128u ng=12 m='m'}
 T {105 flop clocks and wire} 1840 2410 0 0 0.16 0.16 {}
 C {nand2.sym} 1000 2550 0 0 {name=xgate_ckl_i wn=8u wp=8u ng=1 m='m'}
 T {like the other chain gate} 940 2660 0 0 0.16 0.16 {}
 C {inv.sym} 1300 2550 0 0 {name=xckl_1_i wn=6u wp=12u ng=1 m='m'}
 C {inv.sym} 1600 2550 0 0 {name=xckl_2_i wn=6u wp=12u ng=1 m='m'}
-C {inv.sym} 1900 2550 0 0 {name=xckl_3_i wn=14u wp=28u ng=2 m='m'}
+C {inv.sym} 1900 2550 0 0 {name=xckl_3_i wn=18u wp=36u ng=3 m='m'}
 T {15 flop clocks and wire} 1840 2660 0 0 0.16 0.16 {}
 C {nand2.sym} 1000 2800 0 0 {name=xgate_cks_i wn=8u wp=8u ng=1 m='m'}
 T {like the chain gates} 940 2910 0 0 0.16 0.16 {}
@@ -140,14 +140,14 @@ T {one flop clock} 1240 2910 0 0 0.16 0.16 {}
 C {nand2.sym} 1000 3100 0 0 {name=xgate_cka_q wn=8u wp=8u ng=1 m='m'}
 T {like the other chain gate} 940 3210 0 0 0.16 0.16 {}
 C {inv.sym} 1300 3100 0 0 {name=xcka_1_q wn=6u wp=12u ng=1 m='m'}
-C {inv.sym} 1600 3100 0 0 {name=xcka_2_q wn=18u wp=36u ng=4 m='m'}
-C {inv.sym} 1900 3100 0 0 {name=xcka_3_q wn=50u wp=100u ng=10 m='m'}
+C {inv.sym} 1600 3100 0 0 {name=xcka_2_q wn=22u wp=44u ng=4 m='m'}
+C {inv.sym} 1900 3100 0 0 {name=xcka_3_q wn=64u wp=128u ng=12 m='m'}
 T {105 flop clocks and wire} 1840 3210 0 0 0.16 0.16 {}
 C {nand2.sym} 1000 3350 0 0 {name=xgate_ckl_q wn=8u wp=8u ng=1 m='m'}
 T {like the other chain gate} 940 3460 0 0 0.16 0.16 {}
 C {inv.sym} 1300 3350 0 0 {name=xckl_1_q wn=6u wp=12u ng=1 m='m'}
 C {inv.sym} 1600 3350 0 0 {name=xckl_2_q wn=6u wp=12u ng=1 m='m'}
-C {inv.sym} 1900 3350 0 0 {name=xckl_3_q wn=14u wp=28u ng=2 m='m'}
+C {inv.sym} 1900 3350 0 0 {name=xckl_3_q wn=18u wp=36u ng=3 m='m'}
 T {15 flop clocks and wire} 1840 3460 0 0 0.16 0.16 {}
 C {nand2.sym} 1000 3600 0 0 {name=xgate_cks_q wn=8u wp=8u ng=1 m='m'}
 T {like the chain gates} 940 3710 0 0 0.16 0.16 {}

@@ -80,9 +80,9 @@ proc connect {} {
 # Sizes in um (wn wp fingers), L = 0.13 um throughout
 # The window NAND2 and the spine run at a fanout near two, because a 104 ps
 # pulse through a fanout of three came out as a runt at slow_hot.
-set size(split_first)       {6 14 1}
-set size(split_last)        {10 24 2}
-set size(split_single)      {4 13 1}
+set size(split_first)       {8 18 1}
+set size(split_last)        {13 31 2}
+set size(split_single)      {5 17 1}
 set size(split_couple)      {2 4 1}
 set size(select_gate)       {3 4 1}
 set size(merge_gate)        {3 4 1}
@@ -93,17 +93,17 @@ set size(phase_large)       {52 104 8}
 set size(window)            {170 210 17}
 set size(spine)             {210 420 42}
 set size(tap_first)         {8 16 2}
-set size(tap_clock)         {12 24 2}
+set size(tap_clock)         {16 32 2}
 set size(strobe_flop)       2
 set size(select_pass)       {2 2}
 set size(tap_second)        {14 28 2}
 set size(gate)              {8 8 1}
 set size(cka_1)             {6 12 1}
-set size(cka_2)             {18 36 4}
-set size(cka_3)             {50 100 10}
+set size(cka_2)             {22 44 4}
+set size(cka_3)             {64 128 12}
 set size(ckl_1)             {6 12 1}
 set size(ckl_2)             {6 12 1}
-set size(ckl_3)             {14 28 2}
+set size(ckl_3)             {18 36 3}
 set size(cks)               {2 4 1}
 set size(logic)             {3 6 1}
 set size(logic_nor)         {4 12 1}
