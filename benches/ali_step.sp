@@ -4,7 +4,8 @@ nipali ali_step: I and Q steps up and down in all four windows at fs = {fs_mhz} 
 .include spice/nipali.spice
 .include spice/match.spice
 .include benches/stimulus.spice
-.options method=gear
+* KLU solves this deck faster than the default Sparse 1.3
+.options method=gear klu
 
 * speed and sample timing
 .param period = {1/2.4e9}

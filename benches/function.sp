@@ -4,7 +4,8 @@ nipali function: the four rotations of (11, 4), then (4, 11), at fs = 300 MHz
 .include spice/nipali.spice
 .include spice/match.spice
 .include benches/stimulus.spice
-.options method=gear
+* KLU solves this deck faster than the default Sparse 1.3
+.options method=gear klu
 
 .param period = {1/2.4e9}
 .param sample = {1/300e6}

@@ -55,8 +55,10 @@ rload rfout 0 50
 xvth_ref vth_ref vth_ref 0 0 sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 ivth_ref vdd_bias vth_ref 200n
 
-.options method=gear
-.tran 1p {t_sclk + 8*sample + 2*period + 20p} 0 2.5p
+* KLU solves this deck faster than the default Sparse 1.3
+.options method=gear klu
+* step limit from the 25 ps edges of the carrier
+.tran 1p {t_sclk + 8*sample + 2*period + 20p} 0 5p
 
 .control
 set num_threads=1

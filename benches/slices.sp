@@ -73,8 +73,10 @@ xoff 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cki ckq vcas drain vdd 0 slices m=14
 xmatch drain vddpa rfout 0 match
 rload rfout 0 50
 
+* KLU solves this deck faster than the default Sparse 1.3
+.options method=gear klu
+
 * The run ends 20 ps past the last segment, so the linearized record covers it.
-.options method=gear
 .tran 2p {tq+8*tseg+20p} 0 5p
 
 .control

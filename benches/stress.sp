@@ -4,7 +4,8 @@ nipali stress: full code, one zero sample, then both signs reversed at fs = 300 
 .include spice/nipali.spice
 .include spice/match.spice
 .include benches/stimulus.spice
-.options method=gear
+* KLU solves this deck faster than the default Sparse 1.3
+.options method=gear klu
 
 .param period = {1/2.4e9}
 .param sample = {1/300e6}
@@ -14,7 +15,8 @@ nipali stress: full code, one zero sample, then both signs reversed at fs = 300 
 
 vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vddpa}
-.tran 1p {t_sclk + 8*sample} 0 2.5p
+* step limit from the 25 ps edges of the carrier
+.tran 1p {t_sclk + 8*sample} 0 5p
 
 xcarrier lo_i lo_q sclk 0 carrier fs_mhz=300
 vfsel fsel_source 0 {vdd}

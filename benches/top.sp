@@ -53,7 +53,8 @@ xnipali lo_i lo_q sclk fsel sign_i sign_q
 + rfout vdd vddpa 0 nipali
 rload rfout 0 50
 
-.options method=gear
+* KLU solves this deck faster than the default Sparse 1.3
+.options method=gear klu
 .tran 1p 5.2n 0 5p
 
 .control

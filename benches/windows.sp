@@ -1,7 +1,8 @@
 nipali windows: quadgen's spines with their array loads, both signs, full code
 
 .include benches/stimulus.spice
-.options method=gear
+* KLU solves this deck faster than the default Sparse 1.3
+.options method=gear klu
 
 vvdd vdd 0 {vdd}
 vquadgen vdd_quadgen 0 {vdd}
