@@ -19,7 +19,8 @@ vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vddpa}
 vmark_stride mark_stride 0 {stride}
 vmark_sample mark_sample 0 {sample*1e9}
-.tran 1p {t_stop} 0 10p
+* A 10 ps limit took more CPU than 5 ps, with more rejected steps
+.tran 1p {t_stop} 0 5p
 
 xcarrier lo_i lo_q sclk 0 carrier fs_mhz={fs_mhz}
 vfsel fsel_source 0 {fsel_level}
