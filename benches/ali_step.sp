@@ -65,7 +65,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-save v(mark_stride) v(mark_sample) v(vdd) v(sclk) v(lo_i) v(ti_step) v(tq_step) v(sign_i) v(sign_q)
+save v(mark_stride) v(mark_sample) v(vdd) v(ti_step) v(tq_step) v(sign_i) v(sign_q)
 + v(cka_i) v(cka_q) v(ckl_i) v(ckl_q) v(cki) v(ckq) v(xfront.xquadgen.cks_i) v(xfront.xquadgen.cks_q)
 + v(xstep_i.i0) v(xstep_i.i1) v(xstep_q.q0) v(xstep_q.q1)
 + v(xstep_i.xslices.g0) v(xstep_i.xslices.g1) v(xstep_i.xslices.g2) v(xstep_i.xslices.g3)

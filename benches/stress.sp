@@ -15,14 +15,16 @@ nipali stress: full code, one zero sample, then both signs reversed at fs = 300 
 
 vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vddpa}
-* step limit from the 25 ps edges of the carrier
-.tran 1p {t_sclk + 8*sample} 0 5p
+* Step limit from the 25 ps edges of the carrier. The run ends about twelve
+* cycles after the negative code has settled, because a longer record moved
+* no maximum at tt (runs/cpu).
+.tran 1p {t_sclk + 7*sample} 0 5p
 
 xcarrier lo_i lo_q sclk 0 carrier fs_mhz=300
 vfsel fsel_source 0 {vdd}
 rfsel fsel_source fsel 50
 
-* samples 0 to 7: (+15,+15) x3, (0+,0+), (-15,-15) x4, as the input path sequences a reversal
+* samples 0 to 6: (+15,+15) x3, (0+,0+), (-15,-15) x3, as the input path sequences a reversal
 vbits_therm bits_therm 0 pwl(0 {vdd} {t_data+3*sample} {vdd} {t_data+3*sample+30p} 0 {t_data+4*sample} 0 {t_data+4*sample+30p} {vdd})
 vbits_sign bits_sign 0 pwl(0 0 {t_data+4*sample} 0 {t_data+4*sample+30p} {vdd})
 rbits_therm bits_therm d_therm 50
