@@ -197,7 +197,7 @@ All figures below are from the schematic netlists. pa_full at the slow corners i
      -
      -
 
-The pa_full and stress figures come from ``runs/output/power/pa_full_tt``, ``pa_full_fast_cold``, ``stress_tt`` and ``stress_fast_cold``. pa_full and stress each take about 6 to 7 CPU minutes a run. With the 1.2 nH secondary the cascode saw 2.02 V at fast_cold (``stress_fast_cold_1p2``).
+The pa_full and stress figures come from ``runs/output/power/pa_full_tt``, ``pa_full_fast_cold``, ``stress_tt`` and ``stress_fast_cold``. At tt pa_full takes about 3.5 CPU minutes a run and stress about 2.7 (runs/cpu). With the 1.2 nH secondary the cascode saw 2.02 V at fast_cold (``stress_fast_cold_1p2``).
 
 Slice matching
 --------------

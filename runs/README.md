@@ -12,4 +12,6 @@ runs/output/match holds the group-by-group mismatch runs of the slices bench. `t
 
 runs/crossings holds the crossed corners that the specification's ranges allow beside the locked ones: ff at 1.08 V and 85 C, sf and fs at 1.2 V and 27 C, ss at 1.08 V and 85 C with bcs passives, and ff at 1.32 V and -20 C with wcs passives. `make crossings` runs each block's shortest bench there through `signoff sim` on runs/crossings/crossings.toml, which is the sign-off configuration with those corners added (windows for quadgen, ali_step at fs = 300 MHz for ali_chain, slices with two mismatch samples for slices, pa_full for bias and the output stage), and keeps what signoff printed (figures.txt) and its table of rows (table.md), missed rows too. CI never runs it.
 
+runs/cpu holds the CPU timing of the benches: the base and new CPU of each bench at tt (ali_step also at fast_cold), the figures each run printed, and the decks of the variants that were tried and not kept. Its README lists the changes and the resolution each figure was held to.
+
 runs/run.tcl runs a deck that holds no corner at the corners named on its command line (`tclsh runs/run.tcl DECK CORNER ...`), with runs/header_CORNER.sp in front of it, and keeps the printed lines beside the deck as NAME_CORNER.txt.
