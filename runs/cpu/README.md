@@ -15,6 +15,7 @@ The base is the benches at commit 1f23239. The decks kept here are the variants 
 | stress | run ends at sclk edge 7 in place of 8 | yes |
 | ali_step | v(lo_i) and v(sclk), which no measure reads, are no longer saved | yes |
 | function | step limit 10 ps (function_10p.sp) | no, slower and more rejected steps |
+| function | step limit 4 ps (function_4p.sp) | no, slower |
 | windows | step limit 10 ps (windows_10p.sp) | no, widths moved 0.4 ps |
 | windows | gminsteps=0, straight to source stepping (windows_gmin0.sp) | no, no faster |
 | slices | step limit 10 ps (slices_10p.sp) | no, no faster and deviation moved 0.15 % |
@@ -52,5 +53,7 @@ KLU alone gave the same figures to six digits in windows, slices and top. In ali
 | top | tt | 6.30 | 4.58 | pout 10.2714 and 10.2714 dBm, 15 and 15 units in each window | top_base_tt, top_final_tt |
 | windows | tt | 0.68 | 0.54 | unchanged to six digits (min width 101.19 ps, spread 6.57 ps) | windows_base_tt, windows_final_tt |
 | slices, one sample | tt | 0.63 | 0.54 | unchanged to six digits (deviation 3.54 %) | slices_base_tt, slices_final_tt |
+
+function at fast_cold took 11.12 CPU minutes with KLU (function_final_fast_cold), which is above the 10 minutes allowed for one run. Its base was not timed at that corner. Neither a 4 ps nor a 10 ps limit made function faster at tt (9.44 and 9.60 min against 8.47).
 
 The intermediate runs are ali_step_klu_tt_150 (KLU with the 10 ps limit, 8.69 min) and stress_klu_tt (KLU, 5 ps, the whole record, 3.03 min).
