@@ -4,7 +4,8 @@ nipali ali_step: I and Q steps up and down in all four windows at fs = {fs_mhz} 
 .include spice/nipali.spice
 .include spice/match.spice
 .include benches/stimulus.spice
-.options method=gear
+* KLU solves this deck faster than the default Sparse 1.3
+.options method=gear klu
 
 * speed and sample timing
 .param period = {1/2.4e9}
@@ -18,7 +19,8 @@ vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vddpa}
 vmark_stride mark_stride 0 {stride}
 vmark_sample mark_sample 0 {sample*1e9}
-.tran 1p {t_stop} 0 10p
+* A 10 ps limit took more CPU than 5 ps, with more rejected steps
+.tran 1p {t_stop} 0 5p
 
 xcarrier lo_i lo_q sclk 0 carrier fs_mhz={fs_mhz}
 vfsel fsel_source 0 {fsel_level}
@@ -63,7 +65,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-save v(mark_stride) v(mark_sample) v(vdd) v(sclk) v(lo_i) v(ti_step) v(tq_step) v(sign_i) v(sign_q)
+save v(mark_stride) v(mark_sample) v(vdd) v(ti_step) v(tq_step) v(sign_i) v(sign_q)
 + v(cka_i) v(cka_q) v(ckl_i) v(ckl_q) v(cki) v(ckq) v(xfront.xquadgen.cks_i) v(xfront.xquadgen.cks_q)
 + v(xstep_i.i0) v(xstep_i.i1) v(xstep_q.q0) v(xstep_q.q1)
 + v(xstep_i.xslices.g0) v(xstep_i.xslices.g1) v(xstep_i.xslices.g2) v(xstep_i.xslices.g3)
