@@ -98,10 +98,11 @@ stage before k90 and k180 rise. The Q latches take the I enables, which
 hold still around 180 degrees, so the I and Q pulses of one cycle always
 carry the same decision.
 
-The strobes are made by seven tspc_dff on ck90, a clock taken from lo_q_c
-two stages ahead of k90. r1 samples sclk. cycle1 is high in the first cycle
+The strobes are made by seven tspc_dff at twice the chain flop's size on
+ck90, a clock taken from lo_q_c two stages ahead of k90. r1 samples sclk. cycle1 is high in the first cycle
 after sclk rose and also clears the divide-by-two, and two more flops shift
-it on:
+it on. At fsel = 1 the load flop takes the sign strobe and at fsel = 0
+strobe 3, through a pair of pass gates, which add almost no delay:
 
 .. list-table:: Strobes, counted in ck90 cycles after sclk is sampled
    :header-rows: 1
@@ -137,10 +138,11 @@ stages 1 to 7 step on cka::
 In the load cycle stage 0 and stage 1 are clocked together, so ckl may lead
 cka only by less than stage 0's clock-to-q less stage 1's hold time.
 
-Three devices of tspc_dff were widened for the strobe flops at slow_hot
-(see doc/failures.rst): the stage 1 pmos pair from 0.84 to 1.5 um, the
-precharge pmos from 0.6 to 1.2 um and the output inverter from 1.5/2.5 to
-2.5/4 um. The chain uses the same cell.
+tspc_dff has its evaluate stack at 3 um, the qb pull-up at 3.5 um, the qb
+stack at 1.5 um and the output inverter at 3/4 um, so that a rising and a
+falling q take about the same time at every corner. Its widths scale with
+the parameter s, which is 1 in the chains and 2 for the seven strobe flops
+of quadgen (doc/failures.rst, strobes lost at slow_hot).
 
 .. list-table:: Ports
    :header-rows: 1
