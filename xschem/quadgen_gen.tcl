@@ -85,10 +85,8 @@ set size(split_last)        {13 31 2}
 set size(split_single)      {5 17 1}
 set size(split_couple)      {2 4 1}
 set size(select_gate)       {3 4 1}
-set size(merge_gate)        {3 4 1}
-set size(delay_first)       {2 4 1}
-set size(delay_second)      {4 8 1}
-set size(phase_small)       {10 20 2}
+set size(merge_gate)        {6 8 1}
+set size(phase_small)       {14 28 2}
 set size(phase_large)       {52 104 8}
 set size(window)            {170 210 17}
 set size(spine)             {210 420 42}
@@ -155,10 +153,8 @@ foreach {out pos neg sign} {
     gate nand2 select_neg_$out 1000 [expr {$y + 250}] $size(select_gate) [list $neg neg_$sign select_neg_$out] "passes for a negative sign"
     set row [expr {$y + 125}]
     gate nand2 merge_$out 1350 $row $size(merge_gate) [list select_pos_$out select_neg_$out mux_$out] "merges the two"
-    gate inv delay_first_$out 1650 $row $size(delay_first) [list mux_$out delay_${out}_n] "window delay against the chain clocks"
-    gate inv delay_second_$out 1950 $row $size(delay_second) [list delay_${out}_n delay_$out] "an even count keeps the width"
-    gate inv phase_small_$out 2250 $row $size(phase_small) [list delay_$out phase_${out}_n] "taper of four"
-    gate inv phase_large_$out 2550 $row $size(phase_large) [list phase_${out}_n phase_$out] "drives one window gate input"
+    gate inv phase_small_$out 1650 $row $size(phase_small) [list mux_$out phase_${out}_n] "taper of four"
+    gate inv phase_large_$out 1950 $row $size(phase_large) [list phase_${out}_n phase_$out] "drives one window gate input"
     incr y 550
 }
 
@@ -199,8 +195,10 @@ foreach {path clock} {i ck90 q ck180} {
         gate inv ${kind}_3_$path 1900 $y $size(${kind}_3) [list ${kind}_${path}_2 ${kind}_$path] [expr {$kind eq "cka" ? "105 flop clocks and wire" : "15 flop clocks and wire"}]
         incr y 250
     }
-    gate nand2 gate_cks_$path 1000 $y $size(gate) [list $clock encks_$path cks_${path}_g] "like the chain gates"
-    gate inv cks_$path 1300 $y $size(cks) [list cks_${path}_g cks_$path] "one flop clock"
+    gate nand2 gate_cks_$path 1000 $y $size(gate) [list [string map {ck k} $clock] encks_$path cks_${path}_g] "on k90 or k180, after its latch has closed"
+    gate inv cks_1_$path 1300 $y $size(cks) [list cks_${path}_g cks_${path}_1] "delay, so the sign edge stays 2.5 cycles after sclk at fast_cold"
+    gate inv cks_2_$path 1600 $y $size(cks) [list cks_${path}_1 cks_${path}_2] ""
+    gate inv cks_3_$path 1900 $y $size(cks) [list cks_${path}_2 cks_$path] "one flop clock"
     incr y 300
 }
 
