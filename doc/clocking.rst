@@ -55,18 +55,18 @@ NAND2, so their delays track over the corners, and the polarity of each
 phase is chosen at the splitter. The mux NAND2s have their pmos 1.25 times
 the stacked nmos, which keeps rise and fall within a few ps at every
 corner. A tristate mux, which the first gate-level cut used, rose about
-36 ps slower than it fell at slow_hot. The first two inverters of each
-path (2/4 and 4/8 um) delay the windows against the chain clocks, and an
-even count of stages moves both edges of a window alike. The window NAND2
-(140/175 um) and the spine inverter (175/350 um) run at a fanout near two,
-because a 104 ps pulse through a fanout of three came out as a runt at
-slow_hot (doc/failures.rst).
+36 ps slower than it fell at slow_hot. Each mux drives two inverters (14/28
+and 52/104 um), and an even count of stages moves both edges of a window
+alike. The window NAND2 (170/210 um) and the spine inverter (210/420 um) run
+at a fanout near two, because a 104 ps pulse through a fanout of three came
+out as a runt at slow_hot (doc/failures.rst).
 
 The chain clocks come from the same splitters. lo_q_c and lo_i_t each drive
-one inverter to ck90 and ck180, which feed three clock gates per path, all
-built alike (NAND2 and a driver of three inverters). lo_q_t and lo_i_c drive
-two inverters each to k90 and k180, which are two stages later and time the
-enable latches only. With the gates on k90 and k180 the chain clocks came
+one inverter to ck90 and ck180, which feed the cka and ckl gates of each
+path, both built alike (NAND2 and a driver of three inverters), and ck90
+also clocks the strobe flops. lo_q_t and lo_i_c drive
+two inverters each to k90 and k180, which are a stage later and time the
+enable latches and the sign flops' gates. With the gates on k90 and k180 the chain clocks came
 about 70 ps too late, and the taps changed inside the windows of the other
 sign (see doc/failures.rst).
 
@@ -78,17 +78,17 @@ sign (see doc/failures.rst).
      - Enable
      - Load
    * - cka_i, cka_q
-     - k90, k180
+     - ck90, ck180
      - every cycle at fsel = 1, even cycles after sclk at fsel = 0
      - 105 flop clocks and 100 fF of wire
    * - ckl_i, ckl_q
-     - k90, k180
+     - ck90, ck180
      - the load cycle
      - 15 flop clocks and 100 fF of wire
    * - cks_i, cks_q (inside quadgen)
      - k90, k180
      - the sign cycle
-     - one sign flop
+     - one sign flop, through three inverters so that the sign edge stays 2.5 cycles after sclk at fast_cold
 
 The ckl drivers are scaled to their lighter load, so a load edge is a cka
 edge in delay and phase. Each enable passes a latch that is transparent

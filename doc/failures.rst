@@ -157,3 +157,8 @@ Strobes lost at slow_hot
 ------------------------
 
 Once the windows reached the spines at the slow corners, ali_step at slow_hot still found no sign or load edge. The strobe flops took about 0.57 carrier cycle from clock to output there, and the enable latch behind them (a 6/12 um tristate inverter and an 8/16 um inverter) another 0.45 cycle, so the enable settled after ck90 had risen and the clock gate passed no pulse. Faster latches alone loaded the strobe flops and made them later. Every tspc_dff now has a stronger evaluate stack and qb stage, the seven strobe flops are twice that size, the load select is a pair of pass gates in place of two levels of NAND2, and the four clock taps on the splitters are 12/24 um, so that they stay alike. In the windows bench the sign enable then settles 67 ps and the load enable 42 ps before ck90 rises at slow_hot. The steps are in runs/clocking/strobe_timing/README.txt.
+
+Taps inside the wider windows
+-----------------------------
+
+With the balanced tspc_dff and the windows of the stronger spine (118 ps at tt), the sign-off run of that revision counted one sub-switch in its own cycle at tt instead of eight, because every tap started to change about 72 ps before the window it must not cut had closed. The balanced flop reaches its output about 35 ps sooner than the old one, and the wider windows leave less time between a path's two windows. The two delay inverters of each window phase were taken out, which brings the windows about 50 ps earlier against the chain clocks, and the mux's merge NAND2 now drives the phase buffers directly. In ali_step at fs = 300 MHz the count is 8 again at tt and fast_cold (taps -22 and +0.9 ps against their windows at tt). The sign flops' clock passes three inverters and the k90 and k180 clocks, because without the delay stages the sign edge came 2.48 cycles after sclk at fast_cold. At the slow corners the windows are 130 ps and more wide, and no placement of the taps fits between them.
