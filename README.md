@@ -20,39 +20,41 @@ quadgen carries only 50 % phases through its buffers and its sign selection and 
 
 ## Results
 
-Every figure below is an extracted figure: it comes from `signoff run signoff/nipali.toml` on this revision, whose benches simulate the extracted row of slices with quadgen, the chains and the bias from their schematics. The drawn row alone comes from `signoff/slices.toml`. In that run pa_full at tt and fast_cold stopped on a probe of the extracted row's switch-cascode node, which has since been mended in the deck, so its figures there were read from the run's own records with `tclsh tcl/post.tcl pa_full`. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C; slow_cold and slow_hot are ss at 1.08 V and 0.95 V, at -20 and 85 C; fast_cold is ff at 1.32 V and 1.05 V and -20 C. A missed figure is marked, and its row stands in `signoff/pending` with its reason.
+Every figure below comes from `signoff run signoff/nipali.toml` on this revision, run in the working tree (39 minutes on 8 cores, 161 CPU minutes with the planted fault). Its benches simulate the extracted row of slices, with quadgen, the chains and the bias from their schematics, so each figure is marked extracted. The drawn row alone comes from `signoff/slices.toml`. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C; slow_cold and slow_hot are ss at 1.08 V and 0.95 V, at -20 and 85 C; fast_cold is ff at 1.32 V and 1.05 V and -20 C. Where a row takes several values at a corner (mismatch samples or both speeds) the worst is given. A missed figure is marked, and its row stands in `signoff/pending` with its reason.
 
-At slow_cold and slow_hot the windows at quadgen's spines are only 24 to 51 ps wide and reach half the supply, so the array does not conduct there and every row that needs the windows is missed at those corners (see doc/clocking.rst). The model, the input path and their rows are not built yet.
+The windows now reach the spines at every corner, and the array conducts at every corner. At the slow corners the windows are 114 to 155 ps wide, so the I and Q windows overlap and no tap change fits between a path's two windows. That costs output power and efficiency at slow_hot and the tap rows everywhere (doc/clocking.rst). The model, the input path and their rows are not built yet.
 
 | Row | Specification | tt | slow_cold | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| pout, peak output power (fundamental) | +6 dBm or more | +10.35 dBm | -88.9 dBm (missed) | -90.4 dBm (missed) | +11.59 dBm | pa_full |
-| pout_stretch | +10 dBm or more | +10.35 dBm | missed | missed | +11.59 dBm | pa_full |
-| drain_efficiency | 20 % or more | 29.7 % | 0.08 % (missed) | 0.0 % (missed) | 25.5 % | pa_full |
-| dc_power, full code, fs = 300 MHz | 80 mW or less, tt only | 110.7 mW (missed) | | | | pa_full |
-| cascode_vds | 3.3 V or less | 1.55 V | 0.33 V | 0.31 V | 1.79 V | stress |
-| switch_vds | 1.32 V or less | 0.64 V | 0.62 V | 0.64 V | 0.71 V | stress |
-| slice_match, six mismatch samples | 3 % or less | 4.24 % (missed) | 53.7 % (missed) | 74.9 % (missed) | 3.15 % (missed) | slices |
-| ali_steps_150 | 8 | 8 | 0 (missed) | 0 (missed) | 8 | ali_step |
-| ali_steps_300 | 8 | 8 | 0 (missed) | 0 (missed) | 8 | ali_step |
-| function_typical, phasor error | 10 % or less, tt only | 1.87 % | | | | function |
-| function | 10 % or less | 1.87 % | 100.0 % (missed) | 100.0 % (missed) | 1.07 % | function |
-| function_pair, project row | 25 to 55 degrees | 37.4 | 0.04 (missed) | 0.05 (missed) | 35.1 | function |
-| top_pout, project row | +6 dBm or more, tt only | +10.27 dBm | | | | top |
+| pout, peak output power (fundamental) | +6 dBm or more | +10.47 dBm | +7.89 dBm | +5.36 dBm (missed) | +11.63 dBm | pa_full |
+| pout_stretch | +10 dBm or more | +10.47 dBm | missed | missed | +11.63 dBm | pa_full |
+| drain_efficiency | 20 % or more | 26.6 % | 19.8 % (missed) | 11.4 % (missed) | 23.2 % | pa_full |
+| dc_power, full code, fs = 300 MHz | 80 mW or less, tt only | 129.3 mW (missed) | | | | pa_full |
+| cascode_vds | 3.3 V or less | 1.64 V | 1.48 V | 1.33 V | 1.93 V | stress |
+| switch_vds | 1.32 V or less | 0.66 V | 0.49 V | 0.54 V | 0.72 V | stress |
+| slice_match, six mismatch samples | 3 % or less | 3.64 % (missed) | 6.55 % (missed) | 8.11 % (missed) | 2.47 % | slices |
+| ali_steps_150 | 8 | 8 | 2 (missed) | 1 (missed) | 8 | ali_step |
+| ali_steps_300 | 8 | 8 | 8 | 1 (missed) | 8 | ali_step |
+| function_typical, phasor error | 10 % or less, tt only | 5.63 % | | | | function |
+| function | 10 % or less | 5.63 % | 10.64 % (missed) | 5.87 % | 3.21 % | function |
+| function_pair, project row | 25 to 55 degrees | 40.1 | 55.8 (missed) | 51.3 | 36.7 | function |
+| top_pout, project row | +6 dBm or more, tt only | +10.40 dBm | | | | top |
 | top_units_i, top_units_q, project rows | 15, tt only | 15 and 15 | | | | top |
-| window_width, project row | 98 ps or more | 101.2 ps | 26.1 ps (missed) | 23.9 ps (missed) | 103.4 ps | windows |
-| window_agreement, project row | 3 ps or less | 6.6 ps (missed) | 24.6 ps (missed) | 12.0 ps (missed) | 7.1 ps (missed) | windows |
-| window_rail, project row | 95 % or more | 99.1 % | 53.0 % (missed) | 52.6 % (missed) | 102.9 % | windows |
-| sign_edge, project row, both speeds | 2.5 cycles or more | 2.63 | no figure (missed) | no figure (missed) | 2.51 | ali_step |
-| load_edge, project row, both speeds | 6 cycles or less | 5.10 | no figure (missed) | no figure (missed) | 4.91 | ali_step |
-| tap_after_close, project row, both speeds | 15 ps or more | 21.5 ps | no figure (missed) | no figure (missed) | 9.1 ps (missed) | ali_step |
-| tap_before_open, project row, both speeds | 15 ps or more | -14.6 ps (missed) | no figure (missed) | no figure (missed) | 18.8 ps | ali_step |
-| slice_match_drawn, drawn row alone, no mismatch | 3 % or less | 0.09 % | | 1.00 % (slow_hot) | 0.06 % | slices (signoff/slices.toml) |
+| window_width, project row | 98 ps or more | 118.0 ps | 114.5 ps | 130.1 ps | 113.6 ps | windows |
+| window_agreement, project row | 3 ps or less | 6.1 ps (missed) | 41.2 ps (missed) | 26.1 ps (missed) | 7.2 ps (missed) | windows |
+| window_rail, project row | 95 % or more | 104.2 % | 92.8 % (missed) | 98.8 % | 103.7 % | windows |
+| sign_edge, project row, both speeds | 2.5 cycles or more | 2.71 | 2.96 | 2.98 | 2.57 | ali_step |
+| load_edge, project row, both speeds | 6 cycles or less | 5.02 | 5.31 | 5.32 | 4.86 | ali_step |
+| tap_after_close, project row, both speeds | 15 ps or more | -22.1 ps (missed) | -153.8 ps (missed) | -158.1 ps (missed) | -19.7 ps (missed) | ali_step |
+| tap_before_open, project row, both speeds | 15 ps or more | -1.5 ps (missed) | -167.7 ps (missed) | -208.5 ps (missed) | 31.7 ps | ali_step |
+| slice_match_drawn, drawn row alone, no mismatch | 3 % or less | 0.04 % | | 0.16 % (slow_hot) | 0.02 % | slices (signoff/slices.toml) |
 | model_agreement, replicas, logic rows | | not built | | | | |
 
-The drawn row passes the kit's KLayout DRC with no error and matches its schematic in LVS (`signoff run signoff/slices.toml`, SIGNOFF PASS). Its figures in the last row come from the layout before the fingers of its extraction were merged (runs/layout/spec.txt).
+The drawn row passes the kit's KLayout DRC with no error and matches its schematic in LVS (`signoff run signoff/slices.toml`, SIGNOFF PASS), and its planted drain-via fault is caught by LVS. With the sign slip of tests/faults/quadgen_sign_mux.patch the function bench at tt misses its row, as it must.
 
-quadgen with its four spines draws 46.5 mW at tt (windows bench, its own supply), against about 19 mW that the DC power row leaves it, so dc_power stays open until quadgen is redrawn for power.
+At the crossed corners (`make crossings`, runs/crossings/table.md) ss with bcs passives behaves as slow_hot (+5.40 dBm, 11.5 %), and ff at 1.08 V and 85 C, sf, fs and ff with wcs passives keep the output power above +6 dBm.
+
+quadgen with its four spines draws 60.2 mW at tt (windows bench, its own supply), so dc_power stays far from 80 mW.
 
 ## I/Q sense and ports
 
@@ -84,19 +86,19 @@ Run the project's tests and the sign-off of every configuration in signoff/:
 
 ## CPU
 
-The sign-off run of this revision shared the machine with the crossed-corner runs, about twelve ngspice runs on eight cores, so the figures below are the wall minutes of its runs (from each run folder's first and last file), which overstate their CPU time. The earlier run records give the CPU time of single runs on a less loaded machine: ali_step 7.9 minutes at fs = 300 MHz and 12.7 at 150 MHz, function 13.6 to 14.5, pa_full and stress 6 to 7, top 8.8, windows about 1 and slices about 1 (schematic) to 2.3 (extracted row).
+The sign-off run of this revision took 161 CPU minutes for signoff/nipali.toml with its planted fault (`/usr/bin/time` on `signoff run`, 39 minutes of wall time on 8 cores), and the drawn row's configuration takes about 2 more, so the whole is about 163 CPU minutes against the 190 allowed. That run shared the machine with the crossed-corner runs (three more ngspice runs), so the split below is an estimate: the 161 minutes shared out in proportion to each run's wall time (from its run folder's first and last file). The single-run CPU at tt, measured one run at a time, is in runs/cpu/README.md.
 
-| Bench | Runs | Wall minutes, all runs | Longest run |
+| Bench | Runs | CPU minutes, all runs (estimate) | Longest run (estimate) |
 |---|---|---|---|
-| pa_full | 4 | 41.3 | 10.9 |
-| stress | 4 | 37.8 | 9.8 |
-| slices | 24 | 37.6 | 1.9 |
-| ali_step | 8 | 140.2 | 29.7 |
-| function | 4 | 90.5 | 27.3 |
-| windows | 4 | 5.5 | 1.6 |
-| top | 1 | 12.5 | 12.5 |
+| pa_full | 4 | 17.0 | 5.2 |
+| stress | 4 | 14.8 | 4.5 |
+| slices | 24 | 19.9 | 1.0 |
+| ali_step | 8 | 61.8 | 11.2 |
+| function | 4, and 1 with the planted fault | 40.8 | 10.0 |
+| windows | 4 | 2.7 | 0.8 |
+| top | 1 | 4.0 | 4.0 |
 
-With the planted quadgen fault (one more function run at tt) and the drawn row's configuration (about 5 CPU minutes with DRC, LVS and its fault), the whole comes to about 230 CPU minutes, over the 190 that a 2-core machine allows, and ali_step at fs = 150 MHz and function each take more than the 10 minutes allowed for one run. This stands in `signoff/pending` as cpu_budget.
+The longest ali_step and function runs come out at or above the 10 minutes allowed for one run, which stands in `signoff/pending` as cpu_budget. The clean-clone CI run of this revision is reported below.
 
 ## Files
 
