@@ -191,112 +191,99 @@ of quadgen (doc/failures.rst, strobes lost at slow_hot).
 Results
 -------
 
-The windows bench measures the spines' far end in cycle 6 (first sign)
-and cycle 13 (second sign), at full code and fs = 300 MHz. The records of
-this section were made before the chain clock gates moved to ck90 and ck180
-and the two delay stages entered the window phases, so the window phases
-given here lie about 48 degrees earlier than now; the figures of the
-present circuit are in the next section and in the README. Phases are in
-degrees of the carrier after the lo_i edge at the port (1.157 ps per degree).
+The figures of this section come from the sign-off run of this revision
+(``signoff run signoff/nipali.toml``), whose benches simulate the extracted
+row of slices with quadgen and the chains from their schematics. The
+windows bench measures the spines' far end in cycle 6 (first sign) and
+cycle 13 (second sign), at full code and fs = 300 MHz.
 
-.. list-table:: Windows at the spines (bench windows, records runs/clocking/windows_CORNER.txt)
+.. list-table:: Windows at the spines and the hand-off (bench windows and ali_step)
    :header-rows: 1
 
-   * - Window
-     - tt width, phase, peak
-     - fast_cold width, phase, peak
-     - slow_cold, slow_hot
-   * - W0 (ck_i, positive)
-     - 100.4 ps, 250 degrees, 94 %
-     - 106.9 ps, 181 degrees, 102 %
-     - no window
-   * - W1 (ck_q, positive)
-     - 101.9 ps, 344 degrees, 94 %
-     - 109.3 ps, 272 degrees, 103 %
-     - no window
-   * - W2 (ck_i, negative)
-     - 100.6 ps, 74 degrees, 94 %
-     - 105.8 ps, 1 degree, 102 %
-     - no window
-   * - W3 (ck_q, negative)
-     - 98.2 ps, 167 degrees, 93 %
-     - 111.2 ps, 92 degrees, 103 %
-     - no window
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - narrowest window
+     - 118.0 ps
+     - 114.5 ps
+     - 130.1 ps
+     - 113.6 ps
    * - spread of the four widths
-     - 3.8 ps
-     - 5.4 ps
-     -
-   * - quadgen with its spines, own supply
-     - 45.8 mW
-     - 62.6 mW
-     - 26.3 mW and 25.9 mW
+     - 6.1 ps
+     - 41.2 ps
+     - 26.1 ps
+     - 7.2 ps
+   * - lowest peak
+     - 104.2 %
+     - 92.8 %
+     - 98.8 %
+     - 103.7 %
+   * - sign edge after sclk, earliest of both speeds
+     - 2.71 cycles
+     - 2.96 cycles
+     - 2.98 cycles
+     - 2.57 cycles
+   * - load edge after sclk, latest of both speeds
+     - 5.02 cycles
+     - 5.31 cycles
+     - 5.32 cycles
+     - 4.86 cycles
+   * - sub-switches in their own cycle, 150 and 300 MHz
+     - 8 and 8
+     - 2 and 8
+     - 1 and 1
+     - 8 and 8
+   * - tap start after the window it must not cut
+     - -22.1 ps
+     - -153.8 ps
+     - -158.1 ps
+     - -19.7 ps
+   * - tap end before the next window opens
+     - -1.5 ps
+     - -167.7 ps
+     - -208.5 ps
+     - 31.7 ps
 
-At tt W2 lies 184 degrees from W0 and W3 183 degrees from W1. In the
-function bench at tt the four rotations of (11, 4) fit one complex gain
-within 3.03 % (pair angle 36.0 degrees), against 4.9 % for the first
-circuit. With the sign slip of tests/faults/quadgen_sign_mux.patch the same
-bench reads 81.4 %.
-
-At fs = 300 MHz and tt (bench ali_step) the sign edge comes 2.67 carrier
-cycles after sclk and the load edge 4.15 cycles after it. ckl leads cka by
-28 ps. Stage 0 sees its data 1400 ps before the load edge and holds it
-for 1826 ps after it, and the sign flops see theirs 890 ps before their
-edge. At fs = 150 MHz
-the sign edge is again 2.67 cycles after sclk and the load edge 5.15 cycles
-after it, one cycle later than at 300 MHz as planned. The printed lines of
-both runs are kept in runs/clocking/ali_step_tt_300.txt and
-ali_step_tt_150.txt.
-
-The same runs show the open tap problem below. Taps start their change up
-to 95 ps before a window of the other sign has closed and end it up to 50
-ps after the next one has opened (both speeds), so the steps that use W2
-and W3 count one sub-switch in their own cycle (steps_in_cycle = 1). After
-the zero sample that changed the sign, the first pulse of slice 0 came 207
-degrees from its place in sample 1 and 0.46 cycles after its load edge,
-which is a cut window rather than a whole W2.
-
-At ff, 1.32 V and 85 C a stage 0 flop and a sign flop, both at q = 1 with
-their clocks low for 16 cycles, stayed above 1.315 V (runs/clocking/hold_ff_hot).
+quadgen with its four spines draws 60.2 mW at tt on its own supply
+(windows bench). The slow_cold peak of 92.8 % belongs to W3 in the second
+pass. The same window read 101.1 % in a scratch run made before the sign
+flops' clock passed three inverters, so the bench's second pass, which
+starts one cycle after the sign flops switch at slow_cold, probably sees
+the last of the switching. At ff, 1.32 V and 85 C a stage 0 flop and a sign
+flop, both at q = 1 with their clocks low for 16 cycles, stayed above
+1.315 V (runs/clocking/hold_ff_hot).
 
 Open problems
 -------------
 
-The figures here come from the sign-off run of this revision (``signoff run signoff/nipali.toml``), with the extracted row of slices as the load.
+Window width at the slow corners
+  The window NAND2 and the spine inverter open a window faster than they
+  close it, so the windows come out 114 to 155 ps wide at the slow corners
+  against the ideal 104 ps. The I and Q windows then overlap, the switch
+  conducts for more than half the cycle, and at slow_hot the output power
+  falls to +5.36 dBm and the efficiency to 11.4 % (pa_full). A spine with
+  its pmos 1.4 times its nmos brought the windows to 100 to 131 ps but left
+  W3 at 89 % of the supply at the slow corners (runs/clocking/window_sizing).
 
 Taps against the windows
-  With the chain clock gates on ck90 and ck180 and the two delay stages in
-  the window phases, both paths count 8 sub-switches in their own cycle at
-  tt and fast_cold in all four windows. The taps start their change 21.5 ps
-  after the window they must not cut has closed at tt, but only 9.1 ps at
-  fast_cold, and they end it 14.6 ps after the next window has opened at
-  tt (fs = 150 MHz) while they keep 19.4 ps at fast_cold (300 MHz). The 106
-  ps between a path's two windows must hold the rising and the falling tap
-  with 15 ps on each side, and the falling clock-to-q of tspc_dff is about
-  25 ps longer than the rising one, so the flop must be made more symmetric
-  before both tap rows can hold.
+  A tap change needs about 60 ps with 15 ps on each side, and the wide
+  windows leave less than that between a path's two windows, so both tap
+  rows miss at every corner. At tt and fast_cold the taps still fall close
+  enough to the gap that every sub-switch turns on in its own cycle, at the
+  slow corners they cut the windows and one or two do.
 
-Windows at slow_cold and slow_hot
-  At the slow corners the windows at the spines are 24 to 51 ps wide and
-  peak at about 53 % of the supply (windows bench), so the array does not
-  conduct and every row that needs the windows is missed there. The phase
-  drivers come out of balance at those corners (the opening phase rises
-  late and the closing phase falls early), so the overlap at the window
-  NAND2 shrinks, and the NAND2 and the spine inverter do not reach the rail
-  in that time.
-
-Window agreement over the corners
-  The four widths agree within 6.6 ps at tt and 7.1 ps at fast_cold, against
-  3 ps, with the Q windows the wider. The I closing phase has one stage
-  fewer than the other three, so its delay does not track them over the
-  corners.
+Window agreement
+  The spread of the four widths follows the I-against-Q difference at the
+  slow corners and the t-against-c difference of the splitter at tt and
+  fast_cold. Three attempts are recorded in runs/clocking/window_sizing.
 
 Power
-  quadgen with its four spines draws 46.5 mW at tt, full code and fs = 300
-  MHz (windows bench, its own supply), against about 19 mW that the DC
-  power row leaves it and 37 mW for the first circuit. The window path was
-  widened for the slow corners (phase drivers of 28/56 um, a window NAND2 of
-  120/130 um and a spine inverter of 150/300 um), and no attempt to cut
-  power has been made yet.
+  quadgen draws 60.2 mW at tt, against about 19 mW that the DC power row
+  leaves it. The strobe logic and the window path were made stronger for
+  the slow corners, and no attempt to cut power has been made on this
+  quadgen.
 
 Runs
 ----
