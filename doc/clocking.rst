@@ -268,9 +268,10 @@ Window width at the slow corners
   W3 at 89 % of the supply at the slow corners (runs/clocking/window_sizing).
 
 Taps against the windows
-  A tap change needs about 60 ps with 15 ps on each side, and the wide
-  windows leave less than that between a path's two windows, so both tap
-  rows miss at every corner. At tt and fast_cold the taps still fall close
+  At tt the taps of a path change over about 110 ps, from the start of the
+  earliest to the end of the latest edge of either direction, while a
+  path's two 118 ps windows leave 90 ps between them, so both tap rows miss
+  at every corner. At tt and fast_cold the taps still fall close
   enough to the gap that every sub-switch turns on in its own cycle, at the
   slow corners they cut the windows and one or two do.
 
