@@ -20,7 +20,7 @@ quadgen carries only 50 % phases through its buffers and its sign selection and 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nipali.toml` on this revision, run in the working tree (39 minutes on 8 cores, 161 CPU minutes with the planted fault). Its benches simulate the extracted row of slices, with quadgen, the chains and the bias from their schematics, so each figure is marked extracted. The drawn row alone comes from `signoff/slices.toml`. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C; slow_cold and slow_hot are ss at 1.08 V and 0.95 V, at -20 and 85 C; fast_cold is ff at 1.32 V and 1.05 V and -20 C. Where a row takes several values at a corner (mismatch samples or both speeds) the worst is given. A missed figure is marked, and its row stands in `signoff/pending` with its reason.
+Every figure below comes from `signoff run signoff/nipali.toml` on this revision. The same figures came out of the working-tree run and of the clean-clone CI run (see CPU). Its benches simulate the extracted row of slices, with quadgen, the chains and the bias from their schematics, so each figure is marked extracted. The drawn row alone comes from `signoff/slices.toml`. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C; slow_cold and slow_hot are ss at 1.08 V and 0.95 V, at -20 and 85 C; fast_cold is ff at 1.32 V and 1.05 V and -20 C. Where a row takes several values at a corner (mismatch samples or both speeds) the worst is given. A missed figure is marked, and its row stands in `signoff/pending` with its reason.
 
 The windows now reach the spines at every corner, and the array conducts at every corner. At the slow corners the windows are 114 to 155 ps wide, so the I and Q windows overlap and no tap change fits between a path's two windows. That costs output power and efficiency at slow_hot and the tap rows everywhere (doc/clocking.rst). The model, the input path and their rows are not built yet.
 
@@ -86,19 +86,21 @@ Run the project's tests and the sign-off of every configuration in signoff/:
 
 ## CPU
 
-The sign-off run of this revision took 161 CPU minutes for signoff/nipali.toml with its planted fault (`/usr/bin/time` on `signoff run`, 39 minutes of wall time on 8 cores), and the drawn row's configuration takes about 2 more, so the whole is about 163 CPU minutes against the 190 allowed. That run shared the machine with the crossed-corner runs (three more ngspice runs), so the split below is an estimate: the 161 minutes shared out in proportion to each run's wall time (from its run folder's first and last file). The single-run CPU at tt, measured one run at a time, is in runs/cpu/README.md.
+CI ran on a clean clone of this revision, with ../shared beside it and an empty HOME (`.ci/run`): 31 minutes of wall time on 8 cores and 138 CPU minutes in all (`/usr/bin/time` on `.ci/run`), against the 190 allowed, and it ended with nipali SIGNOFF OPEN and slices SIGNOFF PASS. The table gives each bench's runs in that CI run, timed from each run folder's first to its last file. The machine ran nothing else, and signoff ran at most eight runs at once on eight cores, so these wall minutes stand close to CPU minutes (together 137.5 against the 138 measured).
 
-| Bench | Runs | CPU minutes, all runs (estimate) | Longest run (estimate) |
+| Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| pa_full | 4 | 17.0 | 5.2 |
-| stress | 4 | 14.8 | 4.5 |
-| slices | 24 | 19.9 | 1.0 |
-| ali_step | 8 | 61.8 | 11.2 |
-| function | 4, and 1 with the planted fault | 40.8 | 10.0 |
-| windows | 4 | 2.7 | 0.8 |
-| top | 1 | 4.0 | 4.0 |
+| pa_full | 4 | 14.5 | 4.3 (fast_cold) |
+| stress | 4 | 12.9 | 4.0 (fast_cold) |
+| slices | 24 | 11.5 | 0.6 |
+| ali_step | 8 | 47.8 | 9.3 (fast_cold, 150 MHz) |
+| function | 4 | 35.3 | 10.8 (fast_cold) |
+| function with the planted sign slip | 1 | 9.3 | 9.3 (tt) |
+| windows | 4 | 2.3 | 0.7 |
+| top | 1 | 3.9 | 3.9 |
+| slices configuration (DRC, LVS, extraction, its row and its fault) | | about 1 | |
 
-The longest ali_step and function runs come out at or above the 10 minutes allowed for one run, which stands in `signoff/pending` as cpu_budget. The clean-clone CI run of this revision is reported below.
+function at fast_cold takes more than the 10 minutes allowed for one run, which stands in `signoff/pending` as cpu_budget. The single-run CPU at tt, measured one run at a time, is in runs/cpu/README.md.
 
 ## Files
 
