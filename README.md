@@ -56,6 +56,8 @@ At the crossed corners (`make crossings`, runs/crossings/table.md) ss with bcs p
 
 quadgen with its four spines draws 60.2 mW at tt (windows bench, its own supply), so dc_power stays far from 80 mW.
 
+The function bench measures each code from the third carrier cycle of its second sample. With the load edge about 4 cycles after sclk and one ALI step a cycle, the last two steps of a code that follows a zero sample still fall in the first two cycles of that window (for (-4, 11) the window opens at cycle 42 and tap 7 turns on near cycle 43). This was found by arithmetic on the deck and has not yet been checked in a run or mended.
+
 ## I/Q sense and ports
 
 lo_q lags lo_i by a quarter period, and a positive Q code conducts in the window after the positive I one. A code (I, Q) therefore comes out as the phasor I - jQ against lo_i, that is I cos(wc t) + Q sin(wc t), and a baseband tone I + jQ = A exp(j 2 pi fBB t) lands at fc - fBB. This is the one definition of the I/Q sense in the project (`measure::ideal_phasor` and `measure::wanted_offset` in tcl/measure.tcl), and the function measurement and its tests are derived from it. A baseband that wants its tone at fc + fBB sends -Q.
