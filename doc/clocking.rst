@@ -65,7 +65,7 @@ The chain clocks come from the same splitters. lo_q_c and lo_i_t each drive
 one inverter to ck90 and ck180, which feed the cka and ckl gates of each
 path, both built alike (NAND2 and a driver of three inverters), and ck90
 also clocks the strobe flops. lo_q_t and lo_i_c drive
-two inverters each to k90 and k180, which are a stage later and time the
+two inverters each to k90 and k180, which are two stages later and time the
 enable latches and the sign flops' gates. With the gates on k90 and k180 the chain clocks came
 about 70 ps too late, and the taps changed inside the windows of the other
 sign (see doc/failures.rst).

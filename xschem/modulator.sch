@@ -84,11 +84,11 @@ N -700 180 -620 180 {lab=ckq}
 N -700 410 -620 410 {lab=dq}
 T {a = nand(di, cki): window nmos 3u, pmos 2u; data nmos 6u in 2, pmos 1u; L 0.13 um} -500 -490 0 0 0.25 0.25 {}
 T {b = nand(dq, ckq), as M1 to M4} -500 520 0 0 0.25 0.25 {}
-T {Window nmos 3 um on top of the stack, since it arrives last.} -250 -610 0 0 0.2 0.2 {}
-T {At 2 um the gate pulse was a runt at slow_hot, and its} -250 -588 0 0 0.2 0.2 {}
-T {drive set the slice spread. Data nmos 6 um in two fingers} -250 -566 0 0 0.2 0.2 {}
-T {speed the fall at no cost, since a_mid holds still. Data pmos} -250 -544 0 0 0.2 0.2 {}
-T {1 um only holds a high, so node a carries less.} -250 -522 0 0 0.2 0.2 {}
+T {Window nmos 3 um on top of the stack, since it arrives last.} 250 -610 0 0 0.2 0.2 {}
+T {At 2 um the gate pulse was a runt at slow_hot, and its} 250 -588 0 0 0.2 0.2 {}
+T {drive set the slice spread. Data nmos 6 um in two fingers} 250 -566 0 0 0.2 0.2 {}
+T {speed the fall at no cost, since a_mid holds still. Data pmos} 250 -544 0 0 0.2 0.2 {}
+T {1 um only holds a high, so node a carries less.} 250 -522 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -120 0 0 {name=M9 l=0.13u w=3u ng=2 m='m' model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -120 0 0 {name=M10 l=0.13u w=3u ng=2 m='m' model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 10 0 0 {name=M11 l=0.13u w=3u ng=2 m='m' model=sg13_lv_nmos spiceprefix=X}
