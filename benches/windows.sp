@@ -6,7 +6,7 @@ nipali windows: quadgen's spines with their array loads, both signs, full code
 
 vvdd vdd 0 {vdd}
 vquadgen vdd_quadgen 0 {vdd}
-.tran 1p 6.6n 0 5p
+.tran 1p 9n 0 5p
 
 xcarrier lo_i lo_q sclk 0 carrier fs_mhz=300
 vfsel fsel 0 {vdd}
@@ -36,8 +36,9 @@ set num_threads=1
 save v(vdd) v(cki) v(ckq) v(cka_i) v(cka_q) i(vquadgen)
 run
 
-* windows of cycle 6 (first sign) and cycle 13 (second sign), edges in
-* degrees after the lo_i edge at the port
+* windows of cycle 6 (first sign) and cycle 19 (second sign), edges in
+* degrees after the lo_i edge at the port. The sign flops switch in cycle 12
+* at slow_cold, and the widths there settle over the next four cycles.
 let period = 1/2.4e9
 let half = v(vdd)[0]/2
 let failed = 0
@@ -48,7 +49,7 @@ foreach sign positive negative
   if slot = 0
     let t0 = 100p + 6*period
   else
-    let t0 = 100p + 13*period
+    let t0 = 100p + 19*period
   end
   foreach spine i q
     * A failed meas keeps the value of the pass before, so every result is

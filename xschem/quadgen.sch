@@ -40,55 +40,55 @@ T {aligns c to t} 540 660 0 0 0.16 0.16 {}
 C {inv.sym} 600 750 0 0 {name=xcouple_ct_q wn=2u wp=4u ng=1 m='m'}
 T {aligns t to c} 540 860 0 0 0.16 0.16 {}
 T {sign selection: NAND2 muxes, 50% phases only} 1000 -300 0 0 0.3 0.3 {}
-C {nand2.sym} 1000 0 0 0 {name=xselect_pos_open_i wn=3u wp=4u ng=1 m='m'}
-T {passes for a positive sign} 940 110 0 0 0.16 0.16 {}
-C {nand2.sym} 1000 250 0 0 {name=xselect_neg_open_i wn=3u wp=4u ng=1 m='m'}
+C {nand2.sym} 1000 0 0 0 {name=xselect_pos_open_i wn=6u wp=8u ng=1 m='m'}
+T {passes for a positive sign, sharp edges into the merge} 940 110 0 0 0.16 0.16 {}
+C {nand2.sym} 1000 250 0 0 {name=xselect_neg_open_i wn=6u wp=8u ng=1 m='m'}
 T {passes for a negative sign} 940 360 0 0 0.16 0.16 {}
-C {nand2.sym} 1350 125 0 0 {name=xmerge_open_i wn=6u wp=8u ng=1 m='m'}
-T {merges the two} 1290 235 0 0 0.16 0.16 {}
+C {nand2.sym} 1350 125 0 0 {name=xmerge_open_i wn=12u wp=16u ng=1 m='m'}
+T {merges the two, fanout near one so its fall is steep} 1290 235 0 0 0.16 0.16 {}
 C {inv.sym} 1650 125 0 0 {name=xphase_small_open_i wn=14u wp=28u ng=2 m='m'}
 T {taper of four} 1590 235 0 0 0.16 0.16 {}
-C {inv.sym} 1950 125 0 0 {name=xphase_large_open_i wn=52u wp=104u ng=8 m='m'}
-T {drives one window gate input} 1890 235 0 0 0.16 0.16 {}
-C {nand2.sym} 1000 550 0 0 {name=xselect_pos_close_i wn=3u wp=4u ng=1 m='m'}
-T {passes for a positive sign} 940 660 0 0 0.16 0.16 {}
-C {nand2.sym} 1000 800 0 0 {name=xselect_neg_close_i wn=3u wp=4u ng=1 m='m'}
+C {inv.sym} 1950 125 0 0 {name=xphase_large_open_i wn=64u wp=104u ng=8 m='m'}
+T {drives one window gate input, nmos wide so a closing phase falls fast} 1890 235 0 0 0.16 0.16 {}
+C {nand2.sym} 1000 550 0 0 {name=xselect_pos_close_i wn=6u wp=8u ng=1 m='m'}
+T {passes for a positive sign, sharp edges into the merge} 940 660 0 0 0.16 0.16 {}
+C {nand2.sym} 1000 800 0 0 {name=xselect_neg_close_i wn=6u wp=8u ng=1 m='m'}
 T {passes for a negative sign} 940 910 0 0 0.16 0.16 {}
-C {nand2.sym} 1350 675 0 0 {name=xmerge_close_i wn=6u wp=8u ng=1 m='m'}
-T {merges the two} 1290 785 0 0 0.16 0.16 {}
+C {nand2.sym} 1350 675 0 0 {name=xmerge_close_i wn=12u wp=16u ng=1 m='m'}
+T {merges the two, fanout near one so its fall is steep} 1290 785 0 0 0.16 0.16 {}
 C {inv.sym} 1650 675 0 0 {name=xphase_small_close_i wn=14u wp=28u ng=2 m='m'}
 T {taper of four} 1590 785 0 0 0.16 0.16 {}
-C {inv.sym} 1950 675 0 0 {name=xphase_large_close_i wn=52u wp=104u ng=8 m='m'}
-T {drives one window gate input} 1890 785 0 0 0.16 0.16 {}
-C {nand2.sym} 1000 1100 0 0 {name=xselect_pos_open_q wn=3u wp=4u ng=1 m='m'}
-T {passes for a positive sign} 940 1210 0 0 0.16 0.16 {}
-C {nand2.sym} 1000 1350 0 0 {name=xselect_neg_open_q wn=3u wp=4u ng=1 m='m'}
+C {inv.sym} 1950 675 0 0 {name=xphase_large_close_i wn=64u wp=104u ng=8 m='m'}
+T {drives one window gate input, nmos wide so a closing phase falls fast} 1890 785 0 0 0.16 0.16 {}
+C {nand2.sym} 1000 1100 0 0 {name=xselect_pos_open_q wn=6u wp=8u ng=1 m='m'}
+T {passes for a positive sign, sharp edges into the merge} 940 1210 0 0 0.16 0.16 {}
+C {nand2.sym} 1000 1350 0 0 {name=xselect_neg_open_q wn=6u wp=8u ng=1 m='m'}
 T {passes for a negative sign} 940 1460 0 0 0.16 0.16 {}
-C {nand2.sym} 1350 1225 0 0 {name=xmerge_open_q wn=6u wp=8u ng=1 m='m'}
-T {merges the two} 1290 1335 0 0 0.16 0.16 {}
+C {nand2.sym} 1350 1225 0 0 {name=xmerge_open_q wn=12u wp=16u ng=1 m='m'}
+T {merges the two, fanout near one so its fall is steep} 1290 1335 0 0 0.16 0.16 {}
 C {inv.sym} 1650 1225 0 0 {name=xphase_small_open_q wn=14u wp=28u ng=2 m='m'}
 T {taper of four} 1590 1335 0 0 0.16 0.16 {}
-C {inv.sym} 1950 1225 0 0 {name=xphase_large_open_q wn=52u wp=104u ng=8 m='m'}
-T {drives one window gate input} 1890 1335 0 0 0.16 0.16 {}
-C {nand2.sym} 1000 1650 0 0 {name=xselect_pos_close_q wn=3u wp=4u ng=1 m='m'}
-T {passes for a positive sign} 940 1760 0 0 0.16 0.16 {}
-C {nand2.sym} 1000 1900 0 0 {name=xselect_neg_close_q wn=3u wp=4u ng=1 m='m'}
+C {inv.sym} 1950 1225 0 0 {name=xphase_large_open_q wn=64u wp=104u ng=8 m='m'}
+T {drives one window gate input, nmos wide so a closing phase falls fast} 1890 1335 0 0 0.16 0.16 {}
+C {nand2.sym} 1000 1650 0 0 {name=xselect_pos_close_q wn=6u wp=8u ng=1 m='m'}
+T {passes for a positive sign, sharp edges into the merge} 940 1760 0 0 0.16 0.16 {}
+C {nand2.sym} 1000 1900 0 0 {name=xselect_neg_close_q wn=6u wp=8u ng=1 m='m'}
 T {passes for a negative sign} 940 2010 0 0 0.16 0.16 {}
-C {nand2.sym} 1350 1775 0 0 {name=xmerge_close_q wn=6u wp=8u ng=1 m='m'}
-T {merges the two} 1290 1885 0 0 0.16 0.16 {}
+C {nand2.sym} 1350 1775 0 0 {name=xmerge_close_q wn=12u wp=16u ng=1 m='m'}
+T {merges the two, fanout near one so its fall is steep} 1290 1885 0 0 0.16 0.16 {}
 C {inv.sym} 1650 1775 0 0 {name=xphase_small_close_q wn=14u wp=28u ng=2 m='m'}
 T {taper of four} 1590 1885 0 0 0.16 0.16 {}
-C {inv.sym} 1950 1775 0 0 {name=xphase_large_close_q wn=52u wp=104u ng=8 m='m'}
-T {drives one window gate input} 1890 1885 0 0 0.16 0.16 {}
+C {inv.sym} 1950 1775 0 0 {name=xphase_large_close_q wn=64u wp=104u ng=8 m='m'}
+T {drives one window gate input, nmos wide so a closing phase falls fast} 1890 1885 0 0 0.16 0.16 {}
 T {windows: NAND2 of the two phases, then the spine driver} 2950 -300 0 0 0.3 0.3 {}
 C {nand2.sym} 3000 0 0 0 {name=xwindow_i wn=170u wp=210u ng=17 m='m'}
 T {opening phase on the input next to y} 2940 110 0 0 0.16 0.16 {}
-C {inv.sym} 3300 0 0 0 {name=xspine_i wn=210u wp=420u ng=42 m='m'}
-T {120 window inputs and their wire, fanout of two} 3240 110 0 0 0.16 0.16 {}
+C {inv.sym} 3300 0 0 0 {name=xspine_i wn=210u wp=480u ng=42 m='m'}
+T {120 window inputs and their wire, fanout of two, pmos wide so narrow windows reach the rail} 3240 110 0 0 0.16 0.16 {}
 C {nand2.sym} 3000 1100 0 0 {name=xwindow_q wn=170u wp=210u ng=17 m='m'}
 T {opening phase on the input next to y} 2940 1210 0 0 0.16 0.16 {}
-C {inv.sym} 3300 1100 0 0 {name=xspine_q wn=210u wp=420u ng=42 m='m'}
-T {120 window inputs and their wire, fanout of two} 3240 1210 0 0 0.16 0.16 {}
+C {inv.sym} 3300 1100 0 0 {name=xspine_q wn=210u wp=480u ng=42 m='m'}
+T {120 window inputs and their wire, fanout of two, pmos wide so narrow windows reach the rail} 3240 1210 0 0 0.16 0.16 {}
 T {clock taps: k90 and k180 time the enable latches, ck90 and ck180 the gates} 0 1000 0 0 0.3 0.3 {}
 C {inv.sym} 0 1100 0 0 {name=xtap_first_q wn=16u wp=32u ng=2 m='m'}
 T {one tap on each splitter output} -60 1210 0 0 0.16 0.16 {}

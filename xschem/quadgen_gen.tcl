@@ -79,17 +79,21 @@ proc connect {} {
 
 # Sizes in um (wn wp fingers), L = 0.13 um throughout
 # The window NAND2 and the spine run at a fanout near two, because a 104 ps
-# pulse through a fanout of three came out as a runt at slow_hot.
+# pulse through a fanout of three came out as a runt at slow_hot. At the
+# slow corners a slow falling edge turns a pmos on late, so every edge that
+# closes a window came late and the windows grew to 150 to 180 ps. The muxes
+# are sharpened for this, and the closing phase falls through a stronger nmos
+# (runs/clocking/window_sizing, variant H).
 set size(split_first)       {8 18 1}
 set size(split_last)        {13 31 2}
 set size(split_single)      {5 17 1}
 set size(split_couple)      {2 4 1}
-set size(select_gate)       {3 4 1}
-set size(merge_gate)        {6 8 1}
+set size(select_gate)       {6 8 1}
+set size(merge_gate)        {12 16 1}
 set size(phase_small)       {14 28 2}
-set size(phase_large)       {52 104 8}
+set size(phase_large)       {64 104 8}
 set size(window)            {170 210 17}
-set size(spine)             {210 420 42}
+set size(spine)             {210 480 42}
 set size(tap_first)         {8 16 2}
 set size(tap_clock)         {16 32 2}
 set size(strobe_flop)       2
@@ -149,12 +153,12 @@ foreach {out pos neg sign} {
     open_q  lo_q_t lo_q_c q
     close_q lo_i_t lo_i_c q
 } {
-    gate nand2 select_pos_$out 1000 $y $size(select_gate) [list $pos pos_$sign select_pos_$out] "passes for a positive sign"
+    gate nand2 select_pos_$out 1000 $y $size(select_gate) [list $pos pos_$sign select_pos_$out] "passes for a positive sign, sharp edges into the merge"
     gate nand2 select_neg_$out 1000 [expr {$y + 250}] $size(select_gate) [list $neg neg_$sign select_neg_$out] "passes for a negative sign"
     set row [expr {$y + 125}]
-    gate nand2 merge_$out 1350 $row $size(merge_gate) [list select_pos_$out select_neg_$out mux_$out] "merges the two"
+    gate nand2 merge_$out 1350 $row $size(merge_gate) [list select_pos_$out select_neg_$out mux_$out] "merges the two, fanout near one so its fall is steep"
     gate inv phase_small_$out 1650 $row $size(phase_small) [list mux_$out phase_${out}_n] "taper of four"
-    gate inv phase_large_$out 1950 $row $size(phase_large) [list phase_${out}_n phase_$out] "drives one window gate input"
+    gate inv phase_large_$out 1950 $row $size(phase_large) [list phase_${out}_n phase_$out] "drives one window gate input, nmos wide so a closing phase falls fast"
     incr y 550
 }
 
@@ -163,7 +167,7 @@ note 2950 -300 "windows: NAND2 of the two phases, then the spine driver" 0.3
 set y 0
 foreach {path spine} {i ck_i q ck_q} {
     gate nand2 window_$path 3000 $y $size(window) [list phase_open_$path phase_close_$path window_${path}_n] "opening phase on the input next to y"
-    gate inv spine_$path 3300 $y $size(spine) [list window_${path}_n $spine] "120 window inputs and their wire, fanout of two"
+    gate inv spine_$path 3300 $y $size(spine) [list window_${path}_n $spine] "120 window inputs and their wire, fanout of two, pmos wide so narrow windows reach the rail"
     incr y 1100
 }
 
