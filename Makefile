@@ -25,15 +25,17 @@ netlist: $(NETLISTS)
 
 # xschem wants its own folder in HOME, and parallel runs keep undo in memory.
 # ngspice takes no m on a subcircuit call, so every cell gets a parameter m
-# that its devices and child cells take as m='m'. tspc_dff also scales its
-# widths by s.
+# that its devices and child cells take as m='m'. xschem writes a child
+# cell's .subckt line with the parameters of its symbol's template but the
+# top cell's without, so those are added here (tspc_dff's width scale s).
 $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p $(NETLIST) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" \
 	  -o $(CURDIR)/$(NETLIST) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@" >&2; exit 1; }
-	sed -i -E '/^\.subckt tspc_dff [^=]*$$/ s/$$/ s=1 m=1/' $@
+	params=$$(sed -n -E 's/^template="name=[^ "]*(.*)"$$/\1/p' xschem/$*.sym 2>/dev/null | sed 's/\bM=/m=/'); \
+	sed -i -E "/^\.subckt $* [^=]*$$/ s/$$/$$params/" $@
 	sed -i -E '/^\.subckt [^=]*$$/ s/$$/ m=1/' $@
 
 # slices is hand-written SPICE over two leaf cells

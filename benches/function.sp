@@ -16,7 +16,7 @@ nipali function: the four rotations of (11, 4), then (4, 11), at fs = 300 MHz
 
 vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vddpa}
-.tran 1p {t_sclk + 15*sample} 0 5p
+.tran 1p {t_sclk + 15.5*sample} 0 5p
 
 xcarrier lo_i lo_q sclk 0 carrier fs_mhz=300
 vfsel fsel_source 0 {vdd}
@@ -49,22 +49,25 @@ set num_threads=1
 save v(rfout)
 run
 
-* second sample of each code, from its third carrier cycle to the next sample's first
+* Six cycles of each code, from the sixth carrier cycle of its second sample
+* to the third of the next. A code after a zero sample reaches tap 7 seven
+* steps after its load edge, which is up to 5.3 cycles after sclk, so an
+* earlier window would still see the last taps of the zero.
 let period = 1/2.4e9
-let w0 = 100p + 18*period
-let w1 = 100p + 24*period
+let w0 = 100p + 21*period
+let w1 = 100p + 27*period
 echo "c11p4 11 4 $&w0 $&w1" > function.seg
-let w0 = 100p + 42*period
-let w1 = 100p + 48*period
+let w0 = 100p + 45*period
+let w1 = 100p + 51*period
 echo "cm4p11 -4 11 $&w0 $&w1" >> function.seg
-let w0 = 100p + 66*period
-let w1 = 100p + 72*period
+let w0 = 100p + 69*period
+let w1 = 100p + 75*period
 echo "cm11m4 -11 -4 $&w0 $&w1" >> function.seg
-let w0 = 100p + 90*period
-let w1 = 100p + 96*period
+let w0 = 100p + 93*period
+let w1 = 100p + 99*period
 echo "c4m11 4 -11 $&w0 $&w1" >> function.seg
-let w0 = 100p + 114*period
-let w1 = 100p + 120*period
+let w0 = 100p + 117*period
+let w1 = 100p + 123*period
 * (4, 11) is set aside from the error figure and paired with (11, 4)
 echo "c4p11 4 11 $&w0 $&w1 aside" >> function.seg
 echo "pair c11p4 c4p11" >> function.seg
