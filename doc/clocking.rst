@@ -52,14 +52,24 @@ the last inverter, which drives the spine.
 
 The four phase paths are copies of one another from the mux to the window
 NAND2, so their delays track over the corners, and the polarity of each
-phase is chosen at the splitter. The mux NAND2s have their pmos 1.25 times
-the stacked nmos, which keeps rise and fall within a few ps at every
-corner. A tristate mux, which the first gate-level cut used, rose about
-36 ps slower than it fell at slow_hot. Each mux drives two inverters (14/28
-and 52/104 um), and an even count of stages moves both edges of a window
-alike. The window NAND2 (170/210 um) and the spine inverter (210/420 um) run
-at a fanout near two, because a 104 ps pulse through a fanout of three came
-out as a runt at slow_hot (doc/failures.rst).
+phase is chosen at the splitter. The mux NAND2s (6/8 um to select, 12/16 um
+to merge) have their pmos 1.33 times the stacked nmos, which keeps rise and
+fall within a few ps at tt. A tristate mux, which the first gate-level cut
+used, rose about 36 ps slower than it fell at slow_hot. Each mux drives two
+inverters (14/28 and 64/104 um), and an even count of stages moves both
+edges of a window alike. The window NAND2 (170/210 um) and the spine
+inverter (210/480 um) run at a fanout near two, because a 104 ps pulse
+through a fanout of three came out as a runt at slow_hot (doc/failures.rst).
+
+At ss and 1.08 V a stage whose pmos turns on from a slowly falling input
+switches late, and in each window path the closing edge rises at three
+stages (select, the small phase inverter and the NAND2). The windows
+therefore come out wider at the slow corners than at tt. The merge NAND2
+runs at a fanout near one so that its falling edge is steep, the large
+phase inverter has a wide nmos so that a closing phase falls fast, and the
+spine's pmos is wide so that a narrow window still reaches the rail. The
+steps and the edge times of each stage are in
+runs/clocking/window_sizing/README.txt.
 
 The chain clocks come from the same splitters. lo_q_c and lo_i_t each drive
 one inverter to ck90 and ck180, which feed the cka and ckl gates of each
@@ -195,7 +205,9 @@ The figures of this section come from the sign-off run of this revision
 (``signoff run signoff/nipali.toml``), whose benches simulate the extracted
 row of slices with quadgen and the chains from their schematics. The
 windows bench measures the spines' far end in cycle 6 (first sign) and
-cycle 13 (second sign), at full code and fs = 300 MHz.
+cycle 19 (second sign), at full code and fs = 300 MHz. After the sign flops
+switch the widths move for about four cycles at slow_cold, so the second
+pass is taken well after that.
 
 .. list-table:: Windows at the spines and the hand-off (bench windows and ali_step)
    :header-rows: 1
