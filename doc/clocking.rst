@@ -283,8 +283,11 @@ Window agreement
 Power
   quadgen draws 60.2 mW at tt, against about 19 mW that the DC power row
   leaves it. The strobe logic and the window path were made stronger for
-  the slow corners, and no attempt to cut power has been made on this
-  quadgen.
+  the slow corners. By group (runs/output/power/quadgen_split.txt), the
+  window path takes 38.3 mW, of which 9.4 mW charges the spines' load, the
+  chain clock taps, gates and drivers 18.0 mW, the splitters 3.2 mW, and
+  the strobe logic, latches and sign flops under 1 mW. Crowbar current is
+  2.3 mW in all, so nearly every milliwatt is the charge of a load.
 
 Runs
 ----

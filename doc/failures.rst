@@ -106,7 +106,7 @@ On the extracted row the slices bench read 16 to 54 % at slow_cold and 25 to 75 
 Drain efficiency at fast_cold with a higher drain resistance
 ------------------------------------------------------------
 
-A 1.2 nH secondary raised the resistance at the drain, which saved 2.0 mW at tt and gave slow_hot 0.09 dB more. pa_full at fast_cold then gave 19.9 % drain efficiency from the fundamental, against the specification's 20 % (runs/output/power/pa_full_fast_cold_1p2), because at fast_cold the stage is voltage-limited and turns on with 2.4 V on the drain. The secondary is back at 1.55 nH, which gives 22.9 % there (runs/output/power/pa_full_fast_cold).
+A 1.2 nH secondary raised the resistance at the drain, which saved 2.0 mW at tt and gave slow_hot 0.09 dB more. pa_full at fast_cold then gave 19.9 % drain efficiency from the fundamental, against the specification's 20 % (runs/output/power/pa_full_fast_cold_1p2), because at fast_cold the stage is voltage-limited and turns on with 2.4 V on the drain. The secondary went back to 1.55 nH, which gave 22.9 % there (runs/output/power/pa_full_fast_cold). With the NAND2-mux quadgen it is now at 1.35 nH, which gives 21.5 % at fast_cold in pa_full (runs/output/power/attempts/a4_fast_cold.txt).
 
 Window width and the t and c splitter sides
 -------------------------------------------

@@ -29,7 +29,7 @@ Cells
      - eight modulator and pa_slice pairs, each its own instance, and 30 fF of estimated drain bus wiring
    * - match
      - drain vddpa rfout vss
-     - primary 0.9 nH from vddpa to drain, secondary 1.55 nH, k = 0.75, each winding with series loss for Q = 10 at 2.4 GHz; 0.95 pF cap_cmim from rfout to vss
+     - primary 0.9 nH from vddpa to drain, secondary 1.35 nH, k = 0.75, each winding with series loss for Q = 10 at 2.4 GHz; 0.95 pF cap_cmim from rfout to vss
 
 slices takes a parameter ``m`` and passes ``m={m}`` to its children and to its wire load, because ngspice does not carry an instance's ``m`` into nested subcircuit calls. Slices that are judged for matching are separate instances, since copies made with ``m`` share one mismatch draw.
 
@@ -54,7 +54,7 @@ These figures come from the first sizes, whose stack is the same as now. The hv 
 Load and operating mode
 -----------------------
 
-The load stays at its first tuning (primary 0.9 nH, secondary 1.55 nH, about 35 ohm at the drain). The stage is voltage-limited at tt and current-limited at the slow corners, so a higher drain resistance takes less power at tt and gives more at slow_hot. A 1.2 nH secondary did both in the tuning bench (+0.09 dB at slow_hot, 2.2 mW less from vddpa at tt, ``s1_tt`` and ``s1_sh``), and saved 2.0 mW in pa_full at tt (attempts 1 and 2 below). It was not kept, because pa_full then gave 19.9 % drain efficiency at fast_cold against the specification's 20 % (``runs/output/power/pa_full_fast_cold_1p2``). The tuning bench gives 22.8 % at fast_cold for 1.2 nH, 24.3 % for 1.35 nH and 25.9 % for 1.55 nH (``fc_ls*``). Lower secondaries (0.9 and 1.1 nH) and a smaller output capacitor lowered both the slow_hot power and the tt efficiency, and primaries of 0.7 and 0.8 nH cost 0.5 to 1.5 dB at slow_hot (``lc_*`` and ``lp_*``).
+The load was first tuned with a 0.9 nH primary and a 1.55 nH secondary, about 35 ohm at the drain, and the secondary is now at 1.35 nH, about 40 ohm (AC of the match with 3.52 pF at the drain, a scratch run). The stage is voltage-limited at tt and current-limited at the slow corners, so a higher drain resistance takes less power at tt and gives more at slow_hot. A 1.2 nH secondary did both in the tuning bench (+0.09 dB at slow_hot, 2.2 mW less from vddpa at tt, ``s1_tt`` and ``s1_sh``), and saved 2.0 mW in pa_full at tt (attempts 1 and 2 below). It was not kept, because pa_full then gave 19.9 % drain efficiency at fast_cold against the specification's 20 % (``runs/output/power/pa_full_fast_cold_1p2``). The tuning bench gives 22.8 % at fast_cold for 1.2 nH, 24.3 % for 1.35 nH and 25.9 % for 1.55 nH (``fc_ls*``). Lower secondaries (0.9 and 1.1 nH) and a smaller output capacitor lowered both the slow_hot power and the tt efficiency, and primaries of 0.7 and 0.8 nH cost 0.5 to 1.5 dB at slow_hot (``lc_*`` and ``lp_*``).
 
 The stage does not run as a class-E switch at any corner. The table gives the drain of the final sizes in the tuning bench with full code.
 
@@ -150,6 +150,42 @@ The 80 mW of the specification is not met at tt. Our own domains (vddpa, modulat
 
 The smaller modulator saves 5.8 mW in the modulators and 1.5 mW in quadgen, but its shorter edges lengthen the gate pulse, and vddpa rises by 3.6 mW. The 1.2 nH secondary of attempt 1 saves 2.0 mW more, but costs the fast_cold efficiency (see above). The 1.5 µm window input of attempt 3 saves 1.2 mW in quadgen and 1.1 mW in the modulators, but its wider gate pulses take 1.3 mW more from vddpa, so it gains only 0.9 mW and was not kept. The largest term on our side is vddpa, which is set by the drain waveform: at tt the switch turns on with nearly 2 V on the drain (see the table above), so a load and primary that let the drain ring down before turn-on is the next thing to try.
 
+With the NAND2-mux quadgen pa_full draws 129.3 mW at tt, and the split of each domain is in ``runs/output/power/quadgen_split.txt``. Every group of quadgen and of the modulators is the charge of its load, and crowbar current is 2.3 mW of quadgen's 60.2 mW and 0.65 mW of the modulators' 26.4 mW. In the modulators the window pmos charge nodes ``a`` and ``b`` (15.6 mW) and the output pmos the switch gates (10.8 mW). The strobe flops, latches and sign flops of quadgen take about 1 mW, so there is little to gain there.
+
+Attempt 4 moved the secondary from 1.55 to 1.35 nH, which raises the drain resistance from about 35 to 40 ohm. A larger primary, output capacitor or coupling each drew more at tt, and a 1.2 nH secondary took the output power at tt below 10 dBm (``power/attempts/a4_variants.txt``). The figures are from pa_full through signoff (schematic with the extracted row). Those of 1.55 nH at slow_cold come from the sign-off run of this revision, the others were run for this attempt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Secondary
+     - tt
+     - slow_hot
+     - fast_cold
+     - slow_cold
+   * - 1.55 nH, pout and efficiency
+     - +10.47 dBm, 26.6 %
+     - +5.36 dBm, 11.4 %
+     - +11.63 dBm, 23.2 %
+     - +7.89 dBm, 19.8 %
+   * - 1.35 nH (attempt 4), pout and efficiency
+     - +10.11 dBm, 25.3 %
+     - +5.62 dBm, 12.1 %
+     - +11.19 dBm, 21.5 %
+     - +7.94 dBm, 20.3 %
+   * - 1.55 nH, pdc_mw
+     - 129.3 mW
+     - 94.4 mW
+     - 173.6 mW
+     -
+   * - 1.35 nH (attempt 4), pdc_mw
+     - 128.1 mW
+     - 94.3 mW
+     - 172.1 mW
+     -
+
+At tt vddpa falls from 41.8 to 40.6 mW, and quadgen and the modulators are unchanged. Output power rises at the slow corners, where the stage is current-limited, and slow_cold now meets the 20 % efficiency row. At tt it falls to +10.11 dBm, which leaves 0.11 dB on the 10 dBm stretch row. The saving is 1.2 mW against the 48 mW that dc_power still lacks, so the load cannot close that row. The cascode peaks at 2.01 V at fast_cold against 1.93 V with 1.55 nH, and the switch at 0.71 V in both (stress), far below the 3.3 and 1.32 V limits. The slices bench at tt reads 1.92 to 3.63 % over its six samples, against 1.92 to 3.64 % before (``signoff sim signoff/nipali.toml slices --corner tt``). The function bench reads 5.61 % at tt, 5.85 % at slow_hot and 10.75 % at slow_cold, against 5.63, 5.87 and 10.64 % in the sign-off run, and its pair angle at slow_cold falls from 55.8 to 54.9 degrees, inside the project row (``power/attempts/a4_benches.txt``).
+
 Benches
 -------
 
@@ -160,7 +196,7 @@ stress runs the same array with three samples of full code, a zero sample and fo
 Results
 -------
 
-The figures of this section were made on the schematic netlists with the first quadgen, before the gate-level quadgen and the extracted row of slices came in. In the sign-off run of this revision, with the extracted row, pa_full gave +10.35 dBm and 29.7 % at tt and +11.59 dBm and 25.5 % at fast_cold, and drew 110.7 mW at tt (vddpa 36.8, quadgen 47.0, modulators 26.7 mW). The slices bench on the extracted row then read 3.00 to 4.24 % at tt, 2.17 to 3.15 % at fast_cold, and 16 to 54 % and 25 to 75 % at slow_cold and slow_hot, and the slice matching revision below brought it to 1.92 to 3.64 %, 1.40 to 2.46 %, 3.70 to 6.55 % and 3.99 to 8.11 %. In the sign-off run of the present revision, with the NAND2-mux quadgen, pa_full gave +10.47 dBm and 26.6 % at tt, +7.89 dBm and 19.8 % at slow_cold, +5.36 dBm and 11.4 % at slow_hot and +11.63 dBm and 23.2 % at fast_cold, and drew 129.3 mW at tt (vddpa 41.8, quadgen 60.9, modulators 26.4, chains 0.1, bias 0.07 mW, in the negative pass). At the slow corners the windows are 114 to 155 ps wide, so the I and Q windows overlap and the switch conducts for more than half the cycle. The longer conduction probably costs the slow_hot efficiency, though the drain waveform at slow_hot was not read for this revision (doc/clocking.rst).
+The figures of this section were made on the schematic netlists with the first quadgen, before the gate-level quadgen and the extracted row of slices came in. In the sign-off run of this revision, with the extracted row, pa_full gave +10.35 dBm and 29.7 % at tt and +11.59 dBm and 25.5 % at fast_cold, and drew 110.7 mW at tt (vddpa 36.8, quadgen 47.0, modulators 26.7 mW). The slices bench on the extracted row then read 3.00 to 4.24 % at tt, 2.17 to 3.15 % at fast_cold, and 16 to 54 % and 25 to 75 % at slow_cold and slow_hot, and the slice matching revision below brought it to 1.92 to 3.64 %, 1.40 to 2.46 %, 3.70 to 6.55 % and 3.99 to 8.11 %. In the sign-off run of the present revision, with the NAND2-mux quadgen and the 1.55 nH secondary, pa_full gave +10.47 dBm and 26.6 % at tt, +7.89 dBm and 19.8 % at slow_cold, +5.36 dBm and 11.4 % at slow_hot and +11.63 dBm and 23.2 % at fast_cold, and drew 129.3 mW at tt (vddpa 41.8, quadgen 60.9, modulators 26.4, chains 0.1, bias 0.07 mW, in the negative pass). At the slow corners the windows are 114 to 155 ps wide, so the I and Q windows overlap and the switch conducts for more than half the cycle. The longer conduction probably costs the slow_hot efficiency, though the drain waveform at slow_hot was not read for this revision (doc/clocking.rst).
 
 All figures below are from the schematic netlists. pa_full at the slow corners is dead until quadgen's windows reach the spines there, so the slow corners are shown from the tuning bench with bench windows of about 98 ps instead. pa_full starts with ``vcas`` at its no-load value, and the 310 pF recovers with a time constant near 100 ns, which is longer than the bench. Its output power therefore reads a few tenths of a dB pessimistic at the slow corners once they run.
 

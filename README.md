@@ -56,6 +56,8 @@ At the crossed corners (`make crossings`, runs/crossings/table.md) ss with bcs p
 
 quadgen with its four spines draws 60.2 mW at tt (windows bench, its own supply), so dc_power stays far from 80 mW.
 
+After this sign-off run the secondary of the match moved from 1.55 to 1.35 nH. In pa_full through `signoff sim` it takes dc_power at tt from 129.3 to 128.1 mW, gives +5.62 dBm and 12.1 % at slow_hot and 20.3 % at slow_cold, and leaves +10.11 dBm at tt (runs/output/power/attempts/a4*). The table above still gives the sign-off run. The supply of quadgen and of the modulators is split by gate group in runs/output/power/quadgen_split.txt, and nearly all of it is the charge of their loads.
+
 The function bench measures each code from the third carrier cycle of its second sample. With the load edge about 4 cycles after sclk and one ALI step a cycle, the last two steps of a code that follows a zero sample still fall in the first two cycles of that window (for (-4, 11) the window opens at cycle 42 and tap 7 turns on near cycle 43). This was found by arithmetic on the deck and has not yet been checked in a run or mended.
 
 ## I/Q sense and ports
