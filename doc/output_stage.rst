@@ -184,7 +184,7 @@ Attempt 4 moved the secondary from 1.55 to 1.35 nH, which raises the drain resis
      - 172.1 mW
      -
 
-At tt vddpa falls from 41.8 to 40.6 mW, and quadgen and the modulators are unchanged. Output power rises at the slow corners, where the stage is current-limited, and slow_cold now meets the 20 % efficiency row. At tt it falls to +10.11 dBm, which leaves 0.11 dB on the 10 dBm stretch row. The saving is 1.2 mW against the 48 mW that dc_power still lacks, so the load cannot close that row. The cascode peaks at 2.01 V at fast_cold against 1.93 V with 1.55 nH, and the switch at 0.71 V in both (stress), far below the 3.3 and 1.32 V limits. The slices bench at tt reads 1.92 to 3.63 % over its six samples, against 1.92 to 3.64 % before (``signoff sim signoff/nipali.toml slices --corner tt``). The function bench reads 5.61 % at tt, 5.85 % at slow_hot and 10.75 % at slow_cold, against 5.63, 5.87 and 10.64 % in the sign-off run, and its pair angle at slow_cold falls from 55.8 to 54.9 degrees, inside the project row (``power/attempts/a4_benches.txt``).
+At tt vddpa falls from 41.8 to 40.6 mW, and quadgen and the modulators are unchanged. Output power rises at the slow corners, where the stage is current-limited, and slow_cold now meets the 20 % efficiency row. At tt it falls to +10.11 dBm, which leaves 0.11 dB on the 10 dBm stretch row. The saving is 1.2 mW against the 48 mW that dc_power still lacks, so the load cannot close that row. The cascode peaks at 2.01 V at fast_cold against 1.93 V with 1.55 nH, and the switch at 0.71 V in both (stress), far below the 3.3 and 1.32 V limits. The slices bench reads 1.92 to 3.63 % at tt over its six samples, against 1.92 to 3.64 % before, and 1.40 to 2.46 % at fast_cold, 3.66 to 6.56 % at slow_cold and 3.97 to 8.11 % at slow_hot, against 1.40 to 2.46, 3.70 to 6.55 and 3.99 to 8.11 % (``signoff sim signoff/nipali.toml slices --corner CORNER``). The function bench reads 5.61 % at tt, 5.85 % at slow_hot and 10.75 % at slow_cold, against 5.63, 5.87 and 10.64 % in the sign-off run, and its pair angle at slow_cold falls from 55.8 to 54.9 degrees, inside the project row. The top bench gives +10.05 dBm at tt against +10.40 dBm (``power/attempts/a4_benches.txt``). ali_step was not rerun, because its figures are the tap timing of the chains.
 
 Benches
 -------
