@@ -162,3 +162,13 @@ Taps inside the wider windows
 -----------------------------
 
 With the balanced tspc_dff and the windows of the stronger spine (118 ps at tt), the sign-off run of that revision counted one sub-switch in its own cycle at tt instead of eight, because every tap started to change about 72 ps before the window it must not cut had closed. The balanced flop reaches its output about 35 ps sooner than the old one, and the wider windows leave less time between a path's two windows. The two delay inverters of each window phase were taken out, which brings the windows about 50 ps earlier against the chain clocks, and the mux's merge NAND2 now drives the phase buffers directly. In ali_step at fs = 300 MHz the count is 8 again at tt and fast_cold (taps -22 and +0.9 ps against their windows at tt). The sign flops' clock passes three inverters and the k90 and k180 clocks, because without the delay stages the sign edge came 2.48 cycles after sclk at fast_cold. At the slow corners the windows are 130 ps and more wide, and no placement of the taps fits between them.
+
+Late closing edges at the slow corners
+--------------------------------------
+
+With the strobes mended, the windows at slow_hot were 148 to 178 ps wide against 118 to 124 ps at tt, so the I and Q windows overlapped and the stage gave +5.36 dBm and 11.4 % there. Edge times taken stage by stage in the windows bench showed that the closing edge lost time at each stage whose output rises on it (select, the small phase inverter and the window NAND2). There a pmos turns on from a slowly falling input, and at ss and 1.08 V that comes late. The c side of the splitter falls through a 5 um nmos, so W3, which both opens and closes on c edges, was the widest. The merge NAND2 was doubled to 12/16 um and the select NAND2s to 6/8 um, so that their edges are steep, the large phase inverter got a 64 um nmos and the spine a 480 um pmos. At slow_hot the windows are now 116 to 151 ps wide, all at 95 % of the supply or more, and pa_full there gave +6.58 dBm and 16.8 %. Windows below about 115 ps did not come through the NAND2 and spine at full height at slow_hot in any variant tried, and larger NAND2 and spine stages loaded the phase drivers and made the windows wider (runs/clocking/window_sizing/README.txt, second round).
+
+Windows bench read during the sign change
+-----------------------------------------
+
+The windows bench took the negative windows in cycle 13, one cycle after the sign flops switched at slow_cold, and read W3 at 114 ps and 92.8 % of the supply. Cycle by cycle the width there went 114, 135, 143 and 146 ps from cycle 13 to 16 and then stayed, so the bench saw the sign change and not the window. It now takes the negative windows in cycle 19, and window_rail reads 102.5 % or more at every corner on the design before this round.
