@@ -90,7 +90,7 @@ set size(phase_small)       {14 28 2}
 set size(phase_large)       {52 104 8}
 set size(window)            {170 210 17}
 set size(spine)             {210 420 42}
-set size(tap_first)         {8 16 2}
+set size(clock_load)        {24 48 4}
 set size(tap_clock)         {16 32 2}
 set size(strobe_flop)       2
 set size(select_pass)       {2 2}
@@ -99,9 +99,9 @@ set size(gate)              {8 8 1}
 set size(cka_1)             {6 12 1}
 set size(cka_2)             {22 44 4}
 set size(cka_3)             {64 128 12}
-set size(ckl_1)             {6 12 1}
-set size(ckl_2)             {6 12 1}
-set size(ckl_3)             {18 36 3}
+set size(ckl_1)             {1.5 3 1}
+set size(ckl_2)             {4 8 1}
+set size(ckl_3)             {16 32 3}
 set size(cks)               {2 4 1}
 set size(logic)             {3 6 1}
 set size(logic_nor)         {4 12 1}
@@ -179,20 +179,31 @@ gate inv tap_second_i 300 1300 $size(tap_second) {k0 k180} "three gates and the 
 
 gate inv flop_clock 0 1500 $size(tap_clock) {lo_q_c ck90} "seven flop clocks and the I gates, two stages ahead of k90"
 gate inv gate_clock_q 0 1700 $size(tap_clock) {lo_i_t ck180} "the Q gates, two stages ahead of k180"
-gate inv gate_clock_load 300 1700 $size(tap_first) {ck180 ck180_n} "as the seven flop clocks on ck90"
+gate inv gate_clock_load 300 1700 $size(clock_load) {ck180 ck180_n} "dummy, puts the Q taps as far after W3 as the I taps after W0"
 
 # Chain clock gates: cka every enabled cycle, ckl on the load cycle, cks on the sign cycle
-note 1000 2200 "chain clock gates and drivers, the ckl drivers are scaled to the same delay" 0.3
+note 1000 2200 "chain clock gates and drivers, ckl a few ps ahead of cka" 0.3
 set y 2300
 # The gates take the early clocks, so a chain clock edge comes about two
 # stages earlier than k90 and k180 and the taps settle between the windows.
 # The latches still switch on k270 and k0, before the enables move.
+# The ckl drivers taper slowly, so that ckl rises 5 to 10 ps ahead of cka
+# at tt, fast_cold and slow_hot. Tap 0 runs on ckl and tap 1 on cka, so the
+# lead adds to the time over which the taps change. ckl must not lag cka,
+# and a lead is safe up to stage 0's clock-to-q less stage 1's hold time,
+# because stage 1 takes stage 0's old output in the load cycle.
+set reason(cka_1) ""
+set reason(cka_2) ""
+set reason(cka_3) "105 flop clocks and wire"
+set reason(ckl_1) "small, so that ckl rises with cka"
+set reason(ckl_2) "slow taper, ckl is a few ps ahead of cka"
+set reason(ckl_3) "15 flop clocks and wire"
 foreach {path clock} {i ck90 q ck180} {
     foreach kind {cka ckl} {
         gate nand2 gate_${kind}_$path 1000 $y $size(gate) [list $clock en${kind}_$path ${kind}_${path}_g] "like the other chain gate"
-        gate inv ${kind}_1_$path 1300 $y $size(${kind}_1) [list ${kind}_${path}_g ${kind}_${path}_1] ""
-        gate inv ${kind}_2_$path 1600 $y $size(${kind}_2) [list ${kind}_${path}_1 ${kind}_${path}_2] ""
-        gate inv ${kind}_3_$path 1900 $y $size(${kind}_3) [list ${kind}_${path}_2 ${kind}_$path] [expr {$kind eq "cka" ? "105 flop clocks and wire" : "15 flop clocks and wire"}]
+        gate inv ${kind}_1_$path 1300 $y $size(${kind}_1) [list ${kind}_${path}_g ${kind}_${path}_1] $reason(${kind}_1)
+        gate inv ${kind}_2_$path 1600 $y $size(${kind}_2) [list ${kind}_${path}_1 ${kind}_${path}_2] $reason(${kind}_2)
+        gate inv ${kind}_3_$path 1900 $y $size(${kind}_3) [list ${kind}_${path}_2 ${kind}_$path] $reason(${kind}_3)
         incr y 250
     }
     gate nand2 gate_cks_$path 1000 $y $size(gate) [list [string map {ck k} $clock] encks_$path cks_${path}_g] "on k90 or k180, after its latch has closed"
