@@ -91,12 +91,13 @@ sign (see doc/failures.rst).
      - one sign flop, through three inverters so that the sign edge stays 2.5 cycles after sclk at fast_cold
 
 The ckl drivers taper slowly from a 1.5/3 um first stage, so that ckl rises
-5 to 10 ps ahead of cka at tt, fast_cold and slow_hot. Tap 0 runs on ckl
+4 to 13 ps ahead of cka at tt, fast_cold and slow_hot. Tap 0 runs on ckl
 and tap 1 on cka, so the lead adds straight to the time over which the taps
 change. Drivers scaled to the lighter load, as in the first cut, led by
-34 ps at tt. ckl must not lag cka. ck180 carries a 24/48 um dummy inverter,
-which holds the Q chain clocks back until the Q taps sit about as far into
-their gap as the I taps (runs/clocking/tap_timing).
+34 ps at tt. ckl must not lag cka. The I gates are 16/16 um with a 2/4 um
+first ckl driver, and ck180 carries a 24/48 um dummy inverter, which puts
+the I taps about 7 ps earlier and the Q taps about 14 ps later than
+identical gates would (runs/clocking/tap_timing).
 
 Each enable passes a latch that is transparent while its gate clock is low,
 so an enable never changes while its gate passes a pulse. The I latches
@@ -274,22 +275,22 @@ Window width at the slow corners
   W3 at 89 % of the supply at the slow corners (runs/clocking/window_sizing).
 
 Taps against the windows
-  The tap rows of the table above come from the drivers before the ckl
-  change. In ali_step through ``signoff sim`` taps 0 and 1 of a path now
-  change over 64 to 68 ps at tt and about 48 ps at fast_cold, from the
-  earliest start to the latest end of either direction, against 94 to
-  98 ps between a path's two windows. At tt the I taps start 28 ps after
-  W0 closes but end 0.6 ps before W2 opens (-1.5 ps at 150 MHz), and the
-  Q taps sit 22 ps after W3 and 8 to 10 ps before W1. At fast_cold every
-  tap starts 12 to 15 ps earlier in its gap, because the flop's
-  clock-to-q shrinks more than the window path's delay, and the Q taps
-  start 9.6 ps after W3 closes. With the ckl lead gone the remaining span
-  is the flop's own, whose rising q starts early and slowly and whose
-  falling q ends late. Resizing the flop's qb stage and output made it
-  wider in every attempt (runs/clocking/tap_timing). Because of the drift
-  between the corners the I path needs about 110 ps between W0 and W2 at
-  tt to meet both rows. At the slow corners the taps still cut the
-  windows.
+  The tap rows of the table above come from the chain clocks before the
+  changes of runs/clocking/tap_timing. In ali_step through ``signoff sim``
+  taps 0 and 1 of a path now change over 64 to 71 ps at tt and 48 to 51 ps
+  at fast_cold, from the earliest start to the latest end of either
+  direction, against 94 to 98 ps between a path's two windows. At tt the
+  taps start at least 17.8 ps after the window they follow has closed but
+  end only 5.4 to 9.0 ps before the next one opens. At fast_cold every tap
+  starts 12 to 15 ps earlier in its gap, 5.7 ps after W0 closes for the I
+  taps, because the flop's clock-to-q shrinks more than the window path's
+  delay. Apart from a ckl lead of 7 to 13 ps the span is the flop's own,
+  whose rising q starts early and slowly and whose falling q ends late.
+  Resizing the flop's qb stage and output made it wider in every attempt.
+  With that drift between the corners both rows need about 110 ps between a
+  path's windows at tt. The larger I gates widen the spread of the window
+  widths by about 0.5 ps (windows bench at tt and fast_cold). At the slow
+  corners the taps still cut the windows.
 
 Window agreement
   The spread of the four widths follows the I-against-Q difference at the
