@@ -98,8 +98,8 @@ C {inv.sym} 0 1300 0 0 {name=xtap_first_i wn=16u wp=32u ng=2 m='m'}
 T {one tap on each splitter output} -60 1410 0 0 0.16 0.16 {}
 C {inv.sym} 300 1300 0 0 {name=xtap_second_i wn=14u wp=28u ng=2 m='m'}
 T {three gates and the latches} 240 1410 0 0 0.16 0.16 {}
-C {inv.sym} 0 1500 0 0 {name=xflop_clock wn=16u wp=32u ng=2 m='m'}
-T {seven flop clocks and the I gates, two stages ahead of k90} -60 1610 0 0 0.16 0.16 {}
+C {inv.sym} 0 1500 0 0 {name=xflop_clock wn=12u wp=36u ng=2 m='m'}
+T {seven flop clocks and the I gates; wide pmos against the slow fall of lo_q_c, so cka_i reaches the rail at slow_hot} -60 1610 0 0 0.16 0.16 {}
 C {inv.sym} 0 1700 0 0 {name=xgate_clock_q wn=16u wp=32u ng=2 m='m'}
 T {the Q gates, two stages ahead of k180} -60 1810 0 0 0.16 0.16 {}
 C {inv.sym} 300 1700 0 0 {name=xgate_clock_load wn=24u wp=48u ng=4 m='m'}

@@ -96,6 +96,7 @@ set size(window)            {170 210 17}
 set size(spine)             {210 480 42}
 set size(clock_load)        {24 48 4}
 set size(tap_clock)         {16 32 2}
+set size(flop_clock)        {12 36 2}
 set size(strobe_flop)       2
 set size(select_pass)       {2 2}
 set size(tap_second)        {14 28 2}
@@ -183,7 +184,7 @@ gate inv tap_second_q 300 1100 $size(tap_second) {k270 k90} "three gates and the
 gate inv tap_first_i 0 1300 $size(tap_clock) {lo_i_c k0} "one tap on each splitter output"
 gate inv tap_second_i 300 1300 $size(tap_second) {k0 k180} "three gates and the latches"
 
-gate inv flop_clock 0 1500 $size(tap_clock) {lo_q_c ck90} "seven flop clocks and the I gates, two stages ahead of k90"
+gate inv flop_clock 0 1500 $size(flop_clock) {lo_q_c ck90} "seven flop clocks and the I gates; wide pmos against the slow fall of lo_q_c, so cka_i reaches the rail at slow_hot"
 gate inv gate_clock_q 0 1700 $size(tap_clock) {lo_i_t ck180} "the Q gates, two stages ahead of k180"
 gate inv gate_clock_load 300 1700 $size(clock_load) {ck180 ck180_n} "dummy, puts the Q taps as far after W3 as the I taps after W0"
 
