@@ -172,3 +172,8 @@ Windows bench read during the sign change
 -----------------------------------------
 
 The windows bench took the negative windows in cycle 13, one cycle after the sign flops switched at slow_cold, and read W3 at 114 ps and 92.8 % of the supply. Cycle by cycle the width there went 114, 135, 143 and 146 ps from cycle 13 to 16 and then stayed, so the bench saw the sign change and not the window. It now takes the negative windows in cycle 19, and window_rail reads 102.5 % or more at every corner on the design before this round.
+
+Runt ALI clock at slow_hot
+--------------------------
+
+With the narrower windows, ali_step at slow_hot still counted one or two sub-switches in their own cycle, and some taps took 0.4 to 3.3 ns from 10 to 90 %. A rerun of the bench's deck with the peak of each clock per cycle showed cka_i peaking at 0.92 to 0.95 V of the 1.08 V supply, while cka_q and ckl_i reached it. With its clock short of the rail a tspc_dff discharges qb only part of the way, and tap 1 rose to 0.74 V in its own cycle and reached the supply one cycle later. cka_i is gated from ck90, which one inverter makes from lo_q_c, and lo_q_c falls slowly through the 5 um nmos of the c side, so ck90's high phase came out short. Larger cka drivers loaded the gate and made cka_i lower. The ck90 inverter now has a 36 um pmos against a 12 um nmos, which brings cka_i to 1.03 V and two steps into their own cycle at slow_hot (runs/clocking/tap_timing/README.txt). The flop at the slow corners still needs a clock pulse nearer the rail, or a stronger qb stack, before every step comes in its own cycle.
