@@ -102,22 +102,20 @@ C {inv.sym} 0 1500 0 0 {name=xflop_clock wn=12u wp=36u ng=2 m='m'}
 T {seven flop clocks and the I gates; wide pmos against the slow fall of lo_q_c, so cka_i reaches the rail at slow_hot} -60 1610 0 0 0.16 0.16 {}
 C {inv.sym} 0 1700 0 0 {name=xgate_clock_q wn=16u wp=32u ng=2 m='m'}
 T {the Q gates, two stages ahead of k180} -60 1810 0 0 0.16 0.16 {}
-C {inv.sym} 300 1700 0 0 {name=xgate_clock_load wn=24u wp=48u ng=4 m='m'}
-T {dummy, puts the Q taps as far after W3 as the I taps after W0} 240 1810 0 0 0.16 0.16 {}
-T {chain clock gates and drivers, ckl a few ps ahead of cka} 1000 2200 0 0 0.3 0.3 {}
-C {nand2.sym} 1000 2300 0 0 {name=xgate_cka_i wn=16u wp=16u ng=2 m='m'}
-T {larger, the I taps about 7 ps earlier} 940 2410 0 0 0.16 0.16 {}
+C {inv.sym} 300 1700 0 0 {name=xgate_clock_load wn=8u wp=16u ng=2 m='m'}
+T {as the seven flop clocks on ck90} 240 1810 0 0 0.16 0.16 {}
+T {chain clock gates and drivers, the ckl drivers are scaled to the same delay} 1000 2200 0 0 0.3 0.3 {}
+C {nand2.sym} 1000 2300 0 0 {name=xgate_cka_i wn=8u wp=8u ng=1 m='m'}
+T {like the other chain gate} 940 2410 0 0 0.16 0.16 {}
 C {inv.sym} 1300 2300 0 0 {name=xcka_1_i wn=6u wp=12u ng=1 m='m'}
 C {inv.sym} 1600 2300 0 0 {name=xcka_2_i wn=22u wp=44u ng=4 m='m'}
 C {inv.sym} 1900 2300 0 0 {name=xcka_3_i wn=64u wp=128u ng=12 m='m'}
 T {105 flop clocks and wire} 1840 2410 0 0 0.16 0.16 {}
-C {nand2.sym} 1000 2550 0 0 {name=xgate_ckl_i wn=16u wp=16u ng=2 m='m'}
-T {larger, the I taps about 7 ps earlier} 940 2660 0 0 0.16 0.16 {}
-C {inv.sym} 1300 2550 0 0 {name=xckl_1_i wn=2u wp=4u ng=1 m='m'}
-T {keeps ckl_i ahead of cka_i behind the larger gate} 1240 2660 0 0 0.16 0.16 {}
-C {inv.sym} 1600 2550 0 0 {name=xckl_2_i wn=4u wp=8u ng=1 m='m'}
-T {slow taper, ckl is a few ps ahead of cka} 1540 2660 0 0 0.16 0.16 {}
-C {inv.sym} 1900 2550 0 0 {name=xckl_3_i wn=16u wp=32u ng=3 m='m'}
+C {nand2.sym} 1000 2550 0 0 {name=xgate_ckl_i wn=8u wp=8u ng=1 m='m'}
+T {like the other chain gate} 940 2660 0 0 0.16 0.16 {}
+C {inv.sym} 1300 2550 0 0 {name=xckl_1_i wn=6u wp=12u ng=1 m='m'}
+C {inv.sym} 1600 2550 0 0 {name=xckl_2_i wn=6u wp=12u ng=1 m='m'}
+C {inv.sym} 1900 2550 0 0 {name=xckl_3_i wn=18u wp=36u ng=3 m='m'}
 T {15 flop clocks and wire} 1840 2660 0 0 0.16 0.16 {}
 C {nand2.sym} 1000 2800 0 0 {name=xgate_cks_i wn=8u wp=8u ng=1 m='m'}
 T {on k90 or k180, after its latch has closed} 940 2910 0 0 0.16 0.16 {}
@@ -134,11 +132,9 @@ C {inv.sym} 1900 3100 0 0 {name=xcka_3_q wn=64u wp=128u ng=12 m='m'}
 T {105 flop clocks and wire} 1840 3210 0 0 0.16 0.16 {}
 C {nand2.sym} 1000 3350 0 0 {name=xgate_ckl_q wn=8u wp=8u ng=1 m='m'}
 T {like the other chain gate} 940 3460 0 0 0.16 0.16 {}
-C {inv.sym} 1300 3350 0 0 {name=xckl_1_q wn=1.5u wp=3u ng=1 m='m'}
-T {small, so that ckl rises with cka} 1240 3460 0 0 0.16 0.16 {}
-C {inv.sym} 1600 3350 0 0 {name=xckl_2_q wn=4u wp=8u ng=1 m='m'}
-T {slow taper, ckl is a few ps ahead of cka} 1540 3460 0 0 0.16 0.16 {}
-C {inv.sym} 1900 3350 0 0 {name=xckl_3_q wn=16u wp=32u ng=3 m='m'}
+C {inv.sym} 1300 3350 0 0 {name=xckl_1_q wn=6u wp=12u ng=1 m='m'}
+C {inv.sym} 1600 3350 0 0 {name=xckl_2_q wn=6u wp=12u ng=1 m='m'}
+C {inv.sym} 1900 3350 0 0 {name=xckl_3_q wn=18u wp=36u ng=3 m='m'}
 T {15 flop clocks and wire} 1840 3460 0 0 0.16 0.16 {}
 C {nand2.sym} 1000 3600 0 0 {name=xgate_cks_q wn=8u wp=8u ng=1 m='m'}
 T {on k90 or k180, after its latch has closed} 940 3710 0 0 0.16 0.16 {}

@@ -94,21 +94,19 @@ set size(phase_small)       {14 28 2}
 set size(phase_large)       {64 104 8}
 set size(window)            {170 210 17}
 set size(spine)             {210 480 42}
-set size(clock_load)        {24 48 4}
+set size(tap_first)         {8 16 2}
 set size(tap_clock)         {16 32 2}
 set size(flop_clock)        {12 36 2}
 set size(strobe_flop)       2
 set size(select_pass)       {2 2}
 set size(tap_second)        {14 28 2}
 set size(gate)              {8 8 1}
-set size(gate_i)            {16 16 2}
 set size(cka_1)             {6 12 1}
 set size(cka_2)             {22 44 4}
 set size(cka_3)             {64 128 12}
-set size(ckl_1)             {1.5 3 1}
-set size(ckl_1_i)           {2 4 1}
-set size(ckl_2)             {4 8 1}
-set size(ckl_3)             {16 32 3}
+set size(ckl_1)             {6 12 1}
+set size(ckl_2)             {6 12 1}
+set size(ckl_3)             {18 36 3}
 set size(cks)               {2 4 1}
 set size(logic)             {3 6 1}
 set size(logic_nor)         {4 12 1}
@@ -186,44 +184,20 @@ gate inv tap_second_i 300 1300 $size(tap_second) {k0 k180} "three gates and the 
 
 gate inv flop_clock 0 1500 $size(flop_clock) {lo_q_c ck90} "seven flop clocks and the I gates; wide pmos against the slow fall of lo_q_c, so cka_i reaches the rail at slow_hot"
 gate inv gate_clock_q 0 1700 $size(tap_clock) {lo_i_t ck180} "the Q gates, two stages ahead of k180"
-gate inv gate_clock_load 300 1700 $size(clock_load) {ck180 ck180_n} "dummy, puts the Q taps as far after W3 as the I taps after W0"
+gate inv gate_clock_load 300 1700 $size(tap_first) {ck180 ck180_n} "as the seven flop clocks on ck90"
 
 # Chain clock gates: cka every enabled cycle, ckl on the load cycle, cks on the sign cycle
-note 1000 2200 "chain clock gates and drivers, ckl a few ps ahead of cka" 0.3
+note 1000 2200 "chain clock gates and drivers, the ckl drivers are scaled to the same delay" 0.3
 set y 2300
 # The gates take the early clocks, so a chain clock edge comes about two
 # stages earlier than k90 and k180 and the taps settle between the windows.
 # The latches still switch on k270 and k0, before the enables move.
-# The ckl drivers taper slowly, so that ckl rises 4 to 13 ps ahead of cka
-# at tt, fast_cold and slow_hot. Tap 0 runs on ckl and tap 1 on cka, so the
-# lead adds to the time over which the taps change. ckl must not lag cka,
-# and a lead is safe up to stage 0's clock-to-q less stage 1's hold time,
-# because stage 1 takes stage 0's old output in the load cycle.
-# The I gates are larger, which brings the I taps about 7 ps earlier into
-# the gap between W0 and W2, where they end later than the Q taps at tt.
-proc sized {name path} {
-    global size
-    if {[info exists size(${name}_$path)]} {
-        return $size(${name}_$path)
-    }
-    return $size($name)
-}
-set reason(gate_i) "larger, the I taps about 7 ps earlier"
-set reason(gate_q) "like the other chain gate"
-set reason(cka_1_i) ""
-set reason(cka_1_q) ""
-set reason(cka_2) ""
-set reason(cka_3) "105 flop clocks and wire"
-set reason(ckl_1_i) "keeps ckl_i ahead of cka_i behind the larger gate"
-set reason(ckl_1_q) "small, so that ckl rises with cka"
-set reason(ckl_2) "slow taper, ckl is a few ps ahead of cka"
-set reason(ckl_3) "15 flop clocks and wire"
 foreach {path clock} {i ck90 q ck180} {
     foreach kind {cka ckl} {
-        gate nand2 gate_${kind}_$path 1000 $y [sized gate $path] [list $clock en${kind}_$path ${kind}_${path}_g] $reason(gate_$path)
-        gate inv ${kind}_1_$path 1300 $y [sized ${kind}_1 $path] [list ${kind}_${path}_g ${kind}_${path}_1] $reason(${kind}_1_$path)
-        gate inv ${kind}_2_$path 1600 $y $size(${kind}_2) [list ${kind}_${path}_1 ${kind}_${path}_2] $reason(${kind}_2)
-        gate inv ${kind}_3_$path 1900 $y $size(${kind}_3) [list ${kind}_${path}_2 ${kind}_$path] $reason(${kind}_3)
+        gate nand2 gate_${kind}_$path 1000 $y $size(gate) [list $clock en${kind}_$path ${kind}_${path}_g] "like the other chain gate"
+        gate inv ${kind}_1_$path 1300 $y $size(${kind}_1) [list ${kind}_${path}_g ${kind}_${path}_1] ""
+        gate inv ${kind}_2_$path 1600 $y $size(${kind}_2) [list ${kind}_${path}_1 ${kind}_${path}_2] ""
+        gate inv ${kind}_3_$path 1900 $y $size(${kind}_3) [list ${kind}_${path}_2 ${kind}_$path] [expr {$kind eq "cka" ? "105 flop clocks and wire" : "15 flop clocks and wire"}]
         incr y 250
     }
     gate nand2 gate_cks_$path 1000 $y $size(gate) [list [string map {ck k} $clock] encks_$path cks_${path}_g] "on k90 or k180, after its latch has closed"
