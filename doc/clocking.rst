@@ -100,14 +100,13 @@ sign (see doc/failures.rst).
      - the sign cycle
      - one sign flop, through three inverters so that the sign edge stays 2.5 cycles after sclk at fast_cold
 
-The ckl drivers taper slowly from a 1.5/3 um first stage, so that ckl rises
-4 to 13 ps ahead of cka at tt, fast_cold and slow_hot. Tap 0 runs on ckl
-and tap 1 on cka, so the lead adds straight to the time over which the taps
-change. Drivers scaled to the lighter load, as in the first cut, led by
-34 ps at tt. ckl must not lag cka. The I gates are 16/16 um with a 2/4 um
-first ckl driver, and ck180 carries a 24/48 um dummy inverter, which puts
-the I taps about 7 ps earlier and the Q taps about 14 ps later than
-identical gates would (runs/clocking/tap_timing).
+The ckl drivers are scaled to their lighter load, so a load edge is a cka
+edge in delay and phase. The ck90 inverter has a 36 um pmos against a
+12 um nmos, because lo_q_c falls slowly at the slow corners and ck90's high
+phase was then too short to carry the cka_i pulse to the rail at slow_hot
+(doc/failures.rst, runt ALI clock). Chain clock gates and ckl drivers
+placed to centre the taps in their gaps at tt and fast_cold cost the steps
+at slow_cold, so they were not kept (runs/clocking/tap_timing).
 
 Each enable passes a latch that is transparent while its gate clock is low,
 so an enable never changes while its gate passes a pulse. The I latches
