@@ -223,99 +223,94 @@ pass is taken well after that.
      - slow_cold
      - slow_hot
      - fast_cold
-   * - narrowest window
-     - 118.0 ps
-     - 114.5 ps
-     - 130.1 ps
-     - 113.6 ps
+   * - widths W0, W1, W2, W3
+     - 119.4, 115.2, 107.7, 121.4 ps
+     - 119.0, 121.1, 118.3, 136.2 ps
+     - 120.9, 116.4, 127.1, 150.7 ps
+     - 114.0, 109.1, 106.3, 117.3 ps
    * - spread of the four widths
-     - 6.1 ps
-     - 41.2 ps
-     - 26.1 ps
-     - 7.2 ps
+     - 13.7 ps
+     - 17.9 ps
+     - 34.3 ps
+     - 11.0 ps
    * - lowest peak
-     - 104.2 %
-     - 92.8 %
-     - 98.8 %
-     - 103.7 %
+     - 103.9 %
+     - 98.7 %
+     - 95.2 %
+     - 103.9 %
    * - sign edge after sclk, earliest of both speeds
-     - 2.71 cycles
-     - 2.96 cycles
+     - 2.72 cycles
      - 2.98 cycles
+     - 2.99 cycles
      - 2.57 cycles
    * - load edge after sclk, latest of both speeds
-     - 5.02 cycles
-     - 5.31 cycles
+     - 5.03 cycles
      - 5.32 cycles
+     - 5.34 cycles
      - 4.86 cycles
    * - sub-switches in their own cycle, 150 and 300 MHz
      - 8 and 8
-     - 2 and 8
-     - 1 and 1
+     - 1 and 6
+     - 1 and 6
      - 8 and 8
    * - tap start after the window it must not cut
-     - -22.1 ps
-     - -153.8 ps
-     - -158.1 ps
-     - -19.7 ps
+     - 2.9 ps
+     - -107.1 ps
+     - -146.5 ps
+     - -0.6 ps
    * - tap end before the next window opens
-     - -1.5 ps
-     - -167.7 ps
-     - -208.5 ps
-     - 31.7 ps
+     - -20.9 ps
+     - -144.7 ps
+     - -101.3 ps
+     - 17.7 ps
 
-quadgen with its four spines draws 60.2 mW at tt on its own supply
-(windows bench). The slow_cold peak of 92.8 % belongs to W3 in the second
-pass. The same window read 101.1 % in a scratch run made before the sign
-flops' clock passed three inverters, so the bench's second pass, which
-starts one cycle after the sign flops switch at slow_cold, probably sees
-the last of the switching. At ff, 1.32 V and 85 C a stage 0 flop and a sign
-flop, both at q = 1 with their clocks low for 16 cycles, stayed above
-1.315 V (runs/clocking/hold_ff_hot).
+quadgen with its four spines draws 62.5 mW at tt on its own supply
+(windows bench). At ff, 1.32 V and 85 C a stage 0 flop and a sign flop,
+both at q = 1 with their clocks low for 16 cycles, stayed above 1.315 V
+(runs/clocking/hold_ff_hot, run on the flop of this revision).
 
 Open problems
 -------------
 
-Window width at the slow corners
-  The window NAND2 and the spine inverter open a window faster than they
-  close it, so the windows come out 114 to 155 ps wide at the slow corners
-  against the ideal 104 ps. The I and Q windows then overlap, the switch
-  conducts for more than half the cycle, and at slow_hot the output power
-  falls to +5.36 dBm and the efficiency to 11.4 % (pa_full). A spine with
-  its pmos 1.4 times its nmos brought the windows to 100 to 131 ps but left
-  W3 at 89 % of the supply at the slow corners (runs/clocking/window_sizing).
+Window width and agreement at the slow corners
+  A closing edge rises at three stages of each window path, and at ss and
+  1.08 V each of them turns its pmos on late from a slowly falling input.
+  The windows come out 116 to 151 ps wide at the slow corners, W3 the
+  widest because it opens and closes on the splitter's c side, whose 5 um
+  nmos falls slowly. In the negative pass at slow_hot W2 and W3 overlap,
+  and the efficiency there is 17.7 % against 23.8 % in the positive pass.
+  The codes that put 11 units in W3 come out about 8 % stronger, which is
+  most of the phasor error at the slow corners. No window narrower than
+  about 115 ps came through the NAND2 and the spine at full height at
+  slow_hot, and a faster c side or a stronger t-c tie narrowed one window
+  to a runt (runs/clocking/window_sizing, three rounds).
+
+Chain flops at the slow corners
+  With its clock short of the rail a tspc_dff discharges qb only part of
+  the way and its output rises over more than a cycle. The ck90 driver
+  brought cka_i to 1.03 V at slow_hot, and six of eight sub-switches now
+  turn on in their own cycle at both slow corners at 300 MHz, but one at
+  150 MHz. The flop needs a fuller clock pulse or a stronger qb stack there.
 
 Taps against the windows
-  The tap rows of the table above come from the chain clocks before the
-  changes of runs/clocking/tap_timing. In ali_step through ``signoff sim``
-  taps 0 and 1 of a path now change over 64 to 71 ps at tt and 48 to 51 ps
-  at fast_cold, from the earliest start to the latest end of either
-  direction, against 94 to 98 ps between a path's two windows. At tt the
-  taps start at least 17.8 ps after the window they follow has closed but
-  end only 5.4 to 9.0 ps before the next one opens. At fast_cold every tap
-  starts 12 to 15 ps earlier in its gap, 5.7 ps after W0 closes for the I
-  taps, because the flop's clock-to-q shrinks more than the window path's
-  delay. Apart from a ckl lead of 7 to 13 ps the span is the flop's own,
-  whose rising q starts early and slowly and whose falling q ends late.
-  Resizing the flop's qb stage and output made it wider in every attempt.
-  With that drift between the corners both rows need about 110 ps between a
-  path's windows at tt. The larger I gates widen the spread of the window
-  widths by about 0.5 ps (windows bench at tt and fast_cold). At the slow
-  corners the taps still cut the windows.
-
-Window agreement
-  The spread of the four widths follows the I-against-Q difference at the
-  slow corners and the t-against-c difference of the splitter at tt and
-  fast_cold. Three attempts are recorded in runs/clocking/window_sizing.
+  With these chain clocks, taps 0 and 1 of a path change over about 94 ps
+  at tt (runs/clocking/tap_timing, base), about the whole gap between a
+  path's two windows, because ckl leads cka by 34 ps. Slower ckl drivers,
+  larger I gates and a dummy on ck180 (G1) brought the span to 64 to 71 ps
+  and the taps to 17.8 ps after the close and 5.4 ps before the open at
+  tt, but cost the slow_cold steps, so they were not kept. A delay pair in
+  the window paths moved the windows 49 ps against the taps but took W1
+  below 95 % of the supply at slow_hot. At the slow corners the taps rise
+  too slowly to fit any gap.
 
 Power
-  quadgen draws 60.2 mW at tt, against about 19 mW that the DC power row
-  leaves it. The strobe logic and the window path were made stronger for
-  the slow corners. By group (runs/output/power/quadgen_split.txt), the
-  window path takes 38.3 mW, of which 9.4 mW charges the spines' load, the
-  chain clock taps, gates and drivers 18.0 mW, the splitters 3.2 mW, and
-  the strobe logic, latches and sign flops under 1 mW. Crowbar current is
-  2.3 mW in all, so nearly every milliwatt is the charge of a load.
+  quadgen draws 62.5 mW at tt, against about 19 mW that the DC power row
+  leaves it. By group (runs/output/power/quadgen_split.txt, on the design
+  before the window sizing of this revision), the window path takes
+  38.3 mW, of which 9.4 mW charges the spines' load, the chain clock taps,
+  gates and drivers 18.0 mW, the splitters 3.2 mW, and the strobe logic,
+  latches and sign flops under 1 mW. Crowbar current is 2.3 mW in all, so
+  nearly every milliwatt is the charge of a load.
 
 Runs
 ----

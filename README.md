@@ -22,43 +22,41 @@ quadgen carries only 50 % phases through its buffers and its sign selection and 
 
 Every figure below comes from `signoff run signoff/nipali.toml` on this revision. The same figures came out of the working-tree run and of the clean-clone CI run (see CPU). Its benches simulate the extracted row of slices, with quadgen, the chains and the bias from their schematics, so each figure is marked extracted. The drawn row alone comes from `signoff/slices.toml`. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C; slow_cold and slow_hot are ss at 1.08 V and 0.95 V, at -20 and 85 C; fast_cold is ff at 1.32 V and 1.05 V and -20 C. Where a row takes several values at a corner (mismatch samples or both speeds) the worst is given. A missed figure is marked, and its row stands in `signoff/pending` with its reason.
 
-The windows now reach the spines at every corner, and the array conducts at every corner. At the slow corners the windows are 114 to 155 ps wide, so the I and Q windows overlap and no tap change fits between a path's two windows. That costs output power and efficiency at slow_hot and the tap rows everywhere (doc/clocking.rst). The model, the input path and their rows are not built yet.
+The stage gives +6 dBm or more at every corner. At the slow corners the windows are still 116 to 151 ps wide, with W3 the widest, so the I and Q windows overlap in the negative pass and the codes with 11 units in W3 come out stronger. That costs drain efficiency at slow_hot and the phasor error at both slow corners. At the slow corners the chain flops' outputs also rise over more than a cycle, so not every sub-switch turns on in its own cycle (doc/clocking.rst). The model, the input path and their rows are not built yet.
 
 | Row | Specification | tt | slow_cold | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| pout, peak output power (fundamental) | +6 dBm or more | +10.47 dBm | +7.89 dBm | +5.36 dBm (missed) | +11.63 dBm | pa_full |
-| pout_stretch | +10 dBm or more | +10.47 dBm | missed | missed | +11.63 dBm | pa_full |
-| drain_efficiency | 20 % or more | 26.6 % | 19.8 % (missed) | 11.4 % (missed) | 23.2 % | pa_full |
-| dc_power, full code, fs = 300 MHz | 80 mW or less, tt only | 129.3 mW (missed) | | | | pa_full |
-| cascode_vds | 3.3 V or less | 1.64 V | 1.48 V | 1.33 V | 1.93 V | stress |
-| switch_vds | 1.32 V or less | 0.66 V | 0.49 V | 0.54 V | 0.72 V | stress |
-| slice_match, six mismatch samples | 3 % or less | 3.64 % (missed) | 6.55 % (missed) | 8.11 % (missed) | 2.47 % | slices |
-| ali_steps_150 | 8 | 8 | 2 (missed) | 1 (missed) | 8 | ali_step |
-| ali_steps_300 | 8 | 8 | 8 | 1 (missed) | 8 | ali_step |
-| function_typical, phasor error | 10 % or less, tt only | 5.63 % | | | | function |
-| function | 10 % or less | 5.63 % | 10.64 % (missed) | 5.87 % | 3.21 % | function |
-| function_pair, project row | 25 to 55 degrees | 40.1 | 55.8 (missed) | 51.3 | 36.7 | function |
-| top_pout, project row | +6 dBm or more, tt only | +10.40 dBm | | | | top |
+| pout, peak output power (fundamental) | +6 dBm or more | +10.10 dBm | +8.36 dBm | +6.75 dBm | +11.18 dBm | pa_full |
+| pout_stretch | +10 dBm or more | +10.10 dBm | missed | missed | +11.18 dBm | pa_full |
+| drain_efficiency | 20 % or more | 25.6 % | 24.7 % | 17.7 % (missed) | 21.9 % | pa_full |
+| dc_power, full code, fs = 300 MHz | 80 mW or less, tt only | 130.0 mW (missed) | | | | pa_full |
+| cascode_vds | 3.3 V or less | 1.69 V | 1.50 V | 1.39 V | 1.97 V | stress |
+| switch_vds | 1.32 V or less | 0.65 V | 0.49 V | 0.56 V | 0.71 V | stress |
+| slice_match, six mismatch samples | 3 % or less | 3.63 % (missed) | 6.56 % (missed) | 8.11 % (missed) | 2.46 % | slices |
+| ali_steps_150 | 8 | 8 | 1 (missed) | 1 (missed) | 8 | ali_step |
+| ali_steps_300 | 8 | 8 | 6 (missed) | 6 (missed) | 8 | ali_step |
+| function_typical, phasor error | 10 % or less, tt only | 8.45 % | | | | function |
+| function | 10 % or less | 8.45 % | 11.77 % (missed) | 13.12 % (missed) | 5.54 % | function |
+| function_pair, project row | 25 to 55 degrees | 43.7 | 52.8 | 51.4 | 38.5 | function |
+| top_pout, project row | +6 dBm or more, tt only | +10.06 dBm | | | | top |
 | top_units_i, top_units_q, project rows | 15, tt only | 15 and 15 | | | | top |
-| window_width, project row | 98 ps or more | 118.0 ps | 114.5 ps | 130.1 ps | 113.6 ps | windows |
-| window_agreement, project row | 3 ps or less | 6.1 ps (missed) | 41.2 ps (missed) | 26.1 ps (missed) | 7.2 ps (missed) | windows |
-| window_rail, project row | 95 % or more | 104.2 % | 92.8 % (missed) | 98.8 % | 103.7 % | windows |
-| sign_edge, project row, both speeds | 2.5 cycles or more | 2.71 | 2.96 | 2.98 | 2.57 | ali_step |
-| load_edge, project row, both speeds | 6 cycles or less | 5.02 | 5.31 | 5.32 | 4.86 | ali_step |
-| tap_after_close, project row, both speeds | 15 ps or more | -22.1 ps (missed) | -153.8 ps (missed) | -158.1 ps (missed) | -19.7 ps (missed) | ali_step |
-| tap_before_open, project row, both speeds | 15 ps or more | -1.5 ps (missed) | -167.7 ps (missed) | -208.5 ps (missed) | 31.7 ps | ali_step |
+| window_width, project row | 98 ps or more | 107.7 ps | 118.3 ps | 116.4 ps | 106.3 ps | windows |
+| window_agreement, project row | 3 ps or less | 13.7 ps (missed) | 17.9 ps (missed) | 34.3 ps (missed) | 11.0 ps (missed) | windows |
+| window_rail, project row | 95 % or more | 103.9 % | 98.7 % | 95.2 % | 103.9 % | windows |
+| sign_edge, project row, both speeds | 2.5 cycles or more | 2.72 | 2.98 | 2.99 | 2.57 | ali_step |
+| load_edge, project row, both speeds | 6 cycles or less | 5.03 | 5.32 | 5.34 | 4.86 | ali_step |
+| tap_after_close, project row, both speeds | 15 ps or more | 2.9 ps (missed) | -107.1 ps (missed) | -146.5 ps (missed) | -0.6 ps (missed) | ali_step |
+| tap_before_open, project row, both speeds | 15 ps or more | -20.9 ps (missed) | -144.7 ps (missed) | -101.3 ps (missed) | 17.7 ps | ali_step |
 | slice_match_drawn, drawn row alone, no mismatch | 3 % or less | 0.04 % | | 0.16 % (slow_hot) | 0.02 % | slices (signoff/slices.toml) |
 | model_agreement, replicas, logic rows | | not built | | | | |
 
 The drawn row passes the kit's KLayout DRC with no error and matches its schematic in LVS (`signoff run signoff/slices.toml`, SIGNOFF PASS), and its planted drain-via fault is caught by LVS. With the sign slip of tests/faults/quadgen_sign_mux.patch the function bench at tt misses its row, as it must.
 
-At the crossed corners (`make crossings`, runs/crossings/table.md) ss with bcs passives behaves as slow_hot (+5.40 dBm, 11.5 %), and ff at 1.08 V and 85 C, sf, fs and ff with wcs passives keep the output power above +6 dBm.
+At the crossed corners (`make crossings`, runs/crossings/table.md, run on the design before the window sizing of this revision) ss with bcs passives behaved as slow_hot did then (+5.40 dBm, 11.5 %), and ff at 1.08 V and 85 C, sf, fs and ff with wcs passives kept the output power above +6 dBm.
 
-quadgen with its four spines draws 60.2 mW at tt (windows bench, its own supply), so dc_power stays far from 80 mW.
+quadgen with its four spines draws 62.5 mW at tt (windows bench, its own supply), nearly all of it the charge of its loads (runs/output/power/quadgen_split.txt), so dc_power stays far from 80 mW.
 
-After this sign-off run the secondary of the match moved from 1.55 to 1.35 nH. In pa_full through `signoff sim` it takes dc_power at tt from 129.3 to 128.1 mW, gives +5.62 dBm and 12.1 % at slow_hot and 20.3 % at slow_cold, and leaves +10.11 dBm at tt (runs/output/power/attempts/a4*). The table above still gives the sign-off run. The supply of quadgen and of the modulators is split by gate group in runs/output/power/quadgen_split.txt, and nearly all of it is the charge of their loads.
-
-The function bench measures each code from the third carrier cycle of its second sample. With the load edge about 4 cycles after sclk and one ALI step a cycle, the last two steps of a code that follows a zero sample still fall in the first two cycles of that window (for (-4, 11) the window opens at cycle 42 and tap 7 turns on near cycle 43). This was found by arithmetic on the deck and has not yet been checked in a run or mended.
+The function bench measures each code over six carrier cycles from the sixth cycle of its second sample, after the last ALI step of a code that follows a zero sample (tests/test_function_deck.tcl checks the deck's windows against its code sequence). Measured from the third cycle, as before, the design of the previous revision read 5.63 % at tt; from the sixth it reads 7.20 % (a function run at tt through `signoff sim`).
 
 ## I/Q sense and ports
 
