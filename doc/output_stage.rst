@@ -196,7 +196,7 @@ stress runs the same array with three samples of full code, a zero sample and fo
 Results
 -------
 
-The figures of this section were made on the schematic netlists with the first quadgen, before the gate-level quadgen and the extracted row of slices came in. In the sign-off run of this revision, with the extracted row, pa_full gave +10.35 dBm and 29.7 % at tt and +11.59 dBm and 25.5 % at fast_cold, and drew 110.7 mW at tt (vddpa 36.8, quadgen 47.0, modulators 26.7 mW). The slices bench on the extracted row then read 3.00 to 4.24 % at tt, 2.17 to 3.15 % at fast_cold, and 16 to 54 % and 25 to 75 % at slow_cold and slow_hot, and the slice matching revision below brought it to 1.92 to 3.64 %, 1.40 to 2.46 %, 3.70 to 6.55 % and 3.99 to 8.11 %. In the sign-off run of the present revision, with the NAND2-mux quadgen and the 1.55 nH secondary, pa_full gave +10.47 dBm and 26.6 % at tt, +7.89 dBm and 19.8 % at slow_cold, +5.36 dBm and 11.4 % at slow_hot and +11.63 dBm and 23.2 % at fast_cold, and drew 129.3 mW at tt (vddpa 41.8, quadgen 60.9, modulators 26.4, chains 0.1, bias 0.07 mW, in the negative pass). At the slow corners the windows are 114 to 155 ps wide, so the I and Q windows overlap and the switch conducts for more than half the cycle. The longer conduction probably costs the slow_hot efficiency, though the drain waveform at slow_hot was not read for this revision (doc/clocking.rst).
+The figures of this section were made on the schematic netlists with the first quadgen, before the gate-level quadgen and the extracted row of slices came in. In the sign-off run of this revision, with the extracted row, pa_full gave +10.35 dBm and 29.7 % at tt and +11.59 dBm and 25.5 % at fast_cold, and drew 110.7 mW at tt (vddpa 36.8, quadgen 47.0, modulators 26.7 mW). The slices bench on the extracted row then read 3.00 to 4.24 % at tt, 2.17 to 3.15 % at fast_cold, and 16 to 54 % and 25 to 75 % at slow_cold and slow_hot, and the slice matching revision below brought it to 1.92 to 3.64 %, 1.40 to 2.46 %, 3.70 to 6.55 % and 3.99 to 8.11 %. In the sign-off run of the revision before, with the NAND2-mux quadgen and the 1.55 nH secondary, pa_full gave +10.47 dBm and 26.6 % at tt, +7.89 dBm and 19.8 % at slow_cold, +5.36 dBm and 11.4 % at slow_hot and +11.63 dBm and 23.2 % at fast_cold, and drew 129.3 mW at tt. In the sign-off run of the present revision, with the windows of runs/clocking/window_sizing (variant H) and the 1.35 nH secondary, pa_full gives +10.10 dBm and 25.6 % at tt, +8.36 dBm and 24.7 % at slow_cold, +6.75 dBm and 17.7 % at slow_hot and +11.18 dBm and 21.9 % at fast_cold, and draws 130.0 mW at tt (vddpa 40.0, quadgen 63.4, modulators 26.5 mW, in the negative pass). Each figure is the lower of the two passes. At slow_hot the positive pass gives +7.36 dBm and 23.8 %, and the negative pass, where W2 and W3 are 127 and 151 ps wide and overlap, gives +6.75 dBm and 17.7 %. The longer conduction in the negative pass probably costs the efficiency there, though the drain waveform at slow_hot was not read for this revision (doc/clocking.rst).
 
 All figures below are from the schematic netlists. pa_full at the slow corners is dead until quadgen's windows reach the spines there, so the slow corners are shown from the tuning bench with bench windows of about 98 ps instead. pa_full starts with ``vcas`` at its no-load value, and the 310 pF recovers with a time constant near 100 ns, which is longer than the bench. Its output power therefore reads a few tenths of a dB pessimistic at the slow corners once they run.
 
