@@ -52,11 +52,11 @@ The stage gives +6 dBm or more at every corner. At the slow corners the windows 
 
 The drawn row passes the kit's KLayout DRC with no error and matches its schematic in LVS (`signoff run signoff/slices.toml`, SIGNOFF PASS), and its planted drain-via fault is caught by LVS. With the sign slip of tests/faults/quadgen_sign_mux.patch the function bench at tt misses its row, as it must.
 
-At the crossed corners (`make crossings`, runs/crossings/table.md, run on the design before the window sizing of this revision) ss with bcs passives behaved as slow_hot did then (+5.40 dBm, 11.5 %), and ff at 1.08 V and 85 C, sf, fs and ff with wcs passives kept the output power above +6 dBm.
+At the crossed corners (`make crossings`, runs/crossings/README.md, run on this revision) every block works and the array gives +6 dBm or more. ss with bcs passives behaves as slow_hot (+6.73 dBm, 17.7 %, six sub-switches in their own cycle), and ff at 1.08 V and 85 C, sf, fs and ff with wcs passives miss slice_match, window_agreement and the tap rows as tt does.
 
 quadgen with its four spines draws 62.5 mW at tt (windows bench, its own supply), nearly all of it the charge of its loads (runs/output/power/quadgen_split.txt), so dc_power stays far from 80 mW.
 
-The function bench measures each code over six carrier cycles from the sixth cycle of its second sample, after the last ALI step of a code that follows a zero sample (tests/test_function_deck.tcl checks the deck's windows against its code sequence). Measured from the third cycle, as before, the design of the previous revision read 5.63 % at tt; from the sixth it reads 7.20 % (a function run at tt through `signoff sim`).
+The function bench measures each code over six carrier cycles from the sixth cycle of its second sample, after the last ALI step of a code that follows a zero sample (tests/test_function_deck.tcl checks the deck's windows against its code sequence). Measured from the third cycle, as before, the design of the previous revision read 5.63 % at tt; from the sixth it reads 7.20 % at tt and 6.44 % at slow_hot (function runs through `signoff sim`). The narrower windows of this revision raised the error at slow_hot to 13.12 % while they brought the output power there above +6 dBm (runs/clocking/window_sizing/README.txt).
 
 ## I/Q sense and ports
 
@@ -88,21 +88,21 @@ Run the project's tests and the sign-off of every configuration in signoff/:
 
 ## CPU
 
-CI ran on a clean clone of this revision, with ../shared beside it and an empty HOME (`.ci/run`): 31 minutes of wall time on 8 cores and 138 CPU minutes in all (`/usr/bin/time` on `.ci/run`), against the 190 allowed, and it ended with nipali SIGNOFF OPEN and slices SIGNOFF PASS. The table gives each bench's runs in that CI run, timed from each run folder's first to its last file. The machine ran nothing else, and signoff ran at most eight runs at once on eight cores, so these wall minutes stand close to CPU minutes (together 137.5 against the 138 measured).
+CI ran on a clean clone of commit 012ddbe, whose benches and design are those of this revision, with ../shared beside it and an empty HOME (`.ci/run`): 36 minutes of wall time on 8 cores and 160 CPU minutes in all (`/usr/bin/time` on `.ci/run`), against the 190 allowed, and it ended with nipali SIGNOFF OPEN and slices SIGNOFF PASS. The table gives each bench's runs in that CI run, timed from each run folder's first to its last file. For its first 27 minutes two design simulations ran beside it on the same eight cores, so these wall minutes stand above the CPU minutes of a run alone (together 169 against the 160 measured).
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| pa_full | 4 | 14.5 | 4.3 (fast_cold) |
-| stress | 4 | 12.9 | 4.0 (fast_cold) |
-| slices | 24 | 11.5 | 0.6 |
-| ali_step | 8 | 47.8 | 9.3 (fast_cold, 150 MHz) |
-| function | 4 | 35.3 | 10.8 (fast_cold) |
-| function with the planted sign slip | 1 | 9.3 | 9.3 (tt) |
-| windows | 4 | 2.3 | 0.7 |
-| top | 1 | 3.9 | 3.9 |
+| pa_full | 4 | 17.1 | 5.2 (fast_cold) |
+| stress | 4 | 16.1 | 4.7 (fast_cold) |
+| slices | 24 | 16.6 | 0.8 |
+| ali_step | 8 | 58.8 | 11.2 (fast_cold, 150 MHz) |
+| function | 4 | 41.4 | 11.9 (fast_cold) |
+| function with the planted sign slip | 1 | 9.4 | 9.4 (tt) |
+| windows | 4 | 4.2 | 1.1 (fast_cold) |
+| top | 1 | 5.1 | 5.1 |
 | slices configuration (DRC, LVS, extraction, its row and its fault) | | about 1 | |
 
-function at fast_cold takes more than the 10 minutes allowed for one run, which stands in `signoff/pending` as cpu_budget. The single-run CPU at tt, measured one run at a time, is in runs/cpu/README.md.
+function at fast_cold and ali_step at fast_cold and 150 MHz took more than the 10 minutes allowed for one run in that CI run, which stands in `signoff/pending` as cpu_budget. The single-run CPU at tt, measured one run at a time on an earlier revision, is in runs/cpu/README.md.
 
 ## Files
 
