@@ -10,13 +10,13 @@ CORNER ?= tt
 LEAVES := tspc_dff ali_chain quadgen modulator pa_slice bias
 NETLISTS := $(patsubst %,$(NETLIST)/%.spice,$(LEAVES)) $(NETLIST)/slices.spice
 
-.PHONY: all netlist tools layout plots test typical crossings clean
+.PHONY: all netlist tools layout model plots test typical crossings clean
 .DELETE_ON_ERROR:
 
-all: tools netlist layout
+all: tools netlist layout model
 
 tools:
-	@for tool in xschem ngspice tclsh magic klayout signoff; do \
+	@for tool in xschem ngspice tclsh magic klayout signoff verilator iverilog; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -f $(XSCHEMRC) || { echo "missing kit: $(KIT)" >&2; exit 1; }
@@ -41,6 +41,19 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sc
 # slices is hand-written SPICE over two leaf cells
 $(NETLIST)/slices.spice: spice/slices.spice $(NETLIST)/modulator.spice $(NETLIST)/pa_slice.spice
 	cat $^ > $@
+
+# The real-number model, built by Verilator for the benches. Icarus compiles
+# the same source in the tests.
+MODEL := build/model/nipali_model
+
+model: $(MODEL)
+
+$(MODEL): model/nipali_model.sv
+	@mkdir -p build/model
+	verilator --binary -Wall --top-module nipali_model -Mdir build/model/obj \
+	  -CFLAGS -O2 model/nipali_model.sv -o nipali_model > build/model/verilator.log 2>&1 \
+	  || { tail -20 build/model/verilator.log >&2; exit 1; }
+	cp build/model/obj/nipali_model $@
 
 # Magic draws the row into build/layout/. Its batch mode exits 0 after a
 # script error, so the GDS is removed first and checked after.

@@ -193,9 +193,8 @@ proc replicas::bins {frequency fbb what} {
 # Takes fc, fbb, fs and the amplitudes from spectrum (bin j at j fbb). Scans
 # +-width bins around fc + s k fs for k = 1..orders and s = -1, +1. Returns a
 # dict: dbc, k, sign, offset (Hz from fc + s k fs) and frequency of the worst
-# bin, and half_rate_dbc, the worst around fc +- (k - 1/2) fs. Fails when the
-# tone at fc - wanted_offset is the larger one (wrong I/Q sense) and when the
-# half-rate bins exceed the first replica (a record not sampled at fs).
+# bin. Fails when the tone at fc - wanted_offset is the larger one (wrong I/Q
+# sense).
 
 proc replicas::worst_spur {fc fbb fs amplitudes} {
     variable orders
@@ -219,7 +218,6 @@ proc replicas::worst_spur {fc fbb fs amplitudes} {
     for {set k 1} {$k <= $orders} {incr k} {
         foreach sign {-1 1} {
             lappend windows replica $k $sign [expr {$carrier + $sign * $k * $rate}]
-            lappend windows half $k $sign [expr {$carrier + $sign * ($k - 0.5) * $rate}]
         }
     }
     foreach {kind k sign centre} $windows {
@@ -245,43 +243,27 @@ proc replicas::worst_spur {fc fbb fs amplitudes} {
             at fc [format %+g [expr {$sense * $fbb}]] Hz"
     }
 
-    # Worst bin of each kind
-    set worst [dict create replica -1.0 half -1.0 first -1.0]
-    set found [dict create]
+    # Worst bin
+    #
+    # A record made at another rate than fs shows here too: its ALI staircase
+    # leaves an image of the tone at eight times its own rate, at k = 4 for a
+    # record made at fs/2 (about -54 dBc for an ideal ramp), far above the
+    # interpolation images of a record made at fs.
+    set replica -1.0
     foreach {kind k sign centre} $windows {
         for {set j [expr {int(ceil($centre - $width))}]} {$j <= $centre + $width} {incr j} {
             set amplitude [lindex $amplitudes $j]
-            if {$amplitude > [dict get $worst $kind]} {
-                dict set worst $kind $amplitude
-                dict set found $kind [list $k $sign [expr {($j - $centre) * $fbb}] [expr {$j * $fbb}]]
-            }
-            if {$kind eq "replica" && $k == 1} {
-                dict set worst first [expr {max([dict get $worst first], $amplitude)}]
+            if {$amplitude > $replica} {
+                set replica $amplitude
+                set found [list $k $sign [expr {($j - $centre) * $fbb}] [expr {$j * $fbb}]]
             }
         }
     }
 
-    # Sample rate
-    #
-    # The half-rate bins are held against the first replica and not the worst
-    # one. A record made at fs/2 has its largest interpolation image at
-    # fc +- fs/2, but its ALI staircase also leaves an image at its step rate,
-    # 4 fs, that outweighs every interpolation image.
-    set replica [dict get $worst replica]
-    set half [dict get $worst half]
-    set first [dict get $worst first]
-    if {$half > $first} {
-        lassign [dict get $found half] k sign offset frequency
-        error "worst_spur: record not sampled at fs = $fs Hz, the bin at $frequency Hz\
-            near fc [expr {$sign > 0 ? "+" : "-"}] [expr {$k - 0.5}] fs is\
-            [format %.2f [expr {20.0 * log10($half / $first)}]] dB above the first replica"
-    }
-
-    lassign [dict get $found replica] k sign offset frequency
+    lassign $found k sign offset frequency
     return [dict create \
         dbc [expr {20.0 * log10($replica / $wanted)}] \
-        k $k sign $sign offset $offset frequency $frequency \
-        half_rate_dbc [expr {20.0 * log10($half / $wanted)}]]
+        k $k sign $sign offset $offset frequency $frequency]
 }
 
 # Worst spur of a wrdata record of v(rfout)

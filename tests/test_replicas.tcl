@@ -193,13 +193,15 @@ test worst-3.1 {a swapped Q sign bit fails the I/Q sense} -body {
     replicas::worst_spur $carrier $fbb $fs $amplitudes
 } -returnCodes error -match glob -result {*wrong I/Q sense*}
 
-test worst-3.2 {a record made at 75 MHz measured as 150 MHz fails} -body {
-    replicas::worst_spur $carrier $fbb $fs $half_amplitudes
-} -returnCodes error -match glob -result {*record not sampled at fs = 150000000.0 Hz*}
+test worst-3.2 {a record made at 75 MHz measured as 150 MHz reads its staircase image at k = 4} -body {
+    set result [replicas::worst_spur $carrier $fbb $fs $half_amplitudes]
+    list [format %.0f [dict get $result dbc]] [dict get $result k]
+} -result {-54 4}
 
-test worst-3.3 {a record made at 150 MHz measured as 300 MHz fails} -body {
-    replicas::worst_spur $carrier $fbb 300e6 $ramp_amplitudes
-} -returnCodes error -match glob -result {*record not sampled at fs*}
+test worst-3.3 {a record made at 150 MHz measured as 300 MHz reads far above its -96 dBc} -body {
+    set result [replicas::worst_spur $carrier $fbb 300e6 $ramp_amplitudes]
+    expr {[dict get $result dbc] > -70}
+} -result 1
 
 test worst-3.4 {fc that is not a whole multiple of fbb fails} -body {
     replicas::worst_spur [expr {$carrier + 0.5 * $fbb}] $fbb $fs $ramp_amplitudes

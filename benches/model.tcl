@@ -1,0 +1,68 @@
+# model bench: the array at full code on transistors and on the model, from
+# the slices characterised at the same corner
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl model.tcl]
+
+set folder [model::setting DIR]
+set period [expr {1.0 / $model::carrier}]
+set characterisation [model::characterise]
+
+# transistors
+set deck [model::run_deck benches/model_full.sp model_full.sp]
+cd $folder
+model::ngspice $deck
+
+set segments [dict create]
+set channel [open model_full.seg r]
+foreach line [split [string trim [read $channel]] \n] {
+    set fields [regexp -all -inline {\S+} $line]
+    dict set segments [lindex $fields 0] [lmap value [lrange $fields 1 end] {
+        measure::number $value "model_full.seg [lindex $fields 0]"
+    }]
+}
+close $channel
+foreach key {span windows gate pdc_pa_mw} {
+    if {![dict exists $segments $key]} {
+        error "model_full.seg has no $key line"
+    }
+}
+lassign [dict get $segments span] t_early t0 t1
+lassign [dict get $segments windows] lo_rise w0_open w0_close w1_open w1_close
+lassign [dict get $segments gate] gate_low gate_high
+
+set record [measure::read_wrdata model_full.txt]
+set time [dict get $record time]
+set values [dict get $record v(rfout)]
+set transistors [measure::phasor $time $values $t0 $t1 $model::carrier]
+set transistor_dbm [measure::load_dbm $transistors 50]
+
+# The tank must have settled: the four cycles before the measured eight give
+# the same power within 0.05 dB
+set early_dbm [measure::load_dbm [measure::phasor $time $values $t_early $t0 $model::carrier] 50]
+if {abs($early_dbm - $transistor_dbm) > 0.05} {
+    error "transistors not settled: [format %.3f $early_dbm] dBm before the window, [format %.3f $transistor_dbm] dBm in it"
+}
+
+# windows as the circuit times them, W0 opening at the start of the cycle,
+# and the gate's edge from 0 to 100 % of its swing
+set w0_width [expr {($w0_close - $w0_open) / $period}]
+set w1_width [expr {($w1_close - $w1_open) / $period}]
+set w1_start [expr {fmod(($w1_open - $w0_open) / $period + 2.0, 1.0)}]
+set edge [expr {($gate_high - $gate_low) / 0.6 / $period}]
+set windows [list [list 0.0 $w0_width] [list $w1_start [expr {$w1_start + $w1_width}]] \
+    [list 0.5 [expr {0.5 + $w0_width}]] [list [expr {$w1_start + 0.5}] [expr {$w1_start + 0.5 + $w1_width}]]]
+
+# model: full code after a lead-in of eight samples
+set figures [model::run $folder full [dict create fs 300e6 lead_samples 8 record_samples 2 edge $edge] \
+    $characterisation {{15 15}} $windows]
+set model_dbm [measure::load_dbm [model::last_phasor [dict get $figures record] 8] 50]
+
+model::say transistor_pout_dbm $transistor_dbm
+model::say model_pout_dbm $model_dbm
+model::say pout_error_db [expr {abs($model_dbm - $transistor_dbm)}]
+model::say transistor_pdc_pa_mw [lindex [dict get $segments pdc_pa_mw] 0]
+model::say model_pdc_pa_mw [dict get $figures pdc_pa_mw]
+model::say w0_width_ps [expr {$w0_width * $period * 1e12}]
+model::say w1_width_ps [expr {$w1_width * $period * 1e12}]
+model::say w1_start_deg [expr {$w1_start * 360.0}]
+model::say gate_edge_ps [expr {$edge * $period * 1e12}]

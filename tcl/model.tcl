@@ -1,0 +1,261 @@
+# Slice characterisation and the real-number model, for the model and replicas benches
+
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable binary [file join $root build model nipali_model]
+    variable carrier 2.4e9
+
+    # estimated wire load of the drain bus, as in front (spice/nipali.spice)
+    variable drain_wire 150e-15
+}
+
+# Corner settings that signoff passes to a command bench
+
+proc model::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set: run this through signoff"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+# A run deck in the bench's folder: the deck's title line, the corner header
+# and the netlist that signoff simulates, then the rest of the deck
+
+proc model::run_deck {deck name} {
+    variable root
+    set channel [open [file join $root $deck] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set folder [setting DIR]
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts $channel [lindex $lines 0]
+    puts $channel ".include [setting HEADER]"
+    puts $channel ".include [setting NETLIST]"
+    puts $channel [join [lrange $lines 1 end] \n]
+    close $channel
+    return $path
+}
+
+# ngspice in batch from the bench's folder. A run that reports an error or
+# leaves a failed measure is a failed run.
+
+proc model::ngspice {deck} {
+    variable root
+    set folder [setting DIR]
+    set log [file rootname $deck].log
+    set code [catch {exec ngspice -b $deck << "" > $log 2>@1} message]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$code} {
+        error "ngspice failed on [file tail $deck]: $message"
+    }
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\y} {(?m)^error:} {Timestep too small} {(?i)meas\S* .* failed}
+            {simulation\(s\) aborted}} {
+        if {[regexp -- $pattern $text line]} {
+            error "ngspice on [file tail $deck]: \"$line\" (see [file tail $log])"
+        }
+    }
+    return $text
+}
+
+# Every slice of fifteen rows: on-conductance, current limit, and the drain
+# and output capacitances
+#
+# Returns a dict with vdd, vddpa, slices (a list of {gon ilim} in order
+# 8r+k), drain (a list of {volts farads}, the fifteen rows' drain capacitance
+# with the bus wire) and cout (the match's shunt capacitor).
+
+proc model::characterise {} {
+    variable drain_wire
+    set folder [setting DIR]
+    set deck [run_deck benches/slice_char.sp slice_char.sp]
+    set previous [pwd]
+    cd $folder
+    try {
+        ngspice $deck
+    } finally {
+        cd $previous
+    }
+
+    set channel [open [file join $folder slice_char.txt] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set slices [dict create]
+    set drain [dict create]
+    set drain_points 0
+    set cout 0.0
+    set cout_points 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            vdd - vddpa {
+                dict set result [lindex $fields 0] [measure::number [lindex $fields 1] "slice_char.txt [lindex $fields 0]"]
+            }
+            on - limit {
+                lassign $fields level index at current
+                set at [measure::number $at "slice_char.txt $level $index volts"]
+                set current [measure::number $current "slice_char.txt $level $index current"]
+                if {$current <= 0 || $at <= 0} {
+                    error "slice $index carries no current at $at V: $current A"
+                }
+                dict set slices $index $level [expr {$level eq "on" ? $current / $at : $current}]
+            }
+            cdrain {
+                lassign $fields - row volts farads
+                set volts [measure::number $volts "slice_char.txt cdrain $row volts"]
+                set farads [measure::number $farads "slice_char.txt cdrain $row"]
+                if {![dict exists $drain $volts]} {
+                    dict set drain $volts 0.0
+                }
+                dict set drain $volts [expr {[dict get $drain $volts] + $farads}]
+                incr drain_points
+            }
+            cout {
+                set cout [expr {$cout + [measure::number [lindex $fields 2] "slice_char.txt cout"]}]
+                incr cout_points
+            }
+            default {
+                error "slice_char.txt: unknown line \"$line\""
+            }
+        }
+    }
+    if {[dict size $slices] != 120} {
+        error "slice_char.txt holds [dict size $slices] slices, not 120"
+    }
+    if {$drain_points != 15 * [dict size $drain] || [dict size $drain] < 2 || $cout_points != [dict size $drain]} {
+        error "slice_char.txt holds $drain_points drain capacitances at [dict size $drain] levels and $cout_points of the shunt"
+    }
+
+    set list {}
+    for {set index 0} {$index < 120} {incr index} {
+        if {![dict exists $slices $index on] || ![dict exists $slices $index limit]} {
+            error "slice_char.txt lacks slice $index"
+        }
+        lappend list [list [dict get $slices $index on] [dict get $slices $index limit]]
+    }
+    dict set result slices $list
+
+    # the fifteen rows in parallel, with the bus wire
+    set table {}
+    foreach volts [lsort -real [dict keys $drain]] {
+        lappend table [list $volts [expr {[dict get $drain $volts] + $drain_wire}]]
+    }
+    dict set result drain $table
+    dict set result cout [expr {$cout / $cout_points}]
+    return $result
+}
+
+# The match's elements, from its netlist
+
+proc model::match {} {
+    variable root
+    set channel [open [file join $root spice match.spice] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param\s+(.*)$} $text -> line]} {
+        error "spice/match.spice has no .param line"
+    }
+    set values [dict create]
+    foreach item [regexp -all -inline {\S+=\S+} $line] {
+        lassign [split $item =] name value
+        dict set values $name $value
+    }
+    set result [dict create]
+    foreach {name key} {lpri lpri_h lsec lsec_h kxf kxf_c qwind qwind} {
+        if {![dict exists $values $key]} {
+            error "spice/match.spice sets no $key"
+        }
+        dict set result $name [spice_number [dict get $values $key]]
+    }
+    return $result
+}
+
+proc model::spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {[regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkg])$} $text -> mantissa suffix]} {
+        return [expr {[measure::number $mantissa "value $text"] * [dict get $scales [string tolower $suffix]]}]
+    }
+    return [measure::number $text "value $text"]
+}
+
+# Run the model
+#
+# settings: a dict of the model's scalar parameters (fs, lead_samples, ...);
+# slices: the characterisation from model::characterise, whose vddpa, cout
+# and drain table are used unless settings names them; codes: a list of
+# {i q}; windows: empty for the ideal 25 % windows, or four {open close} in
+# carrier cycles. Writes NAME.par and NAME.txt in folder and returns the
+# model's printed figures as a dict, with the record's path.
+
+proc model::run {folder name settings characterisation codes {windows {}}} {
+    variable binary
+    if {![file executable $binary]} {
+        error "no model binary $binary: run make"
+    }
+    set parameters [file join $folder $name.par]
+    set record [file join $folder $name.txt]
+    set all [dict merge [match] [dict create vddpa [dict get $characterisation vddpa] \
+        cout [dict get $characterisation cout]] $settings]
+    set channel [open $parameters w]
+    dict for {key value} $all {
+        puts $channel "$key $value"
+    }
+    puts $channel "output $record"
+    if {![dict exists $settings cdrain]} {
+        foreach point [dict get $characterisation drain] {
+            puts $channel "cdrain_point [lindex $point 0] [lindex $point 1]"
+        }
+    }
+    set index 0
+    foreach slice [dict get $characterisation slices] {
+        puts $channel "slice $index [lindex $slice 0] [lindex $slice 1]"
+        incr index
+    }
+    set index 0
+    foreach window $windows {
+        puts $channel "window $index [lindex $window 0] [lindex $window 1]"
+        incr index
+    }
+    foreach code $codes {
+        puts $channel "code [lindex $code 0] [lindex $code 1]"
+    }
+    close $channel
+
+    if {[catch {exec $binary +params=$parameters} output]} {
+        error "model failed on $name: $output"
+    }
+    set figures [dict create record $record]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            dict set figures $key [measure::number $value "model $key"]
+        }
+    }
+    if {![dict exists $figures pdc_pa_mw]} {
+        error "model printed no pdc_pa_mw: $output"
+    }
+    return $figures
+}
+
+# Fundamental output phasor over the last cycles of a record, and its power
+
+proc model::last_phasor {record cycles} {
+    variable carrier
+    set data [measure::read_wrdata $record]
+    set time [dict get $data time]
+    set values [dict get $data v(rfout)]
+    set end [lindex $time end]
+    set start [expr {$end - $cycles / $carrier}]
+    return [measure::phasor $time $values $start $end $carrier]
+}
+
+# A figure for signoff, "name = value"
+
+proc model::say {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
