@@ -72,7 +72,6 @@ proc model::ngspice {deck} {
 # with the bus wire) and cout (the match's shunt capacitor).
 
 proc model::characterise {} {
-    variable drain_wire
     set folder [setting DIR]
     set deck [run_deck benches/slice_char.sp slice_char.sp]
     set previous [pwd]
@@ -83,9 +82,20 @@ proc model::characterise {} {
         cd $previous
     }
 
-    set channel [open [file join $folder slice_char.txt] r]
+    return [read_characterisation [file join $folder slice_char.txt]]
+}
+
+# The figures that slice_char.sp printed, as model::characterise returns them
+
+proc model::read_characterisation {path} {
+    variable drain_wire
+    if {![file isfile $path]} {
+        error "no characterisation $path"
+    }
+    set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
+    set result [dict create]
     set slices [dict create]
     set drain [dict create]
     set drain_points 0
@@ -95,12 +105,15 @@ proc model::characterise {} {
         set fields [regexp -all -inline {\S+} $line]
         switch -- [lindex $fields 0] {
             vdd - vddpa {
-                dict set result [lindex $fields 0] [measure::number [lindex $fields 1] "slice_char.txt [lindex $fields 0]"]
+                dict set result [lindex $fields 0] [measure::number [lindex $fields 1] "[file tail $path] [lindex $fields 0]"]
             }
             on - limit {
                 lassign $fields level index at current
-                set at [measure::number $at "slice_char.txt $level $index volts"]
-                set current [measure::number $current "slice_char.txt $level $index current"]
+                if {[llength $fields] != 4 || ![string is integer -strict $index] || $index < 0 || $index >= 120} {
+                    error "[file tail $path]: bad line \"$line\""
+                }
+                set at [measure::number $at "[file tail $path] $level $index volts"]
+                set current [measure::number $current "[file tail $path] $level $index current"]
                 if {$current <= 0 || $at <= 0} {
                     error "slice $index carries no current at $at V: $current A"
                 }
@@ -108,8 +121,8 @@ proc model::characterise {} {
             }
             cdrain {
                 lassign $fields - row volts farads
-                set volts [measure::number $volts "slice_char.txt cdrain $row volts"]
-                set farads [measure::number $farads "slice_char.txt cdrain $row"]
+                set volts [measure::number $volts "[file tail $path] cdrain $row volts"]
+                set farads [measure::number $farads "[file tail $path] cdrain $row"]
                 if {![dict exists $drain $volts]} {
                     dict set drain $volts 0.0
                 }
@@ -117,25 +130,27 @@ proc model::characterise {} {
                 incr drain_points
             }
             cout {
-                set cout [expr {$cout + [measure::number [lindex $fields 2] "slice_char.txt cout"]}]
+                set cout [expr {$cout + [measure::number [lindex $fields 2] "[file tail $path] cout"]}]
                 incr cout_points
             }
             default {
-                error "slice_char.txt: unknown line \"$line\""
+                error "[file tail $path]: unknown line \"$line\""
             }
         }
     }
-    if {[dict size $slices] != 120} {
-        error "slice_char.txt holds [dict size $slices] slices, not 120"
+    foreach key {vdd vddpa} {
+        if {![dict exists $result $key]} {
+            error "[file tail $path] has no $key line"
+        }
     }
     if {$drain_points != 15 * [dict size $drain] || [dict size $drain] < 2 || $cout_points != [dict size $drain]} {
-        error "slice_char.txt holds $drain_points drain capacitances at [dict size $drain] levels and $cout_points of the shunt"
+        error "[file tail $path] holds $drain_points drain capacitances at [dict size $drain] levels and $cout_points of the shunt"
     }
 
     set list {}
     for {set index 0} {$index < 120} {incr index} {
         if {![dict exists $slices $index on] || ![dict exists $slices $index limit]} {
-            error "slice_char.txt lacks slice $index"
+            error "[file tail $path] lacks slice $index"
         }
         lappend list [list [dict get $slices $index on] [dict get $slices $index limit]]
     }
