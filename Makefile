@@ -10,7 +10,7 @@ CORNER ?= tt
 LEAVES := tspc_dff ali_chain quadgen modulator pa_slice bias
 NETLISTS := $(patsubst %,$(NETLIST)/%.spice,$(LEAVES)) $(NETLIST)/slices.spice
 
-.PHONY: all netlist tools layout model plots test typical crossings clean
+.PHONY: all netlist tools layout model plots test typical crossings amam replicas loadsearch clean
 .DELETE_ON_ERROR:
 
 all: tools netlist layout model
@@ -111,6 +111,30 @@ crossings: all
 	  | tee -a runs/crossings/figures.txt; \
 	test -s build/crossings/blocks/spec/table.md && test -s build/crossings/ali_step/spec/table.md
 	cat build/crossings/blocks/spec/table.md build/crossings/ali_step/spec/table.md > runs/crossings/table.md
+
+# The model's curves at tt (amam, replicas) and its load search at tt and
+# slow_hot, through benches/curves.toml, outside CI. Each keeps its CSV, the
+# run's printed lines and a gnuplot PNG; the README in runs/model names the run.
+CURVES := build/curves
+
+amam: all
+	@mkdir -p $(CURVES)
+	signoff sim benches/curves.toml amam --corner tt --samples 0 --out $(CURVES)/amam | tee runs/model/amam.txt
+	cp $(CURVES)/amam/spec/amam/tt/amam.csv doc/amam.csv
+	gnuplot doc/amam.gp
+
+replicas: all
+	@mkdir -p $(CURVES)
+	signoff sim benches/curves.toml spectrum --corner tt --samples 0 --out $(CURVES)/spectrum | tee runs/model/spectrum.txt
+	cp $(CURVES)/spectrum/spec/spectrum/tt/spectrum.csv doc/spectrum.csv
+	gnuplot doc/spectrum.gp
+
+loadsearch: all
+	@mkdir -p $(CURVES)
+	signoff sim benches/curves.toml loadsearch --corner tt,slow_hot --samples 0 -j 2 --out $(CURVES)/loadsearch \
+	  | tee runs/model/loadsearch.txt
+	cat $(CURVES)/loadsearch/spec/loadsearch/tt/loadsearch.csv > runs/model/loadsearch.csv
+	tail -n +2 $(CURVES)/loadsearch/spec/loadsearch/slow_hot/loadsearch.csv >> runs/model/loadsearch.csv
 
 clean:
 	rm -rf build
