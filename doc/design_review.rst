@@ -139,3 +139,70 @@ The plan was read again once the first circuit had run at every corner, and its 
      - ``top`` at tt (top_pout, top_units_i, top_units_q).
 
 The smaller points of the bench reading were mended as follows. ``post::ali_step`` fails when SIGNOFF_FS_MHZ is missing (tests/test_ali_step.tcl). windows.sp clears each measure before its second sign pass. slices.sp runs 20 ps past its last segment, and the slice tests use the bench's own settle and unequal phases (tests/test_slices.tcl). post-function-3.4 now reaches the unknown-label branch, and post-function-3.5 the second-pair branch (tests/test_measure.tcl). ali_step steps I and Q in both directions across the four windows and counts a sub-switch only if it pulses again a cycle after it turned on. The slow start of vcas in pa_full is stated where its figures are reported (doc/output_stage.rst).
+
+Third reading, after the corners and the drawn row
+--------------------------------------------------
+
+The design was read again once it had run at every corner on the extracted row. It gave +6 dBm or more everywhere, but drew 130 mW at tt, reached 17.7 % drain efficiency at slow_hot, stepped 1 and 6 sub-switches in their own cycle at the slow corners and spread its windows by 11 to 34 ps (sign-off run, README). The netlists, the documents and the kept runs were read against the kit's figures, and R19 to R23 came from a second pass by hand over the fixes of R14 to R18 before any of them was designed. None of these fixes is in the design yet, so each check is planned and names the part that will cover it. R23 is the exception, because its table exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - The drain sees about 40 ohm, the class-E load for about +11.6 dBm at 1.0 V (0.577 Vdd²/R), while +6 dBm at 0.95 V needs about 130 ohm. The array is asked for two to three times the current that the binding row needs, and tt gives +10.1 dBm from 40 mW of vddpa (sign-off run).
+     - blocks dc_power
+     - Aim the output at +7.5 to +9 dBm at tt and +6.5 dBm or more at slow_hot, with the drain resistance chosen by a load search on the model and confirmed by pa_full. R19 sets the point.
+     - Planned: the model's load search (``make loadsearch``) and ``pa_full`` at every corner.
+   * - R15
+     - 7.2 mm of hv cascode, current-limited at 6.2 to 7.3 µA per µm at the slow corners (``runs/output/vth/vth.txt``), puts 3.52 pF on the drain, twelve times the class-E shunt capacitance for 40 ohm (0.30 pF). The switch turns on with 1.88 V on the drain at tt (``final`` in ``runs/output/power/tune.txt``), and discharging that capacitance alone costs about 15 mW.
+     - blocks drain_efficiency at slow_hot and dc_power
+     - Halve the stack and its drivers with the current, and tune the primary so that the drain is at or below vddpa at turn-on. R19 keeps the stack's gate area instead of halving it.
+     - Planned: ``pa_full`` at every corner, with the drain at turn-on read into doc/output_stage.rst.
+   * - R16
+     - quadgen draws 63.4 mW at tt against a floor near 20 mW. The stages ahead of the spines take 26.4 mW to drive 9.4 mW of spine load at a fanout near two, and the cka drivers take 14 mW to clock 210 flops that do not change state while a code is held (``runs/output/power/quadgen_split.txt``, design before the window sizing).
+     - blocks dc_power
+     - Run the window path at a fanout of three to four. Each chain gates its own cka while tap 0 equals tap 7, with a keeper in tspc_dff and a flush port for start-up (R22).
+     - Planned: pa_full's power split with the gated chain clocks, the hold run of R21, and ``ali_step`` at every corner.
+   * - R17
+     - The true phase of each splitter passes two inverters and the complement one, and every closing edge rises at three stages, so at slow_hot W3 is 151 ps wide against 116 to 127 ps for the others. W2 and W3 overlap in the negative pass, which gives 17.7 % against 23.8 % in the positive one, and the codes with 11 units in W3 come out 8 % strong (13.1 % phasor error, sign-off run).
+     - blocks drain_efficiency at slow_hot and function at the slow corners
+     - Build the four window paths alike, each opening on one phase's rise and closing on another's fall through identical stages. A duty-cycle corrector with its own stability bench is the fallback.
+     - Planned: the ``windows`` bench (window_width, window_agreement) and ``function`` at every corner.
+   * - R18
+     - A tspc_dff at slow_hot needs about 140 ps of clock-high to pass its state. In a short deck of four chain flops with tap loads (not kept), a chain clock peaking at 0.95 V with an 80 ps flat top left stage 1 at 0.53 V a cycle later, and stage 2 never switched. In ali_step cka_i peaks at 0.92 to 1.03 V and taps take 0.4 to 3.3 ns from 10 to 90 % (runs/clocking/tap_timing/README.txt). A qb node half discharged and held through the disabled cycle fits the 1 step counted at 150 MHz against 6 at 300 MHz.
+     - blocks ali_steps_150 and ali_steps_300 at the slow corners, and adds to slice_match there
+     - Every chain clock pin sees a 50 % phase that reaches 95 % of vdd and stays above it for 150 ps or more at every corner.
+     - Planned: ``ali_step`` at every corner and both speeds with full-swing chain clocks, and its tap rows.
+   * - R19
+     - With the stack halved as in R15 the stage loses power at slow_hot. It is current-limited there (the drain never falls below 0.34 V, ``final`` in ``runs/output/power/tune.txt``), so its power scales as I²R from +6.75 dBm at 40 ohm. Half the current at 70 to 100 ohm gives +3 to +5 dBm, and at 100 ohm the swing already reaches 0.88 V of the 0.95 V supply.
+     - blocks pout at slow_hot
+     - Keep about the stack's gate area and raise the drain resistance to the edge of voltage limiting at slow_hot, near 50 to 60 ohm (about +7.7 dBm there and +9 dBm at tt). The model's load search picks the point and pa_full confirms it.
+     - Planned: the model's load search (``make loadsearch``) and ``pa_full`` at every corner.
+   * - R20
+     - By the matching budget the cascode and the switch each carry 1.5 to 2 % of slice spread at slow_hot. Half the width at the same length multiplies each by 1.41, to 3.0 to 4.0 % together before the modulator adds any. With the area kept, the power budget of 60 mW recomputes by hand to 72 to 83 mW (modulators 20 to 26, vddpa 27 to 32, chain clocks about 5).
+     - blocks slice_match or dc_power
+     - Size the stack for matching first, recompute the DC power budget from those sizes to 70 mW with 10 mW below the limit, and call the row at risk.
+     - Planned: ``slices`` at every corner over six samples, and pa_full's power split at tt.
+   * - R21
+     - The hold run planned for the gated chains, 100 cycles at ff, 1.32 V and 85 C, cannot see a missing keeper. The off pull-up moves a floating 20 fF node by 2 to 20 mV in 41.7 ns and needs 1 to 12 µs to flip it, while a code can be held for milliseconds.
+     - voids the hold check
+     - Operating points at ff, 1.32 V and 85 C with the clock held low, from nodesets q = 1 and q = 0, must both return their state at the rails.
+     - Planned: that operating-point hold run at ff, 1.32 V and 85 C.
+   * - R22
+     - The flush of R16 reached no chain gate, because ali_chain and unit had no such port. A chain that starts at 0,1,1,0,0,0,0,0 has tap 0 equal to tap 7, so its clock stays gated and slices 1 and 2 stay on at code zero. About half of the random power-up states are of that kind.
+     - voids the power-up rule
+     - Run flush to every ali_chain through unit and OR it with the tap comparison ahead of the gate latch.
+     - Planned: ``ali_step`` started from a 0,1,1,0,0,0,0,0 chain.
+   * - R23
+     - The CPU targets added to 192 minutes before windows, top and the faults, which take about 26 more. ali_step's longest run is 1.5 times its mean (README, CPU), so a 7-minute mean breaks the 10-minute rule for one run.
+     - costs margin
+     - A CPU table of every run and fault, with each run's target set by its longest corner, 182 minutes in all.
+     - The README's CPU table from the clean-clone run. Its two runs above 10 minutes stand in ``signoff/pending`` as cpu_budget.
+
+Two smaller points came with this reading. Halving the cascode raises its share of the slice spread by about 1.4, so its length is to be chosen with the spread measured by device group at slow_hot (``runs/output/match/group.tcl``). The power split of quadgen now comes from ``runs/output/power/split.tcl``, which adds the ammeters to the generated netlist in place of a hand-edited copy. A switch between fs = 150 and 300 MHz, a code that changes every sample and a sign change through a zero sample with gated chains were worked by hand and showed no fault.

@@ -11,17 +11,17 @@ The array benches run held units as one instance with m set. ngspice 45 refuses 
 Primary resonance
 -----------------
 
-A 1.3 nH primary, tuned to the small-signal drain capacitance, left the drain voltage lagging the switch current. The switch turned on with about 1.7 V on the drain, and drain efficiency stayed at 22 to 27 % at tt in the output-stage sizing bench. The primary is now 0.9 nH, which gives 32.1 % at tt (runs/output/sizing/full_tt).
+A 1.3 nH primary, tuned to the small-signal drain capacitance, left the drain voltage lagging the switch current. The switch turned on with about 1.7 V on the drain, and drain efficiency stayed at 22 to 27 % at tt in the output-stage sizing bench. The primary is now 0.9 nH, which gives 32.1 % at tt (runs/output/sizing/full.txt).
 
 Output power at slow_hot
 ------------------------
 
-With a 4 um switch the stage gave +5.76 dBm at slow_hot, below the specification's +6 dBm. A 5 um switch gives +6.75 dBm (runs/output/sizing/full_slow_hot). The tuning steps are listed in doc/output_stage.rst.
+With a 4 um switch the stage gave +5.76 dBm at slow_hot, below the specification's +6 dBm. A 5 um switch gives +6.75 dBm (runs/output/sizing/full.txt). The tuning steps are listed in doc/output_stage.rst.
 
 Current line at the slow corners
 --------------------------------
 
-The plan asked that 120 slice-alone currents cover 1.3 times the peak switch current at slow_cold. A slice alone carries 436 uA there (7.3 uA per um of cascode, runs/output/vth/vth_slow_cold), so the array limits at about 52 mA against the 110 to 180 mA that a resonated 3.5 pF drain asks. A drain load near 35 ohm still gives +8.3 dBm at slow_cold in the sizing bench (runs/output/sizing/full_slow_cold), with windows from the bench's own inverters. The line stays unmet and the output-power rows carry the design.
+The plan asked that 120 slice-alone currents cover 1.3 times the peak switch current at slow_cold. A slice alone carries 436 uA there (7.3 uA per um of cascode, runs/output/vth/vth.txt), so the array limits at about 52 mA against the 110 to 180 mA that a resonated 3.5 pF drain asks. A drain load near 35 ohm still gives +8.3 dBm at slow_cold in the sizing bench (runs/output/sizing/full.txt), with windows from the bench's own inverters. The line stays unmet and the output-power rows carry the design.
 
 Window pulses into the modulator
 --------------------------------
@@ -96,17 +96,17 @@ In the first form of the I-alone and Q-alone slices bench, slice 0 of each pass 
 Single windows at slow_hot
 --------------------------
 
-With one slice switched on its I tap or its Q tap alone, the gate pulse from one 100 ps window reached only 0.92 V (I) and 0.77 V (Q) of the 1.08 V supply at slow_hot, and the slice's current settled over several cycles (runs/output/match, probe runs not kept). The gate driver charges about 30 fF of switch gate and drain through a 4 um pmos, whose time constant at slow_hot is a good part of the window. Mismatch then acts through the modulator's edges: with mismatch drawn on the modulator alone the slice deviation was 20 to 33 % at slow_hot, against 1.2 to 1.8 % for the cascode alone and 1.5 to 3.5 % for the switch alone (runs/output/match/study_slow_hot_first.txt). Full code hides this, because the I and Q windows join into one gate pulse. Smaller window inputs (2 um) and a 3 um driver lighten nodes a, b and the spines. The slice's fundamental at slow_hot is now about 116 uA on I and 92 uA on Q without mismatch (tclsh runs/output/match/group.tcl group none 1 slow_hot), where a 6 um driver pmos with 3 um window inputs gave 87 and 51 uA in a scratch run that was not kept, and the modulator alone now gives 12.3 % (runs/output/match/study_slow_hot.txt). The gate pulse is still not full height, and slice_match stays open at every corner (doc/output_stage.rst).
+With one slice switched on its I tap or its Q tap alone, the gate pulse from one 100 ps window reached only 0.92 V (I) and 0.77 V (Q) of the 1.08 V supply at slow_hot, and the slice's current settled over several cycles (runs/output/match, probe runs not kept). The gate driver charges about 30 fF of switch gate and drain through a 4 um pmos, whose time constant at slow_hot is a good part of the window. Mismatch then acts through the modulator's edges: with mismatch drawn on the modulator alone the slice deviation was 20 to 33 % at slow_hot, against 1.2 to 1.8 % for the cascode alone and 1.5 to 3.5 % for the switch alone (runs/output/match/study.txt, first). Full code hides this, because the I and Q windows join into one gate pulse. Smaller window inputs (2 um) and a 3 um driver lighten nodes a, b and the spines. The slice's fundamental at slow_hot is now about 116 uA on I and 92 uA on Q without mismatch (tclsh runs/output/match/group.tcl group none 1 slow_hot), where a 6 um driver pmos with 3 um window inputs gave 87 and 51 uA in a scratch run that was not kept, and the modulator alone now gives 12.3 % (runs/output/match/study.txt, resized). The gate pulse is still not full height, and slice_match stays open at every corner (doc/output_stage.rst).
 
 Runt gate pulse on the extracted row
 ------------------------------------
 
-On the extracted row the slices bench read 16 to 54 % at slow_cold and 25 to 75 % at slow_hot. One window alone left a runt on the switch gate: at slow_hot the input NAND took 54 ps to pull ``a`` down and the gate another 60 to 67 ps to cross half the supply, so the window had closed before the gate had risen, and the gate peaked at 75 % (I) and 66 % (Q) of the supply (runs/output/match/gate_pulse_before.txt). The height of that pulse, and with it the switch current, moved by several percent per ps of edge, and the window nmos and the output pmos, which open the pulse, carried most of the spread (runs/output/match/study_slow_hot_extracted.txt). A stronger output pmos alone did not help, because it loads ``a`` and ``b`` and widens the pulse. The input NANDs were resized instead: the window nmos from 2 to 3 µm, the data nmos from 3 to 6 µm in two fingers, and the data pmos from 3 to 1 µm. The gate now peaks at 93 % (I) and 89 % (Q) at slow_hot (runs/output/match/gate_pulse_slow_hot.txt), and the bench reads 3.70 to 6.55 % at slow_cold and 3.99 to 8.11 % at slow_hot (runs/output/match/slices_drawn_CORNER.txt). The three attempts are in runs/output/match/attempts.txt. slice_match stays open at tt, slow_cold and slow_hot.
+On the extracted row the slices bench read 16 to 54 % at slow_cold and 25 to 75 % at slow_hot. One window alone left a runt on the switch gate: at slow_hot the input NAND took 54 ps to pull ``a`` down and the gate another 60 to 67 ps to cross half the supply, so the window had closed before the gate had risen, and the gate peaked at 75 % (I) and 66 % (Q) of the supply (runs/output/match/gate_pulse.txt, before). The height of that pulse, and with it the switch current, moved by several percent per ps of edge, and the window nmos and the output pmos, which open the pulse, carried most of the spread (runs/output/match/study.txt, extracted). A stronger output pmos alone did not help, because it loads ``a`` and ``b`` and widens the pulse. The input NANDs were resized instead: the window nmos from 2 to 3 µm, the data nmos from 3 to 6 µm in two fingers, and the data pmos from 3 to 1 µm. The gate now peaks at 93 % (I) and 89 % (Q) at slow_hot (runs/output/match/gate_pulse.txt, drawn), and the bench reads 3.70 to 6.55 % at slow_cold and 3.99 to 8.11 % at slow_hot (runs/output/match/slices_drawn.txt). The three attempts are in runs/output/match/attempts.txt. slice_match stays open at tt, slow_cold and slow_hot.
 
 Drain efficiency at fast_cold with a higher drain resistance
 ------------------------------------------------------------
 
-A 1.2 nH secondary raised the resistance at the drain, which saved 2.0 mW at tt and gave slow_hot 0.09 dB more. pa_full at fast_cold then gave 19.9 % drain efficiency from the fundamental, against the specification's 20 % (runs/output/power/pa_full_fast_cold_1p2), because at fast_cold the stage is voltage-limited and turns on with 2.4 V on the drain. The secondary went back to 1.55 nH, which gave 22.9 % there (runs/output/power/pa_full_fast_cold). With the NAND2-mux quadgen it is now at 1.35 nH, which gives 21.5 % at fast_cold in pa_full (runs/output/power/attempts/a4_fast_cold.txt).
+A 1.2 nH secondary raised the resistance at the drain, which saved 2.0 mW at tt and gave slow_hot 0.09 dB more. pa_full at fast_cold then gave 19.9 % drain efficiency from the fundamental, against the specification's 20 % (a1 in runs/output/power/attempts/pa_full.txt), because at fast_cold the stage is voltage-limited and turns on with 2.4 V on the drain. The secondary went back to 1.55 nH, which gave 22.9 % there (a2 in the same file). With the NAND2-mux quadgen it is now at 1.35 nH, which gives 21.5 % at fast_cold in pa_full (runs/output/power/attempts/a4.txt).
 
 Window width and the t and c splitter sides
 -------------------------------------------

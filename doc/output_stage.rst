@@ -40,21 +40,21 @@ Sizing
 
 The cascode has 30 µm² of gate for matching, and its W/L of 120 at L = 0.5 µm gives the current that the slow corners need. The switch length of 0.3 µm keeps the kit's 2 nm length draw at 0.7 %, and its width of 5 µm sets the output power at slow_hot (4 µm gave +5.8 dBm there). Neither changed in this revision.
 
-The modulator was made smaller to save power. Its window inputs went from 3 µm to 2 µm and its gate driver from 4 µm to 3 µm. In the tuning bench (``runs/output/power``) the 3 µm driver gives the same output power at slow_hot as the 4 µm one (+6.48 against +6.46 dBm, ``m_last3_sh`` and ``sh_w8p``) and takes 4.2 mW less at tt. The 2 µm window input costs about 0.14 dB at slow_hot with 98 ps windows. At tt it saves 2.0 mW in the modulators and 3.6 mW in the bench's window buffers (``c3_tt`` against ``s1_tt``), and 1.5 mW in quadgen in pa_full. We did not go down to 1.5 µm, which cost 0.4 dB at slow_hot (``cc5_sh``, ``c1_sh``). The window input sits on the top nmos of its NAND because it arrives last. The data devices stayed at 3 µm in that revision, because with 1.5 µm the nmos stack left a 57 ps gate pulse at slow_hot (``m_dat15_sh``).
+The modulator was made smaller to save power. Its window inputs went from 3 µm to 2 µm and its gate driver from 4 µm to 3 µm. In the tuning bench (``runs/output/power/tune.txt``) the 3 µm driver gives the same output power at slow_hot as the 4 µm one (+6.48 against +6.46 dBm, ``m_last3`` and ``sh_w8p`` at slow_hot) and takes 4.2 mW less at tt. The 2 µm window input costs about 0.14 dB at slow_hot with 98 ps windows. At tt it saves 2.0 mW in the modulators and 3.6 mW in the bench's window buffers (``c3`` against ``s1`` at tt), and 1.5 mW in quadgen in pa_full. We did not go down to 1.5 µm, which cost 0.4 dB at slow_hot (``cc5_sh`` and ``c1`` at slow_hot). The window input sits on the top nmos of its NAND because it arrives last. The data devices stayed at 3 µm in that revision, because with 1.5 µm the nmos stack left a 57 ps gate pulse at slow_hot (``m_dat15`` at slow_hot).
 
 The slice matching revision then resized the input NANDs for the gate pulse of a single window (see Slice matching below). The window nmos went from 2 µm to 3 µm, the data nmos to 6 µm in two fingers and the data pmos down to 1 µm. The data nmos holds ``a_mid`` at vss while its tap is set, so its width costs no switching power, and the data pmos only holds ``a`` high while the tap is clear, so 1 µm is enough and takes load off ``a``. The window pmos and the output NAND are unchanged.
 
-The bias divider holds 0.9888 to 0.9891 of vdd over the four corners and draws 31 to 47 µA. The decoupling is about 35 times the cascodes' gate capacitance.
+The bias divider holds 0.9888 to 0.9891 of vdd over the four corners and draws 31 to 47 µA (``runs/output/bias/bias.txt``). The decoupling is about 35 times the cascodes' gate capacitance.
 
 Stack current and drain
 -----------------------
 
-These figures come from the first sizes, whose stack is the same as now. The hv threshold at slow_cold is 0.715 V at Vsb = 0 and 0.782 V at 0.3 V (``runs/output/vth/vth_slow_cold``). A slice alone with ``vcas`` at 0.985 of vdd and the drain at vddpa carries 7.3 µA per µm of cascode at slow_cold, 6.2 at slow_hot and 12.9 at tt (``vth/vth_CORNER``), so the 120 slices limit near 52 mA at slow_cold and 44 mA at slow_hot. The small-signal drain capacitance with the array off is 3.52 pF including 0.45 pF of estimated bus wiring, and the drain sees about 35 ohm in parallel with a tank that resonates at 2.52 GHz (``sizing/zdrain_final``).
+These figures come from the first sizes, whose stack is the same as now. The hv threshold at slow_cold is 0.715 V at Vsb = 0 and 0.782 V at 0.3 V (``runs/output/vth/vth.txt``). A slice alone with ``vcas`` at 0.985 of vdd and the drain at vddpa carries 7.3 µA per µm of cascode at slow_cold, 6.2 at slow_hot and 12.9 at tt (``vth/vth.txt``), so the 120 slices limit near 52 mA at slow_cold and 44 mA at slow_hot. The small-signal drain capacitance with the array off is 3.52 pF including 0.45 pF of estimated bus wiring, and the drain sees about 35 ohm in parallel with a tank that resonates at 2.52 GHz (``sizing/zdrain_final``).
 
 Load and operating mode
 -----------------------
 
-The load was first tuned with a 0.9 nH primary and a 1.55 nH secondary, about 35 ohm at the drain, and the secondary is now at 1.35 nH, about 40 ohm (AC of the match with 3.52 pF at the drain, a scratch run). The stage is voltage-limited at tt and current-limited at the slow corners, so a higher drain resistance takes less power at tt and gives more at slow_hot. A 1.2 nH secondary did both in the tuning bench (+0.09 dB at slow_hot, 2.2 mW less from vddpa at tt, ``s1_tt`` and ``s1_sh``), and saved 2.0 mW in pa_full at tt (attempts 1 and 2 below). It was not kept, because pa_full then gave 19.9 % drain efficiency at fast_cold against the specification's 20 % (``runs/output/power/pa_full_fast_cold_1p2``). The tuning bench gives 22.8 % at fast_cold for 1.2 nH, 24.3 % for 1.35 nH and 25.9 % for 1.55 nH (``fc_ls*``). Lower secondaries (0.9 and 1.1 nH) and a smaller output capacitor lowered both the slow_hot power and the tt efficiency, and primaries of 0.7 and 0.8 nH cost 0.5 to 1.5 dB at slow_hot (``lc_*`` and ``lp_*``).
+The load was first tuned with a 0.9 nH primary and a 1.55 nH secondary, about 35 ohm at the drain, and the secondary is now at 1.35 nH, about 40 ohm (AC of the match with 3.52 pF at the drain, a scratch run). The stage is voltage-limited at tt and current-limited at the slow corners, so a higher drain resistance takes less power at tt and gives more at slow_hot. A 1.2 nH secondary did both in the tuning bench (+0.09 dB at slow_hot, 2.2 mW less from vddpa at tt, ``s1`` at tt and slow_hot), and saved 2.0 mW in pa_full at tt (attempts 1 and 2 below). It was not kept, because pa_full then gave 19.9 % drain efficiency at fast_cold against the specification's 20 % (``a1`` at fast_cold in ``runs/output/power/attempts/pa_full.txt``). The tuning bench gives 22.8 % at fast_cold for 1.2 nH, 24.3 % for 1.35 nH and 25.9 % for 1.55 nH (``fc_ls*``). Lower secondaries (0.9 and 1.1 nH) and a smaller output capacitor lowered both the slow_hot power and the tt efficiency, and primaries of 0.7 and 0.8 nH cost 0.5 to 1.5 dB at slow_hot (``lc_*`` and ``lp_*``).
 
 The stage does not run as a class-E switch at any corner. The table gives the drain of the final sizes in the tuning bench with full code.
 
@@ -83,12 +83,12 @@ The stage does not run as a class-E switch at any corner. The table gives the dr
      - 0.34 V
      - as slow_cold, with the drain no lower than 0.34 V
 
-The figures come from the tuning bench with the sizes of this revision, runs ``final_tt``, ``final_fc``, ``final_sc`` and ``final_sh`` (schematic, windows from the bench buffer). There it gives +10.35 dBm and 29.2 % at tt, +11.6 dBm and 25.9 % at fast_cold, +8.0 dBm and 28.1 % at slow_cold with 101 ps windows, and +6.41 dBm and 22.6 % at slow_hot with 98.6 ps windows. Output power here is the fundamental at the load.
+The figures come from the tuning bench with the sizes of this revision, run ``final`` at the four corners (schematic, windows from the bench buffer). There it gives +10.35 dBm and 29.2 % at tt, +11.6 dBm and 25.9 % at fast_cold, +8.0 dBm and 28.1 % at slow_cold with 101 ps windows, and +6.41 dBm and 22.6 % at slow_hot with 98.6 ps windows. Output power here is the fundamental at the load.
 
 DC power
 --------
 
-pa_full runs each supply domain from its own source and prints its power for each sign. The first sizes drew 99.8 mW at tt (schematic, ``runs/output/power/pa_full_split_tt``), and this revision draws 96.0 mW (schematic, attempt 2 below, ``runs/output/power/attempts/a2``):
+pa_full runs each supply domain from its own source and prints its power for each sign. The first sizes drew 99.8 mW at tt (schematic, ``first_sizes`` in ``runs/output/power/attempts/pa_full.txt``), and this revision draws 96.0 mW (schematic, attempt 2 below, ``a2``):
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ pa_full runs each supply domain from its own source and prints its power for eac
 
 The figures are those of the positive sign. The negative sign reads 0.4 to 1.0 mW lower, and pdc_mw is the higher of the two. The bench's launch flops are on their own supply and are not counted (0.04 mW). The first sizes' figures come from a run at the tighter tolerance (reltol = 1e-4), which the bench no longer uses.
 
-The 80 mW of the specification is not met at tt. Our own domains (vddpa, modulators, chains and bias) take 60.6 mW, so 80 mW needs quadgen with its spines at 19 mW or less. The three attempts on the output stage were each run as pa_full at tt (schematic):
+The 80 mW of the specification is not met at tt. Our own domains (vddpa, modulators, chains and bias) take 60.6 mW, so 80 mW needs quadgen with its spines at 19 mW or less. The three attempts on the output stage were each run as pa_full at tt (schematic, ``runs/output/power/attempts/pa_full.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -138,21 +138,21 @@ The 80 mW of the specification is not met at tt. Our own domains (vddpa, modulat
    * - 1: window inputs 2 µm, driver 3 µm, secondary 1.2 nH
      - 94.0 mW
      - 26.9 %
-     - ``power/attempts/a1``
+     - ``a1``
    * - 2: as 1 with the secondary at 1.55 nH (this revision)
      - 96.0 mW
      - 29.4 %
-     - ``power/attempts/a2``
+     - ``a2``
    * - 3: as 2 with window inputs of 1.5 µm
      - 95.1 mW
      - 28.7 %
-     - ``power/attempts/a3``
+     - ``a3``
 
 The smaller modulator saves 5.8 mW in the modulators and 1.5 mW in quadgen, but its shorter edges lengthen the gate pulse, and vddpa rises by 3.6 mW. The 1.2 nH secondary of attempt 1 saves 2.0 mW more, but costs the fast_cold efficiency (see above). The 1.5 µm window input of attempt 3 saves 1.2 mW in quadgen and 1.1 mW in the modulators, but its wider gate pulses take 1.3 mW more from vddpa, so it gains only 0.9 mW and was not kept. The largest term on our side is vddpa, which is set by the drain waveform: at tt the switch turns on with nearly 2 V on the drain (see the table above), so a load and primary that let the drain ring down before turn-on is the next thing to try.
 
-With the NAND2-mux quadgen pa_full draws 129.3 mW at tt, and the split of each domain is in ``runs/output/power/quadgen_split.txt``. Every group of quadgen and of the modulators is the charge of its load, and crowbar current is 2.3 mW of quadgen's 60.2 mW and 0.65 mW of the modulators' 26.4 mW. In the modulators the window pmos charge nodes ``a`` and ``b`` (15.6 mW) and the output pmos the switch gates (10.8 mW). The strobe flops, latches and sign flops of quadgen take about 1 mW, so there is little to gain there.
+With the NAND2-mux quadgen pa_full draws 129.3 mW at tt, and the split of each domain is in ``runs/output/power/quadgen_split.txt`` and ``modulator_split.txt``. Every group of quadgen and of the modulators is the charge of its load, and crowbar current is 2.3 mW of quadgen's 60.2 mW and 0.65 mW of the modulators' 26.4 mW. In the modulators the window pmos charge nodes ``a`` and ``b`` (15.6 mW) and the output pmos the switch gates (10.8 mW). The strobe flops, latches and sign flops of quadgen take about 1 mW, so there is little to gain there.
 
-Attempt 4 moved the secondary from 1.55 to 1.35 nH, which raises the drain resistance from about 35 to 40 ohm. A larger primary, output capacitor or coupling each drew more at tt, and a 1.2 nH secondary took the output power at tt below 10 dBm (``power/attempts/a4_variants.txt``). The figures are from pa_full through signoff (schematic with the extracted row). Those of 1.55 nH at slow_cold come from the sign-off run of this revision, the others were run for this attempt:
+Attempt 4 moved the secondary from 1.55 to 1.35 nH, which raises the drain resistance from about 35 to 40 ohm. A larger primary, output capacitor or coupling each drew more at tt, and a 1.2 nH secondary took the output power at tt below 10 dBm (``power/attempts/a4.txt``). The figures are from pa_full through signoff (schematic with the extracted row). Those of 1.55 nH at slow_cold come from the sign-off run of this revision, the others were run for this attempt:
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +184,7 @@ Attempt 4 moved the secondary from 1.55 to 1.35 nH, which raises the drain resis
      - 172.1 mW
      -
 
-At tt vddpa falls from 41.8 to 40.6 mW, and quadgen and the modulators are unchanged. Output power rises at the slow corners, where the stage is current-limited, and slow_cold now meets the 20 % efficiency row. At tt it falls to +10.11 dBm, which leaves 0.11 dB on the 10 dBm stretch row. The saving is 1.2 mW against the 48 mW that dc_power still lacks, so the load cannot close that row. The cascode peaks at 2.01 V at fast_cold against 1.93 V with 1.55 nH, and the switch at 0.71 V in both (stress), far below the 3.3 and 1.32 V limits. The slices bench reads 1.92 to 3.63 % at tt over its six samples, against 1.92 to 3.64 % before, and 1.40 to 2.46 % at fast_cold, 3.66 to 6.56 % at slow_cold and 3.97 to 8.11 % at slow_hot, against 1.40 to 2.46, 3.70 to 6.55 and 3.99 to 8.11 % (``signoff sim signoff/nipali.toml slices --corner CORNER``). The function bench reads 5.61 % at tt, 5.85 % at slow_hot and 10.75 % at slow_cold, against 5.63, 5.87 and 10.64 % in the sign-off run, and its pair angle at slow_cold falls from 55.8 to 54.9 degrees, inside the project row. The top bench gives +10.05 dBm at tt against +10.40 dBm (``power/attempts/a4_benches.txt``). ali_step was not rerun, because its figures are the tap timing of the chains.
+At tt vddpa falls from 41.8 to 40.6 mW, and quadgen and the modulators are unchanged. Output power rises at the slow corners, where the stage is current-limited, and slow_cold now meets the 20 % efficiency row. At tt it falls to +10.11 dBm, which leaves 0.11 dB on the 10 dBm stretch row. The saving is 1.2 mW against the 48 mW that dc_power still lacks, so the load cannot close that row. The cascode peaks at 2.01 V at fast_cold against 1.93 V with 1.55 nH, and the switch at 0.71 V in both (stress), far below the 3.3 and 1.32 V limits. The slices bench reads 1.92 to 3.63 % at tt over its six samples, against 1.92 to 3.64 % before, and 1.40 to 2.46 % at fast_cold, 3.66 to 6.56 % at slow_cold and 3.97 to 8.11 % at slow_hot, against 1.40 to 2.46, 3.70 to 6.55 and 3.99 to 8.11 % (``signoff sim signoff/nipali.toml slices --corner CORNER``). The function bench reads 5.61 % at tt, 5.85 % at slow_hot and 10.75 % at slow_cold, against 5.63, 5.87 and 10.64 % in the sign-off run, and its pair angle at slow_cold falls from 55.8 to 54.9 degrees, inside the project row. The top bench gives +10.05 dBm at tt against +10.40 dBm (``power/attempts/a4.txt``). ali_step was not rerun, because its figures are the tap timing of the chains.
 
 Benches
 -------
@@ -235,7 +235,7 @@ All figures below are from the schematic netlists. pa_full at the slow corners i
      -
      -
 
-The pa_full and stress figures come from ``runs/output/power/pa_full_tt``, ``pa_full_fast_cold``, ``stress_tt`` and ``stress_fast_cold``. At tt pa_full takes about 3.5 CPU minutes a run and stress about 2.7 (runs/cpu). With the 1.2 nH secondary the cascode saw 2.02 V at fast_cold (``stress_fast_cold_1p2``).
+The pa_full and stress figures are those of ``a2`` in ``runs/output/power/attempts/pa_full.txt`` and ``stress.txt``. At tt pa_full takes about 3.5 CPU minutes a run and stress about 2.7 (runs/cpu). With the 1.2 nH secondary the cascode saw 2.02 V at fast_cold (``a1`` in ``stress.txt``).
 
 Slice matching
 --------------
@@ -246,9 +246,9 @@ Slice matching
 
 Without mismatch the eight slices agree within 0.06 % at tt and 0.27 % at slow_hot, which is the floor of the bench (a scratch run with ``--samples 0`` at tt, not kept, and ``tclsh runs/output/match/group.tcl group none 1 slow_hot``). One run takes about 64 CPU seconds at tt.
 
-A slice switched on one tap alone sees one 104 ps window, and at the slow corners the modulator was too slow for it. ``runs/output/match/gate_pulse.sp`` switches slice 3 of the extracted row alone with the bench's windows and times each node. On the row before this revision (``gate_pulse_before.txt``), ``a`` fell 54 ps after the window opened at slow_hot, and the gate took another 60 ps (I) or 67 ps (Q) to cross half the supply. The window closed before the gate had risen, so the gate peaked at 75 % (I) and 66 % (Q) of the supply. The switch current then hangs on the height of a runt pulse, and every ps of edge moves it by several percent (see doc/failures.rst).
+A slice switched on one tap alone sees one 104 ps window, and at the slow corners the modulator was too slow for it. ``runs/output/match/gate_pulse.sp`` switches slice 3 of the extracted row alone with the bench's windows and times each node. On the row before this revision (``before`` in ``gate_pulse.txt``), ``a`` fell 54 ps after the window opened at slow_hot, and the gate took another 60 ps (I) or 67 ps (Q) to cross half the supply. The window closed before the gate had risen, so the gate peaked at 75 % (I) and 66 % (Q) of the supply. The switch current then hangs on the height of a runt pulse, and every ps of edge moves it by several percent (see doc/failures.rst).
 
-We drew mismatch on one device group at a time on the extracted row, seeds 1 and 2 (``tclsh runs/output/match/group.tcl study CORNER 1 2``, ``study_slow_hot_extracted.txt`` and ``study_slow_cold_extracted.txt``). The other devices get ``mm_ok = 0``, which the kit's MOS subcircuits take as no mismatch draw. Note that the draws of a device are not the same from one group to the next, so the groups do not add up to the figure of the whole row.
+We drew mismatch on one device group at a time on the extracted row, seeds 1 and 2 (``tclsh runs/output/match/group.tcl study CORNER 1 2``, ``study.txt``). The other devices get ``mm_ok = 0``, which the kit's MOS subcircuits take as no mismatch draw. Note that the draws of a device are not the same from one group to the next, so the groups do not add up to the figure of the whole row.
 
 .. list-table:: Deviation with mismatch on one group, row before this revision, seeds 1 and 2
    :header-rows: 1
@@ -275,7 +275,7 @@ We drew mismatch on one device group at a time on the extracted row, seeds 1 and
 
 The window nmos and the output pmos, the two devices that open the gate pulse, carry most of it. Their threshold draw counts most. With mismatch on the modulator alone at slow_hot, seed 1, the row read 57 % with the kit's length and width draws set to zero and 14 % with its threshold and mobility draws set to zero (scratch runs with those parameters zeroed in a copy of the corner header, not kept).
 
-Each attempt resized the modulator on a copy of the extracted row and was run at slow_hot over seeds 1 and 2 with every device drawn (``runs/output/match/attempts.txt``, every run in ``variants_extracted.txt``). The power comes from ``full_code.sp``, fifteen extracted rows at full code with bench windows, at tt without mismatch. pclk_mw is the power of the bench's window buffers, which carry the spine load.
+Each attempt resized the modulator on a copy of the extracted row and was run at slow_hot over seeds 1 and 2 with every device drawn (``runs/output/match/attempts.txt``, which also holds every line these runs printed). The power comes from ``full_code.sp``, fifteen extracted rows at full code with bench windows, at tt without mismatch. pclk_mw is the power of the bench's window buffers, which carry the spine load.
 
 .. list-table::
    :header-rows: 1
@@ -309,9 +309,9 @@ Each attempt resized the modulator on a copy of the extracted row and was run at
 
 Attempt 3 was drawn. It costs about 1.6 mW in the window buffers (120 more µm of gate on each spine) and 2.7 mW from vddpa at tt, because the wider gate pulses lengthen conduction, and the modulators draw 0.2 mW less. A stronger output pmos widens the gate pulse much more, and with it the vddpa power: attempt 2 took 5.3 mW more from vddpa and gave 23.9 % efficiency at slow_hot. Larger window nmos (4 µm) or output nmos (4 µm) variants did no better than attempt 3 at slow_hot and cost more. Output power at slow_hot rises with the change, from +6.57 to +7.38 dBm with 98.6 ps windows, and the efficiency there stays at 25.9 %.
 
-On the drawn row the gate of a single window now peaks at 93 % (I) and 89 % (Q) of the supply at slow_hot and 97 % and 93 % at slow_cold, 136 to 151 ps wide at half the supply (``gate_pulse_CORNER.txt``). It is still not flat at slow_hot, which is why that corner stays the worst.
+On the drawn row the gate of a single window now peaks at 93 % (I) and 89 % (Q) of the supply at slow_hot and 97 % and 93 % at slow_cold, 136 to 151 ps wide at half the supply (``drawn`` in ``gate_pulse.txt``). It is still not flat at slow_hot, which is why that corner stays the worst.
 
-The slices bench at each corner on the drawn row, with the six mismatch samples of the sign-off (extracted row, ``signoff sim signoff/nipali.toml slices --corner CORNER --samples 6``, ``runs/output/match/slices_drawn_CORNER.txt``):
+The slices bench at each corner on the drawn row, with the six mismatch samples of the sign-off (extracted row, ``signoff sim signoff/nipali.toml slices --corner CORNER --samples 6``, ``runs/output/match/slices_drawn.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -343,4 +343,4 @@ The slices bench at each corner on the drawn row, with the six mismatch samples 
      - 6
      - 3.3 min
 
-slice_match is met at fast_cold only. At slow_hot the cascode and switch alone already read 1.5 to 2 % each (``study_slow_hot_extracted.txt``), so the modulator has little of the 3 % left there. The modulator's spread falls only with the square root of its gate area, and its output pmos and window nmos are the devices that load the spines and widen the gate pulse, so the sizes that would meet 3 % at the slow corners cost more power than the DC power row has.
+slice_match is met at fast_cold only. At slow_hot the cascode and switch alone already read 1.5 to 2 % each (``study.txt``), so the modulator has little of the 3 % left there. The modulator's spread falls only with the square root of its gate area, and its output pmos and window nmos are the devices that load the spines and widen the gate pulse, so the sizes that would meet 3 % at the slow corners cost more power than the DC power row has.

@@ -69,6 +69,26 @@ proc in_group {role group} {
     }
 }
 
+# The corner header with the kit's mismatch libraries in place of the
+# MOS, resistor, capacitor and HBT corners
+proc mismatch_header {corner} {
+    global root
+    set lines {}
+    foreach line [split [read_file $root/runs/header_$corner.sp] \n] {
+        if {[regexp {^\.lib \S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib \S+$} $line]} {
+            append line _mismatch
+        }
+        lappend lines $line
+        if {[regexp {cornerDIO\.lib} $line]} {
+            lappend lines ".option rshunt=1e10"
+        }
+    }
+    if {[regexp -all {_mismatch} [join $lines]] != 5} {
+        error "no mismatch libraries for corner $corner"
+    }
+    return [join $lines \n]
+}
+
 # One run; returns the folder that holds figures.txt
 proc group_run {group seed corner {netlist build/layout/slices.spice} {variant ""}} {
     global here root
@@ -87,11 +107,12 @@ proc group_run {group seed corner {netlist build/layout/slices.spice} {variant "
     }
     write_file $work/slices.spice [join $lines \n]
 
+    write_file $work/header.sp [mismatch_header $corner]
     set bench [lrange [split [read_file benches/slices.sp] \n] 1 end]
     set bench [string map [list ".include spice/match.spice" ".include $root/spice/match.spice"] [join $bench \n]]
     write_file $work/run.sp [join [list \
         "slices with mismatch on the $group group, seed $seed" \
-        ".include $here/header_${corner}_mm.sp" \
+        ".include $work/header.sp" \
         ".option seed=$seed" \
         ".include $work/slices.spice" \
         ".include $root/build/netlist/bias.spice" \

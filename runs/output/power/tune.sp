@@ -1,5 +1,4 @@
 output stage tuning bench: fifteen units at full code, sizes as parameters
-.include runs/header_CORNER.sp
 .include build/netlist/bias.spice
 .param wadd=0 k1=40 tper=416.667p tr=25p
 .param wwin=3u wdata=3u wlastp=4u wlastn=4u nglast=2 wsw=5u lsw=0.3u ngsw=2 wcas=60u lcas=0.5u ngcas=12

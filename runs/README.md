@@ -1,17 +1,49 @@
 # Run records
 
-Decks and printed figures of the design runs that the documents cite. They are plain ngspice decks run from the project root after `make netlist`, with the corner header of the same folder (header_CORNER.sp holds the kit's corner libraries, the temperature and the supplies). The .txt beside a deck holds the lines that the deck printed in the run cited. Waveforms are not kept.
+These are the decks and printed figures of the design runs that the documents and `signoff/pending` cite. Each experiment keeps one deck, with its variants as parameters, and one file of the lines its runs printed. Waveforms and generated netlists are not kept.
 
-runs/clocking holds the quadgen, ali_chain and tspc_dff runs that doc/clocking.rst cites. They were made before the sign mux of quadgen took its present transistor order, so their window widths differ from those of the windows bench. q_slow_hot and q_fast_cold wrote waveforms whose 50 % crossings were read by a scratch script; only their decks are kept, and their figures in doc/clocking.rst come from that reading.
+Most decks hold no corner and run from the project root after `make all`:
 
-runs/output holds the output-stage runs that doc/output_stage.rst cites. The slice deviations of slices/run_mm1 and run_mm2 were computed from their waveforms by a scratch script, which is not kept; the signed-off slice figures come from benches/slices.sp and tcl/post.tcl.
+    tclsh runs/run.tcl DECK [-variant NAME] CORNER ... [PARAM=VALUE ...]
 
-runs/output/power holds the tuning runs of the output stage for DC power and the load. tune.sp is fifteen units at full code as one modulator and one slice at m = 120, with sizes and the match as parameters. `tclsh runs/output/power/tune.tcl CORNER NAME [param=value ...]` runs it at one corner with its overrides in build/tune and keeps the printed lines as NAME.txt, whose first line names the corner and the overrides. A run made at several corners keeps one deck (NAME.sp, with header_CORNER in place of the corner) and one NAME_CORNER.txt for each corner, headed the same way; the runs made before tune.tcl existed were gathered so. Windows come from a bench buffer on its own supply (pclk_mw), and wadd widens the source pulse so that the window at the modulator input (ckw) can be set near 98 ps at the slow corners. pout_dbm is the fundamental at the load and ptot_dbm the total power. pa_full_split_tt is the signoff deck of pa_full at tt with the first sizes, which measured the supply split; the netlists it included (cells.spice) are those of the commit that added it and are not kept.
+The four decks that name their own corner (clocking/tb_tt_f1.sp, dff_tb.sp and hold_ff_hot.sp, and output/sizing/zdrain_final.sp) run with `ngspice -b` from the project root instead. tb_tt_f1 and dff_tb were made on earlier netlists of quadgen and tspc_dff, and tb_tt_f1 no longer fits the ports of quadgen.
 
-runs/output/match holds the group-by-group mismatch runs of the slices bench. `tclsh runs/output/match/group.tcl group GROUP SEED CORNER [NETLIST]` copies the extracted row (or the named netlist) with mm_ok = 0 on every device outside the chosen group (the kit's MOS subcircuits draw mismatch only where mm_ok is 1), loads the kit's mismatch libraries with a fixed seed, runs benches/slices.sp and post::slices, and keeps the figures under build/match. `group.tcl study CORNER SEED ...` runs the groups over the seeds. `group.tcl variant NAME CORNER GROUP SEED ... -- ROLE=W[/NG] ...` does the same on a copy of the extracted row with some devices resized, and `group.tcl pulse` and `group.tcl power` run gate_pulse.sp (slice 3 alone, times of each node) and full_code.sp (fifteen rows at full code with bench windows) on such a copy. attempts.txt names the three attempts on slice_match and variants_extracted.txt holds every printed line of those runs. study_slow_hot.txt, study_slow_hot_first.txt, variants.txt and slices_CORNER.txt come from an earlier form of group.tcl that worked on the schematic netlist.
+run.tcl puts `runs/header_CORNER.sp` (the kit's corner libraries, the temperature and the supplies) after the title line and the overrides ahead of the `.control` block, runs ngspice in `build/runs/`, and keeps the printed lines in `NAME.txt` beside the deck. Each run is a block headed `* VARIANT CORNER, overrides`, and each of its lines begins with `VARIANT CORNER:`, so a rerun replaces its own block. The older runs were merged into this form with their lines as printed, and a printout names the commit of its netlists where they differ from the present ones. The decks that signoff wrote (`pa_full.sp`, `stress.sp` and `a4.sp` under `runs/output/power/attempts`) include the `cells.spice` of that commit, which is not kept, so they cannot be rerun as they stand.
 
-runs/crossings holds the crossed corners that the specification's ranges allow beside the locked ones: ff at 1.08 V and 85 C, sf and fs at 1.2 V and 27 C, ss at 1.08 V and 85 C with bcs passives, and ff at 1.32 V and -20 C with wcs passives. `make crossings` runs each block's shortest bench there through `signoff sim` on runs/crossings/crossings.toml, which is the sign-off configuration with those corners added (windows for quadgen, ali_step at fs = 300 MHz for ali_chain, slices with two mismatch samples for slices, pa_full for bias and the output stage), and keeps what signoff printed (figures.txt) and its table of rows (table.md), missed rows too. CI never runs it.
+| Record | Experiment | Cited by |
+|---|---|---|
+| clocking/tb_tt_f1 | quadgen testbench of the first gate-level cut, tt, fsel = 1 | doc/failures.rst |
+| clocking/dff_tb.sp | tspc_dff clock-to-q (its printed lines were not kept) | doc/failures.rst |
+| clocking/ali_step_tt_300.txt | ali_step at tt and 300 MHz with the chain clocks on k90 and k180 | doc/failures.rst |
+| clocking/hold_ff_hot | stage 0 and a sign flop holding q = 1 for 16 cycles at ff, 1.32 V, 85 C (own header) | doc/clocking.rst, doc/failures.rst, crossings/README.md |
+| clocking/window_sizing/README.txt | quadgen window sizing, three rounds, windows bench | README.md, doc/clocking.rst, doc/failures.rst, signoff/pending |
+| clocking/tap_timing/README.txt | chain clock timing against the windows, ali_step | doc/clocking.rst, doc/failures.rst, signoff/pending |
+| clocking/strobe_timing/README.txt | strobe flops and enable latches at the slow corners | doc/failures.rst |
+| output/bias | bias divider at the four corners | doc/output_stage.rst |
+| output/vth | hv threshold and slice-alone current | doc/output_stage.rst, doc/failures.rst, doc/design_review.rst |
+| output/sizing/full | first output stage sizing bench, fifteen units at full code | doc/failures.rst |
+| output/sizing/zdrain_final.sp | drain impedance with the array off (its printed lines were not kept) | doc/output_stage.rst |
+| output/power/tune | tuning bench of the modulator, slice and match sizes | doc/output_stage.rst, doc/design_review.rst |
+| output/power/attempts/pa_full | pa_full on the first gate-level quadgen: the first sizes and the DC power attempts a1 to a3 | doc/output_stage.rst, doc/failures.rst, signoff/pending |
+| output/power/attempts/stress | stress on the same design, with the 1.55 and 1.2 nH secondaries | doc/output_stage.rst |
+| output/power/attempts/a4 | attempt 4, the 1.35 nH secondary: pa_full at four corners, the match variants and the other benches | doc/output_stage.rst, doc/failures.rst, signoff/pending |
+| output/power/split.tcl, quadgen_split.txt, modulator_split.txt | supply power of quadgen and of the modulators by gate group | README.md, doc/clocking.rst, doc/output_stage.rst, doc/design_review.rst, signoff/pending |
+| output/match/group.tcl, study.txt | slice deviation with mismatch on one device group at a time | doc/output_stage.rst, doc/failures.rst, doc/design_review.rst |
+| output/match/attempts.txt | the three attempts on slice_match, with every line their runs printed | doc/output_stage.rst, doc/failures.rst, signoff/pending |
+| output/match/gate_pulse | gate pulse of one slice on a single window, before and after the resizing | doc/output_stage.rst, doc/failures.rst |
+| output/match/slices_drawn.txt | slices bench on the drawn row, six samples at each corner | doc/output_stage.rst, doc/failures.rst |
+| layout/ | DRC and LVS iterations, net capacitance and the drawn row's runs | doc/layout.rst, doc/failures.rst |
+| crossings/ | crossed corners, `make crossings` | README.md, doc/design_review.rst |
+| cpu/ | CPU of each bench at tt, its own README | README.md, doc/output_stage.rst |
 
-runs/cpu holds the CPU timing of the benches: the base and new CPU of each bench at tt (ali_step also at fast_cold), the figures each run printed, and the decks of the variants that were tried and not kept. Its README lists the changes and the resolution each figure was held to.
+## Tuning and mismatch scripts
 
-runs/run.tcl runs a deck that holds no corner at the corners named on its command line (`tclsh runs/run.tcl DECK CORNER ...`), with runs/header_CORNER.sp in front of it, and keeps the printed lines beside the deck as NAME_CORNER.txt.
+tune.sp is fifteen units at full code as one modulator and one slice at m = 120, with the sizes and the match as parameters. Its windows come from a bench buffer on its own supply (pclk_mw), and wadd widens the source pulse so that the window at the modulator input (ckw) can be set near 98 ps at the slow corners. pout_dbm is the fundamental at the load and ptot_dbm the total power.
+
+`tclsh runs/output/match/group.tcl group GROUP SEED CORNER [NETLIST]` copies the extracted row (or the named netlist) with mm_ok = 0 on every device outside the chosen group, builds the mismatch header from `runs/header_CORNER.sp`, runs benches/slices.sp with a fixed seed and post::slices, and keeps its work under build/match. `study`, `variant`, `pulse` and `power` run the groups over seeds, a resized copy of the row, `gate_pulse.sp` and `full_code.sp` (fifteen rows at full code with bench windows).
+
+## Power split
+
+`tclsh runs/output/power/split.tcl quadgen|modulator [CORNER]` copies `build/netlist/quadgen.spice` with a 0 V source in the vdd and in the vss pin of every gate, or `build/layout/slices.spice` with one source for each group of modulator devices, into `build/split/`. It then writes the windows bench (quadgen) or the pa_full bench (modulators) around the copy at the corner, runs ngspice and prints the table by group. A gate that falls in no group, a missing netlist or a failed measurement stops it with an error.
+
+The kept tables were made by hand-edited copies of the generated netlists at commit 66c3b82. Run on the netlists and benches of that commit, split.tcl gave both tables exactly. On this revision at tt it gave quadgen 62.45 mW over the bench interval against 60.23 mW. The window sizing (variant H in clocking/window_sizing) doubled the select and merge NAND2s and widened the nmos of the large phase inverters and the pmos of the spines, so the sign muxes and phase inverters went from 14.45 to 15.86 mW (the select NAND2s from 0.51 to 1.02 mW, the merge NAND2s from 1.44 to 1.82 mW) and the spines from 11.88 to 12.43 mW. Every other group moved by 0.41 mW or less in either column. The modulators gave 26.34 and 26.51 mW for the two signs against 26.38 and 26.42 mW, and none of their groups moved by more than 0.08 mW. Their runs differ only in the quadgen netlist and the secondary, now 1.35 nH. The tables of this revision stand in the txt files below the kept ones.
