@@ -28,7 +28,8 @@ foreach key {span windows gate pdc_pa_mw} {
 }
 lassign [dict get $segments span] t_early t0 t1
 lassign [dict get $segments windows] lo_rise w0_open w0_close w1_open w1_close
-lassign [dict get $segments gate] gate_low gate_high gate_rise gate_fall gate_peak vdd_level
+lassign [dict get $segments gate] gate_low gate_high gate_rise gate_fall gate_peak vdd_level \
+    gate_fall_high gate_fall_low
 
 set record [measure::read_wrdata model_full.txt]
 set time [dict get $record time]
@@ -46,13 +47,14 @@ if {abs($early_dbm - $transistor_dbm) > 0.05} {
 # Windows as the circuit times them at the switch gate. At full code the
 # gate pulse runs from the opening of W0 to the closing of W1, both through
 # the modulator, and the inner edges are the window inputs' own, delayed by
-# the modulator's mean delay. W0 opens at the start of the cycle, and the
-# gate's edge runs from 0 to 100 % of its swing.
+# the modulator's mean delay. W0 opens at the start of the cycle, and each
+# of the gate's edges runs from 0 to 100 % of its swing.
 set delay [expr {$gate_rise - $w0_open}]
 set w0_close_gate [expr {($w0_close + $delay - $gate_rise) / $period}]
 set w1_open_gate [expr {fmod(($w1_open + $delay - $gate_rise) / $period + 2.0, 1.0)}]
 set w1_close_gate [expr {$w1_open_gate + fmod(($gate_fall - $w1_open - $delay) / $period + 2.0, 1.0)}]
-set edge [expr {($gate_high - $gate_low) / 0.6 / $period}]
+set edge_rise [expr {($gate_high - $gate_low) / 0.6 / $period}]
+set edge_fall [expr {($gate_fall_low - $gate_fall_high) / 0.6 / $period}]
 set windows [list [list 0.0 $w0_close_gate] [list $w1_open_gate $w1_close_gate] \
     [list 0.5 [expr {0.5 + $w0_close_gate}]] [list [expr {$w1_open_gate + 0.5}] [expr {$w1_close_gate + 0.5}]]]
 set w0_width [expr {$w0_close_gate}]
@@ -60,7 +62,8 @@ set w1_width [expr {$w1_close_gate - $w1_open_gate}]
 set w1_start $w1_open_gate
 
 # model: full code after a lead-in of eight samples
-set figures [model::run $folder full [dict create fs 300e6 lead_samples 8 record_samples 2 edge $edge] \
+set figures [model::run $folder full [dict create fs 300e6 lead_samples 8 record_samples 2 \
+    edge_rise $edge_rise edge_fall $edge_fall] \
     $characterisation {{15 15}} $windows]
 set model_dbm [measure::load_dbm [model::last_phasor [dict get $figures record] 8] 50]
 
@@ -72,7 +75,8 @@ model::say model_pdc_pa_mw [dict get $figures pdc_pa_mw]
 model::say w0_width_ps [expr {$w0_width * $period * 1e12}]
 model::say w1_width_ps [expr {$w1_width * $period * 1e12}]
 model::say w1_start_deg [expr {$w1_start * 360.0}]
-model::say gate_edge_ps [expr {$edge * $period * 1e12}]
+model::say gate_rise_ps [expr {$edge_rise * $period * 1e12}]
+model::say gate_fall_ps [expr {$edge_fall * $period * 1e12}]
 model::say gate_pulse_ps [expr {($gate_fall - $gate_rise) * 1e12}]
 model::say window_pulse_ps [expr {($w1_close - $w0_open) * 1e12}]
 model::say gate_peak_pct [expr {100.0 * $gate_peak / $vdd_level}]

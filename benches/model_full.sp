@@ -65,12 +65,14 @@ meas tran gate_high when v(xslices.g0)=$&high rise=1 from=$&gate_low
 meas tran gate_rise when v(xslices.g0)=$&half rise=1 from=$&gate_low
 meas tran gate_fall when v(xslices.g0)=$&half fall=1 from=$&gate_rise
 meas tran gate_peak max v(xslices.g0) from=$&t0 to=$&t1
+meas tran gate_fall_high when v(xslices.g0)=$&high fall=1 from=$&gate_rise
+meas tran gate_fall_low when v(xslices.g0)=$&low fall=1 from=$&gate_fall_high
 meas tran i_vddpa avg i(vvddpa) from=$&t0 to=$&t1
 let pdc_pa_mw = -1e3*i_vddpa*v(vddpa)[0]
 
 echo "span $&tearly $&t0 $&t1 $&period" > model_full.seg
 echo "windows $&lo_rise $&w0_open $&w0_close $&w1_open $&w1_close" >> model_full.seg
-echo "gate $&gate_low $&gate_high $&gate_rise $&gate_fall $&gate_peak $&vdd_level" >> model_full.seg
+echo "gate $&gate_low $&gate_high $&gate_rise $&gate_fall $&gate_peak $&vdd_level $&gate_fall_high $&gate_fall_low" >> model_full.seg
 echo "pdc_pa_mw $&pdc_pa_mw" >> model_full.seg
 
 * output voltage on a uniform 1 ps grid

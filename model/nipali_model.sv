@@ -17,6 +17,7 @@ module nipali_model;
   localparam int SLICES = 120;
   localparam int UNITS = 15;
   localparam int CODES = 4096;
+  localparam int POINTS = 32;
   localparam real PI = 3.14159265358979;
 
   // carrier, sample rate and integration
@@ -38,7 +39,16 @@ module nipali_model;
   // windows W0..W3 in carrier cycles from the rise of lo_i, and the gate edge
   real open_at[4] = '{0.0, 0.25, 0.5, 0.75};
   real close_at[4] = '{0.25, 0.5, 0.75, 1.0};
-  real gate_edge = 0.05;           // 0 to 100 % of conduction, in carrier cycles
+  real edge_rise = 0.05;           // gate, 0 to 100 % of its swing, in carrier cycles
+  real edge_fall = 0.05;
+
+  // Switch conductance and current limit against the gate's share of its
+  // swing, as ratios to their values with the gate at the rail; straight
+  // from 0 to 1 where no points are given
+  real gate_share[POINTS];
+  real gate_g[POINTS];
+  real gate_l[POINTS];
+  int gate_points = 0;
 
   // taps: tap 0 of a sample turns on in carrier cycle load_cycle of it, and
   // tap k one ALI step later for each k. I taps change while W1 or W3 is
@@ -48,11 +58,14 @@ module nipali_model;
   real tap_phase_i = 0.375;
   real tap_phase_q = 0.625;
 
-  // drain capacitance against drain voltage, linear between points
-  localparam int POINTS = 32;
+  // drain capacitance against drain voltage with every slice off, and what
+  // each conducting slice adds to it, linear between points
   real cd_volts[POINTS];
   real cd_farads[POINTS];
   int cd_points = 0;
+  real on_volts[POINTS];
+  real on_farads[POINTS];
+  int on_points = 0;
 
   // slices: slice 8u+k is sub-switch k of unit u
   real gon[SLICES];
@@ -81,13 +94,14 @@ module nipali_model;
 
   // conductance and current limit of the slices on I alone, Q alone and both
   real g_i, g_q, g_both, l_i, l_q, l_both;
+  int n_i, n_q, n_both;
 
   // parameter file
 
   task automatic read_params(input reg [8*256-1:0] path);
     int fd, count, index;
     reg [8*32-1:0] key;
-    real value, second;
+    real value, second, third;
     int first_code, second_code;
     fd = $fopen(path, "r");
     if (fd == 0) begin
@@ -124,6 +138,22 @@ module nipali_model;
         cd_volts[cd_points] = value;
         cd_farads[cd_points] = second;
         cd_points++;
+      end else if (key == "cdrain_on_point") begin
+        count = $fscanf(fd, "%f %f", value, second);
+        if (count != 2 || on_points >= POINTS || (on_points > 0 && value <= on_volts[on_points - 1]))
+          $fatal(1, "bad cdrain_on_point line %0d", on_points);
+        on_volts[on_points] = value;
+        on_farads[on_points] = second;
+        on_points++;
+      end else if (key == "gate_point") begin
+        count = $fscanf(fd, "%f %f %f", value, second, third);
+        if (count != 3 || gate_points >= POINTS || value <= 0.0 || value >= 1.0
+            || (gate_points > 0 && value <= gate_share[gate_points - 1]))
+          $fatal(1, "bad gate_point line %0d", gate_points);
+        gate_share[gate_points] = value;
+        gate_g[gate_points] = second;
+        gate_l[gate_points] = third;
+        gate_points++;
       end else if (key == "window") begin
         count = $fscanf(fd, "%d %f %f", index, value, second);
         if (count != 3 || index < 0 || index > 3) begin
@@ -151,7 +181,12 @@ module nipali_model;
           "qwind": qwind = value;
           "cout": cout = value;
           "rload": rload = value;
-          "edge": gate_edge = value;
+          "edge": begin
+            edge_rise = value;
+            edge_fall = value;
+          end
+          "edge_rise": edge_rise = value;
+          "edge_fall": edge_fall = value;
           "load_cycle": load_cycle = longint'(value);
           "tap_phase_i": tap_phase_i = value;
           "tap_phase_q": tap_phase_q = value;
@@ -225,20 +260,29 @@ module nipali_model;
       for (int c = 0; c < 4; c++) p[r][c] = w[r][c + 4];
   endtask
 
-  // Drain capacitance at a drain voltage
+  // Drain capacitance at a drain voltage, with every slice off or for each
+  // conducting slice
 
-  function automatic real drain_capacitance(input real volts);
-    if (cd_points == 0) return cdrain;
-    if (volts <= cd_volts[0]) return cd_farads[0];
-    for (int k = 1; k < cd_points; k++)
-      if (volts <= cd_volts[k])
-        return cd_farads[k - 1] + (cd_farads[k] - cd_farads[k - 1])
-          * (volts - cd_volts[k - 1]) / (cd_volts[k] - cd_volts[k - 1]);
-    return cd_farads[cd_points - 1];
+  function automatic real capacitance(input real volts, input bit conducting);
+    int points;
+    real x0, y0, x1, y1;
+    points = conducting ? on_points : cd_points;
+    if (points == 0) return conducting ? 0.0 : cdrain;
+    for (int k = 0; k < points; k++) begin
+      x1 = conducting ? on_volts[k] : cd_volts[k];
+      y1 = conducting ? on_farads[k] : cd_farads[k];
+      if (volts <= x1) begin
+        if (k == 0) return y1;
+        return y0 + (y1 - y0) * (volts - x0) / (x1 - x0);
+      end
+      x0 = x1;
+      y0 = y1;
+    end
+    return y1;
   endfunction
 
-  // Conduction of a window at phase (cycles, 0 to 1): a trapezoid whose 50 %
-  // points are the window's edges
+  // Switch gate of a window at phase (cycles, 0 to 1), as a share of its
+  // swing: a trapezoid whose 50 % points are the window's edges
 
   function automatic real wrap(input real phase);
     real result;
@@ -253,9 +297,26 @@ module nipali_model;
 
   function automatic real window(input bit [1:0] index, input real phase);
     real rising, falling;
-    rising = clip(wrap(phase - open_at[index]) / gate_edge + 0.5);
-    falling = clip(wrap(close_at[index] - phase) / gate_edge + 0.5);
+    rising = clip(wrap(phase - open_at[index]) / edge_rise + 0.5);
+    falling = clip(wrap(close_at[index] - phase) / edge_fall + 0.5);
     return rising < falling ? rising : falling;
+  endfunction
+
+  // Conductance or limit ratio at a gate share, linear between the points
+  // and through (0, 0) and (1, 1)
+
+  function automatic real gate_ratio(input real share, input bit limit);
+    real x0, y0, x1, y1;
+    x0 = 0.0;
+    y0 = 0.0;
+    for (int k = 0; k <= gate_points; k++) begin
+      x1 = (k < gate_points) ? gate_share[k] : 1.0;
+      y1 = (k < gate_points) ? (limit ? gate_l[k] : gate_g[k]) : 1.0;
+      if (share <= x1) return y0 + (y1 - y0) * (share - x0) / (x1 - x0);
+      x0 = x1;
+      y0 = y1;
+    end
+    return 1.0;
   endfunction
 
   // Sums over the slices on each path's taps
@@ -263,13 +324,14 @@ module nipali_model;
   task automatic sum_taps();
     g_i = 0.0; g_q = 0.0; g_both = 0.0;
     l_i = 0.0; l_q = 0.0; l_both = 0.0;
+    n_i = 0; n_q = 0; n_both = 0;
     for (int s = 0; s < SLICES; s++) begin
       if (tap_i[s] && tap_q[s]) begin
-        g_both += gon[s]; l_both += ilim[s];
+        g_both += gon[s]; l_both += ilim[s]; n_both++;
       end else if (tap_i[s]) begin
-        g_i += gon[s]; l_i += ilim[s];
+        g_i += gon[s]; l_i += ilim[s]; n_i++;
       end else if (tap_q[s]) begin
-        g_q += gon[s]; l_q += ilim[s];
+        g_q += gon[s]; l_q += ilim[s]; n_q++;
       end
     end
   endtask
@@ -336,7 +398,7 @@ module nipali_model;
     end
     stride = per_sample / 8;
     dt = 1.0 / (fc * steps);
-    if (cd_points > 0) cdrain = drain_capacitance(vddpa);
+    if (cd_points > 0) cdrain = capacitance(vddpa, 0);
     build_network(dt);
     tap_step_i = longint'($floor(tap_phase_i * steps + 0.5));
     tap_step_q = longint'($floor(tap_phase_q * steps + 0.5));
@@ -380,8 +442,8 @@ module nipali_model;
       f_i = window(negative_i ? 2 : 0, phase);
       f_q = window(negative_q ? 3 : 1, phase);
       f_both = f_i > f_q ? f_i : f_q;
-      g = f_i * g_i + f_q * g_q + f_both * g_both;
-      l = f_i * l_i + f_q * l_q + f_both * l_both;
+      g = gate_ratio(f_i, 0) * g_i + gate_ratio(f_q, 0) * g_q + gate_ratio(f_both, 0) * g_both;
+      l = gate_ratio(f_i, 1) * l_i + gate_ratio(f_q, 1) * l_q + gate_ratio(f_both, 1) * l_both;
 
       // BDF2 right-hand side
       for (int k = 0; k < 4; k++)
@@ -394,7 +456,9 @@ module nipali_model;
       // state is one rank-one update of the fixed inverse (Sherman-Morrison).
       // The switch is ohmic first; if that exceeds its limit it carries the
       // limit instead, which only raises the drain.
-      c_drain = drain_capacitance(x[3]);
+      c_drain = capacitance(x[3], 0);
+      c_drain = c_drain + (f_i * n_i + f_q * n_q + f_both * n_both) * capacitance(x[3], 1);
+      if (c_drain < 0.1 * cdrain) c_drain = 0.1 * cdrain;
       w_cap = -2.0 / 3.0 * dt * (1.0 / c_drain - 1.0 / cdrain);
       w_switch = 2.0 / 3.0 * dt * g / c_drain;
       scale = (w_cap * y[0] + w_switch * y[3]) / (1.0 + w_cap * pd[0] + w_switch * pd[3]);

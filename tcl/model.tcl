@@ -68,8 +68,11 @@ proc model::ngspice {deck} {
 # and output capacitances
 #
 # Returns a dict with vdd, vddpa, slices (a list of {gon ilim} in order
-# 8r+k), drain (a list of {volts farads}, the fifteen rows' drain capacitance
-# with the bus wire) and cout (the match's shunt capacitor).
+# 8r+k), gate (a list of {share gon_ratio ilim_ratio} with the switch gate at
+# a share of the rail), drain (a list of {volts farads}, the fifteen rows'
+# drain capacitance with the bus wire and every slice off), drain_on (what
+# one slice adds when it conducts, {volts farads}) and cout (the match's
+# shunt capacitor).
 
 proc model::characterise {} {
     set folder [setting DIR]
@@ -96,8 +99,10 @@ proc model::read_characterisation {path} {
     set lines [split [string trim [read $channel]] \n]
     close $channel
     set result [dict create]
+    set gate {}
     set slices [dict create]
     set drain [dict create]
+    set drain_on [dict create]
     set drain_points 0
     set cout 0.0
     set cout_points 0
@@ -118,15 +123,29 @@ proc model::read_characterisation {path} {
                     error "slice $index carries no current at $at V: $current A"
                 }
                 dict set slices $index $level [expr {$level eq "on" ? $current / $at : $current}]
+                dict set slices $index ${level}_current $current
+            }
+            gate {
+                if {[llength $fields] != 4} {
+                    error "[file tail $path]: bad line \"$line\""
+                }
+                lassign $fields - share on limit
+                lappend gate [list [measure::number $share "[file tail $path] gate share"] \
+                    [measure::number $on "[file tail $path] gate $share on"] \
+                    [measure::number $limit "[file tail $path] gate $share limit"]]
             }
             cdrain {
-                lassign $fields - row volts farads
+                if {[llength $fields] != 5 || [lindex $fields 1] ni {0 1}} {
+                    error "[file tail $path]: bad line \"$line\""
+                }
+                lassign $fields - state row volts farads
                 set volts [measure::number $volts "[file tail $path] cdrain $row volts"]
                 set farads [measure::number $farads "[file tail $path] cdrain $row"]
-                if {![dict exists $drain $volts]} {
-                    dict set drain $volts 0.0
+                set table [expr {$state ? "drain_on" : "drain"}]
+                if {![dict exists [set $table] $volts]} {
+                    dict set $table $volts 0.0
                 }
-                dict set drain $volts [expr {[dict get $drain $volts] + $farads}]
+                dict set $table $volts [expr {[dict get [set $table] $volts] + $farads}]
                 incr drain_points
             }
             cout {
@@ -143,8 +162,11 @@ proc model::read_characterisation {path} {
             error "[file tail $path] has no $key line"
         }
     }
-    if {$drain_points != 15 * [dict size $drain] || [dict size $drain] < 2 || $cout_points != [dict size $drain]} {
-        error "[file tail $path] holds $drain_points drain capacitances at [dict size $drain] levels and $cout_points of the shunt"
+    if {$drain_points != 30 * [dict size $drain] || [dict size $drain] < 2
+            || [lsort -real [dict keys $drain]] ne [lsort -real [dict keys $drain_on]]
+            || $cout_points != 2 * [dict size $drain]} {
+        error "[file tail $path] holds $drain_points drain capacitances at [dict size $drain] and\
+            [dict size $drain_on] levels and $cout_points of the shunt"
     }
 
     set list {}
@@ -156,12 +178,34 @@ proc model::read_characterisation {path} {
     }
     dict set result slices $list
 
+    # Slice 0 of every row with its gate below the rail, as ratios to the
+    # same slices at the rail
+    set on_rail 0.0
+    set limit_rail 0.0
+    for {set row 0} {$row < 15} {incr row} {
+        set on_rail [expr {$on_rail + [dict get $slices [expr {8 * $row}] on_current]}]
+        set limit_rail [expr {$limit_rail + [dict get $slices [expr {8 * $row}] limit_current]}]
+    }
+    if {[llength $gate] < 2} {
+        error "[file tail $path] holds [llength $gate] gate levels"
+    }
+    dict set result gate [lmap point [lsort -real -index 0 $gate] {
+        list [lindex $point 0] [expr {[lindex $point 1] / $on_rail}] [expr {[lindex $point 2] / $limit_rail}]
+    }]
+
     # the fifteen rows in parallel, with the bus wire
     set table {}
     foreach volts [lsort -real [dict keys $drain]] {
         lappend table [list $volts [expr {[dict get $drain $volts] + $drain_wire}]]
     }
     dict set result drain $table
+
+    # what a slice that conducts adds to its row, per slice, from slice 0 of
+    # every row: its switch holds the switch-cascode node, which then no
+    # longer follows the drain
+    dict set result drain_on [lmap volts [lsort -real [dict keys $drain]] {
+        list $volts [expr {([dict get $drain_on $volts] - [dict get $drain $volts]) / 15.0}]
+    }]
     dict set result cout [expr {$cout / $cout_points}]
     return $result
 }
@@ -225,6 +269,16 @@ proc model::run {folder name settings characterisation codes {windows {}}} {
     if {![dict exists $settings cdrain]} {
         foreach point [dict get $characterisation drain] {
             puts $channel "cdrain_point [lindex $point 0] [lindex $point 1]"
+        }
+        if {[dict exists $characterisation drain_on]} {
+            foreach point [dict get $characterisation drain_on] {
+                puts $channel "cdrain_on_point [lindex $point 0] [lindex $point 1]"
+            }
+        }
+    }
+    if {[dict exists $characterisation gate]} {
+        foreach point [dict get $characterisation gate] {
+            puts $channel "gate_point [join $point { }]"
         }
     }
     set index 0
