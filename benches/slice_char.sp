@@ -3,9 +3,7 @@ slice_char: on-conductance, current limit and drain capacitance of every slice o
 * command that runs this deck. Each row is its own instance, so each slice has its own draw.
 
 * supplies and the row inputs: slice k alone on its I tap, in a held I window
-* The modulators have their own supply, which sets the switch gate's high level.
 vdd vdd 0 {vdd}
-vmod vmod 0 {vdd}
 vdrain drain_source 0 {vddpa} ac 1
 vdi0 di0 0 0
 vdi1 di1 0 0
@@ -18,21 +16,21 @@ vdi7 di7 0 0
 xbias vdd vcas 0 bias
 
 * fifteen rows, each drain through its own ammeter
-xrow0 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain0 vmod 0 slices
-xrow1 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain1 vmod 0 slices
-xrow2 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain2 vmod 0 slices
-xrow3 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain3 vmod 0 slices
-xrow4 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain4 vmod 0 slices
-xrow5 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain5 vmod 0 slices
-xrow6 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain6 vmod 0 slices
-xrow7 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain7 vmod 0 slices
-xrow8 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain8 vmod 0 slices
-xrow9 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain9 vmod 0 slices
-xrow10 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain10 vmod 0 slices
-xrow11 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain11 vmod 0 slices
-xrow12 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain12 vmod 0 slices
-xrow13 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain13 vmod 0 slices
-xrow14 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain14 vmod 0 slices
+xrow0 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain0 vdd 0 slices
+xrow1 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain1 vdd 0 slices
+xrow2 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain2 vdd 0 slices
+xrow3 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain3 vdd 0 slices
+xrow4 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain4 vdd 0 slices
+xrow5 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain5 vdd 0 slices
+xrow6 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain6 vdd 0 slices
+xrow7 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain7 vdd 0 slices
+xrow8 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain8 vdd 0 slices
+xrow9 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain9 vdd 0 slices
+xrow10 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain10 vdd 0 slices
+xrow11 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain11 vdd 0 slices
+xrow12 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain12 vdd 0 slices
+xrow13 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain13 vdd 0 slices
+xrow14 di7 di6 di5 di4 di3 di2 di1 di0 0 0 0 0 0 0 0 0 vdd 0 vcas drain14 vdd 0 slices
 vam0 drain_source drain0 0
 vam1 drain_source drain1 0
 vam2 drain_source drain2 0
@@ -85,30 +83,6 @@ foreach k 0 1 2 3 4 5 6 7
   end
   alter vdi$k dc = 0
 end
-
-* Slice 0 of every row with its gate at a fraction of the supply, for the
-* switch's conduction while its gate rises and falls
-alter vdi0 dc = $supply
-foreach fraction 0.3 0.4 0.5 0.6 0.7 0.8 0.9
-  let level = $fraction*$supply
-  alter vmod dc = $&level
-  alter vdrain dc = 0.1
-  op
-  let on_sum = 0
-  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let on_sum = on_sum + i(vam$r)
-  end
-  set on_text = $&on_sum
-  alter vdrain dc = $vddpa
-  op
-  let limit_sum = 0
-  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let limit_sum = limit_sum + i(vam$r)
-  end
-  echo "gate $fraction $on_text $&limit_sum" >> slice_char.txt
-end
-alter vmod dc = $supply
-alter vdi0 dc = 0
 
 * Drain capacitance of each row with every slice off, across the drain swing,
 * then with slice 0 on (state 1), and the shunt capacitor of the match. Below about 0.5 V

@@ -42,14 +42,6 @@ module nipali_model;
   real edge_rise = 0.05;           // gate, 0 to 100 % of its swing, in carrier cycles
   real edge_fall = 0.05;
 
-  // Switch conductance and current limit against the gate's share of its
-  // swing, as ratios to their values with the gate at the rail; straight
-  // from 0 to 1 where no points are given
-  real gate_share[POINTS];
-  real gate_g[POINTS];
-  real gate_l[POINTS];
-  int gate_points = 0;
-
   // taps: tap 0 of a sample turns on in carrier cycle load_cycle of it, and
   // tap k one ALI step later for each k. I taps change while W1 or W3 is
   // open, Q taps while W2 or W0 is, and the signs change one step before the
@@ -75,6 +67,7 @@ module nipali_model;
   int code_i[CODES];
   int code_q[CODES];
   int codes = 0;
+  bit record_drain = 0;            // also write the drain voltage and switch current
   longint lead_samples = 8;
   longint record_samples = 2;
   reg [8*256-1:0] record_path = "model.txt";
@@ -101,7 +94,7 @@ module nipali_model;
   task automatic read_params(input reg [8*256-1:0] path);
     int fd, count, index;
     reg [8*32-1:0] key;
-    real value, second, third;
+    real value, second;
     int first_code, second_code;
     fd = $fopen(path, "r");
     if (fd == 0) begin
@@ -145,15 +138,6 @@ module nipali_model;
         on_volts[on_points] = value;
         on_farads[on_points] = second;
         on_points++;
-      end else if (key == "gate_point") begin
-        count = $fscanf(fd, "%f %f %f", value, second, third);
-        if (count != 3 || gate_points >= POINTS || value <= 0.0 || value >= 1.0
-            || (gate_points > 0 && value <= gate_share[gate_points - 1]))
-          $fatal(1, "bad gate_point line %0d", gate_points);
-        gate_share[gate_points] = value;
-        gate_g[gate_points] = second;
-        gate_l[gate_points] = third;
-        gate_points++;
       end else if (key == "window") begin
         count = $fscanf(fd, "%d %f %f", index, value, second);
         if (count != 3 || index < 0 || index > 3) begin
@@ -191,6 +175,7 @@ module nipali_model;
           "tap_phase_i": tap_phase_i = value;
           "tap_phase_q": tap_phase_q = value;
           "lead_samples": lead_samples = longint'(value);
+          "record_drain": record_drain = (value != 0.0);
           "record_samples": record_samples = longint'(value);
           default: begin
             $fatal(1, "unknown parameter %s", key);
@@ -281,8 +266,9 @@ module nipali_model;
     return y1;
   endfunction
 
-  // Switch gate of a window at phase (cycles, 0 to 1), as a share of its
-  // swing: a trapezoid whose 50 % points are the window's edges
+  // Conduction of a window at phase (cycles, 0 to 1): the switch gate's
+  // share of its swing, a trapezoid whose 50 % points are the window's
+  // edges. Conductance and limit scale with it.
 
   function automatic real wrap(input real phase);
     real result;
@@ -300,23 +286,6 @@ module nipali_model;
     rising = clip(wrap(phase - open_at[index]) / edge_rise + 0.5);
     falling = clip(wrap(close_at[index] - phase) / edge_fall + 0.5);
     return rising < falling ? rising : falling;
-  endfunction
-
-  // Conductance or limit ratio at a gate share, linear between the points
-  // and through (0, 0) and (1, 1)
-
-  function automatic real gate_ratio(input real share, input bit limit);
-    real x0, y0, x1, y1;
-    x0 = 0.0;
-    y0 = 0.0;
-    for (int k = 0; k <= gate_points; k++) begin
-      x1 = (k < gate_points) ? gate_share[k] : 1.0;
-      y1 = (k < gate_points) ? (limit ? gate_l[k] : gate_g[k]) : 1.0;
-      if (share <= x1) return y0 + (y1 - y0) * (share - x0) / (x1 - x0);
-      x0 = x1;
-      y0 = y1;
-    end
-    return 1.0;
   endfunction
 
   // Sums over the slices on each path's taps
@@ -420,7 +389,8 @@ module nipali_model;
     if (fd == 0) begin
       $fatal(1, "cannot write %s", record_path);
     end
-    $fdisplay(fd, " time v(rfout)");
+    if (record_drain) $fdisplay(fd, " time v(rfout) v(drain) i(switch)");
+    else $fdisplay(fd, " time v(rfout)");
     energy_pa = 0.0;
     counted = 0;
 
@@ -442,8 +412,8 @@ module nipali_model;
       f_i = window(negative_i ? 2 : 0, phase);
       f_q = window(negative_q ? 3 : 1, phase);
       f_both = f_i > f_q ? f_i : f_q;
-      g = gate_ratio(f_i, 0) * g_i + gate_ratio(f_q, 0) * g_q + gate_ratio(f_both, 0) * g_both;
-      l = gate_ratio(f_i, 1) * l_i + gate_ratio(f_q, 1) * l_q + gate_ratio(f_both, 1) * l_both;
+      g = f_i * g_i + f_q * g_q + f_both * g_both;
+      l = f_i * l_i + f_q * l_q + f_both * l_both;
 
       // BDF2 right-hand side
       for (int k = 0; k < 4; k++)
@@ -481,8 +451,13 @@ module nipali_model;
       if (n + 1 > first) begin
         energy_pa += vddpa * x[0];
         counted++;
-        if ((n + 1) % decimate == 0)
-          $fdisplay(fd, " %.12e %.9e", real'(n + 1 - first) * dt, x[2]);
+        if ((n + 1) % decimate == 0) begin
+          if (record_drain)
+            $fdisplay(fd, " %.12e %.9e %.9e %.9e", real'(n + 1 - first) * dt, x[2], x[3],
+                      g * x[3] < l ? g * x[3] : l);
+          else
+            $fdisplay(fd, " %.12e %.9e", real'(n + 1 - first) * dt, x[2]);
+        end
       end
     end
     $fclose(fd);

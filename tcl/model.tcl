@@ -68,8 +68,7 @@ proc model::ngspice {deck} {
 # and output capacitances
 #
 # Returns a dict with vdd, vddpa, slices (a list of {gon ilim} in order
-# 8r+k), gate (a list of {share gon_ratio ilim_ratio} with the switch gate at
-# a share of the rail), drain (a list of {volts farads}, the fifteen rows'
+# 8r+k), drain (a list of {volts farads}, the fifteen rows'
 # drain capacitance with the bus wire and every slice off), drain_on (what
 # one slice adds when it conducts, {volts farads}) and cout (the match's
 # shunt capacitor).
@@ -99,7 +98,6 @@ proc model::read_characterisation {path} {
     set lines [split [string trim [read $channel]] \n]
     close $channel
     set result [dict create]
-    set gate {}
     set slices [dict create]
     set drain [dict create]
     set drain_on [dict create]
@@ -123,16 +121,6 @@ proc model::read_characterisation {path} {
                     error "slice $index carries no current at $at V: $current A"
                 }
                 dict set slices $index $level [expr {$level eq "on" ? $current / $at : $current}]
-                dict set slices $index ${level}_current $current
-            }
-            gate {
-                if {[llength $fields] != 4} {
-                    error "[file tail $path]: bad line \"$line\""
-                }
-                lassign $fields - share on limit
-                lappend gate [list [measure::number $share "[file tail $path] gate share"] \
-                    [measure::number $on "[file tail $path] gate $share on"] \
-                    [measure::number $limit "[file tail $path] gate $share limit"]]
             }
             cdrain {
                 if {[llength $fields] != 5 || [lindex $fields 1] ni {0 1}} {
@@ -177,21 +165,6 @@ proc model::read_characterisation {path} {
         lappend list [list [dict get $slices $index on] [dict get $slices $index limit]]
     }
     dict set result slices $list
-
-    # Slice 0 of every row with its gate below the rail, as ratios to the
-    # same slices at the rail
-    set on_rail 0.0
-    set limit_rail 0.0
-    for {set row 0} {$row < 15} {incr row} {
-        set on_rail [expr {$on_rail + [dict get $slices [expr {8 * $row}] on_current]}]
-        set limit_rail [expr {$limit_rail + [dict get $slices [expr {8 * $row}] limit_current]}]
-    }
-    if {[llength $gate] < 2} {
-        error "[file tail $path] holds [llength $gate] gate levels"
-    }
-    dict set result gate [lmap point [lsort -real -index 0 $gate] {
-        list [lindex $point 0] [expr {[lindex $point 1] / $on_rail}] [expr {[lindex $point 2] / $limit_rail}]
-    }]
 
     # the fifteen rows in parallel, with the bus wire
     set table {}
@@ -274,11 +247,6 @@ proc model::run {folder name settings characterisation codes {windows {}}} {
             foreach point [dict get $characterisation drain_on] {
                 puts $channel "cdrain_on_point [lindex $point 0] [lindex $point 1]"
             }
-        }
-    }
-    if {[dict exists $characterisation gate]} {
-        foreach point [dict get $characterisation gate] {
-            puts $channel "gate_point [join $point { }]"
         }
     }
     set index 0

@@ -17,8 +17,6 @@ proc characterisation {path {scaled {}} {scale 1.0} {drop {}}} {
         puts $channel "on $index 0.1 [expr {$factor * 2.5e-4}]"
         puts $channel "limit $index 1 [expr {$factor * 7.5e-4}]"
     }
-    puts $channel "gate 0.5 [expr {15 * 0.5 * 2.5e-4}] [expr {15 * 0.25 * 7.5e-4}]"
-    puts $channel "gate 0.3 0 [expr {15 * 0.1 * 7.5e-4}]"
     foreach state {0 1} {
         foreach volts {0 2} capacitance {1e-12 2e-13} {
             for {set row 0} {$row < 15} {incr row} {
@@ -38,10 +36,9 @@ test read-1.1 {conductance, limit, drain table with the wire, and the shunt} -bo
     set drain [lmap point [concat [dict get $result drain] [dict get $result drain_on]] {
         lmap value $point {format %.4g $value}
     }]
-    set gate [lmap point [dict get $result gate] {lmap value $point {format %.4g $value}}]
     list [llength [dict get $result slices]] [lindex [dict get $result slices] 7] \
-        $gate $drain [dict get $result cout] [dict get $result vddpa]
-} -result {120 {0.0025 0.00075} {{0.3 0 0.1} {0.5 0.5 0.25}} {{0 1.515e-11} {2 3.15e-12} {0 -4e-13} {2 -8e-14}} 9.5e-13 1.0}
+        $drain [dict get $result cout] [dict get $result vddpa]
+} -result {120 {0.0025 0.00075} {{0 1.515e-11} {2 3.15e-12} {0 -4e-13} {2 -8e-14}} 9.5e-13 1.0}
 
 test read-1.2 {a missing slice fails} -body {
     model::read_characterisation [characterisation [file join $scratch drop.txt] {} 1.0 57]
