@@ -16,9 +16,10 @@ set match [model::match]
 set pi $measure::pi
 set omega [expr {2.0 * $pi * $model::carrier}]
 
-# Impedance into the primary from the drain at the carrier, with the array
-# and its capacitance left out and vddpa as ground
-proc drain_impedance {lpri lsec kxf qwind cout} {
+# Impedance at the drain at the carrier with vddpa as ground: the primary
+# with the reflected secondary, in parallel with the array's drain
+# capacitance at vddpa
+proc drain_impedance {lpri lsec kxf qwind cout cdrain} {
     global omega
     set rload 50.0
     set m [expr {$kxf * sqrt($lpri * $lsec)}]
@@ -35,7 +36,32 @@ proc drain_impedance {lpri lsec kxf qwind cout} {
     # reflected: (omega m)^2 / zsec
     set mag [expr {$zsec_re ** 2 + $zsec_im ** 2}]
     set reflected [expr {($omega * $m) ** 2 / $mag}]
-    list [expr {$rpri + $reflected * $zsec_re}] [expr {$omega * $lpri - $reflected * $zsec_im}]
+    set re [expr {$rpri + $reflected * $zsec_re}]
+    set im [expr {$omega * $lpri - $reflected * $zsec_im}]
+
+    # in parallel with the drain capacitance
+    set mag [expr {$re ** 2 + $im ** 2}]
+    set g [expr {$re / $mag}]
+    set b [expr {-$im / $mag + $omega * $cdrain}]
+    set mag [expr {$g ** 2 + $b ** 2}]
+    list [expr {$g / $mag}] [expr {-$b / $mag}]
+}
+
+# drain capacitance at vddpa from a {volts farads} table
+proc at_supply {table vddpa} {
+    set previous [lindex $table 0]
+    foreach point $table {
+        if {[lindex $point 0] >= $vddpa} {
+            lassign $previous x0 y0
+            lassign $point x1 y1
+            if {$x1 == $x0} {
+                return $y1
+            }
+            return [expr {$y0 + ($y1 - $y0) * ($vddpa - $x0) / ($x1 - $x0)}]
+        }
+        set previous $point
+    }
+    return [lindex $table end 1]
 }
 
 set channel [open [file join $folder loadsearch.csv] w]
@@ -58,7 +84,8 @@ foreach scale {0.5 0.75 1.0 1.25} {
             set pdc [dict get $figures pdc_pa_mw]
             set efficiency [expr {100.0 * 10 ** ($pout / 10.0) / $pdc}]
             lassign [drain_impedance ${lpri}e-9 ${lsec}e-9 [dict get $match kxf] [dict get $match qwind] \
-                [dict get $characterisation cout]] r x
+                [dict get $characterisation cout] \
+                [at_supply [dict get $scaled drain] [dict get $characterisation vddpa]]] r x
             puts $channel [format "%s,%.2f,%.2f,%.2f,%.2f,%.2f,%.3f,%.3f,%.2f" [model::setting CORNER] \
                 $scale $lpri $lsec $r $x $pout $pdc $efficiency]
         }

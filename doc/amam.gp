@@ -1,9 +1,9 @@
 # doc/amam.png from doc/amam.csv (make amam)
-set terminal pngcairo size 640,400 font ",9"
+set terminal pngcairo size 640,440 font ",9"
 set output "doc/amam.png"
 set datafile separator ","
 set grid
-set key bottom right
+set key below horizontal
 set xlabel "code magnitude (units)"
 set ylabel "output amplitude (V)"
 set y2label "phase (degrees)"
