@@ -5,13 +5,18 @@
 # The stack width scales each slice's conductance and limit and the rows'
 # drain capacitance, less the bus wire, from the one characterisation at
 # this corner. The gate is held at the rail in the characterisation, so at a
-# fixed length a wider stack carries proportionally more.
+# fixed length a wider stack carries proportionally more. The windows and
+# gate edges come from the circuit on transistors at the present point,
+# which also gives the comparison there.
 
 set here [file dirname [file dirname [file normalize [info script]]]]
 source [file join $here tcl model.tcl]
 
 set folder [model::setting DIR]
 set characterisation [model::characterise]
+set circuit [model::circuit]
+set timing [dict create edge_rise [dict get $circuit edge_rise] edge_fall [dict get $circuit edge_fall]]
+set windows [dict get $circuit windows]
 set match [model::match]
 set pi $measure::pi
 set omega [expr {2.0 * $pi * $model::carrier}]
@@ -77,9 +82,9 @@ foreach scale {0.5 0.75 1.0 1.25} {
     }]
     foreach lpri {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.4} {
         foreach lsec {0.8 1.0 1.2 1.35 1.5 1.7 2.0 2.4} {
-            set settings [dict create fs 300e6 lead_samples 8 record_samples 2 \
-                lpri ${lpri}e-9 lsec ${lsec}e-9]
-            set figures [model::run $folder point $settings $scaled {{15 15}}]
+            set settings [dict merge $timing [dict create fs 300e6 lead_samples 8 record_samples 2 \
+                lpri ${lpri}e-9 lsec ${lsec}e-9]]
+            set figures [model::run $folder point $settings $scaled {{15 15}} $windows]
             set pout [measure::load_dbm [model::last_phasor [dict get $figures record] 8] 50]
             set pdc [dict get $figures pdc_pa_mw]
             set efficiency [expr {100.0 * 10 ** ($pout / 10.0) / $pdc}]
@@ -94,9 +99,13 @@ foreach scale {0.5 0.75 1.0 1.25} {
 close $channel
 
 # the present point, for the comparison with pa_full
-set present [model::run $folder present [dict create fs 300e6 lead_samples 8 record_samples 2] \
-    $characterisation {{15 15}}]
+set present [model::run $folder present [dict merge $timing [dict create fs 300e6 lead_samples 8 \
+    record_samples 2]] $characterisation {{15 15}} $windows]
 set pout [measure::load_dbm [model::last_phasor [dict get $present record] 8] 50]
 model::say present_pout_dbm $pout
 model::say present_pdc_pa_mw [dict get $present pdc_pa_mw]
 model::say present_efficiency_pct [expr {100.0 * 10 ** ($pout / 10.0) / [dict get $present pdc_pa_mw]}]
+model::say transistor_pout_dbm [dict get $circuit pout_dbm]
+model::say transistor_pdc_pa_mw [dict get $circuit pdc_pa_mw]
+model::say transistor_efficiency_pct [expr {100.0 * 10 ** ([dict get $circuit pout_dbm] / 10.0) \
+    / [dict get $circuit pdc_pa_mw]}]

@@ -51,8 +51,13 @@ let t0 = t1 - 8*period
 let tearly = t0 - 4*period
 meas tran vdd_level max v(lo_i) from=$&t0 to=$&t1
 let half = vdd_level/2
-let low = 0.2*vdd_level
-let high = 0.8*vdd_level
+
+* the gate's levels from its own swing, which need not reach either rail
+meas tran gate_min min v(xslices.g0) from=$&t0 to=$&t1
+meas tran gate_max max v(xslices.g0) from=$&t0 to=$&t1
+let gate_half = (gate_min + gate_max)/2
+let low = gate_min + 0.2*(gate_max - gate_min)
+let high = gate_min + 0.8*(gate_max - gate_min)
 
 * window edges at the modulator inputs and the gate's rise, against lo_i
 meas tran lo_rise when v(lo_i)=$&half rise=1 from=$&t0
@@ -62,9 +67,8 @@ meas tran w1_open when v(ckq)=$&half rise=1 from=$&lo_rise
 meas tran w1_close when v(ckq)=$&half fall=1 from=$&w1_open
 meas tran gate_low when v(xslices.g0)=$&low rise=1 from=$&lo_rise
 meas tran gate_high when v(xslices.g0)=$&high rise=1 from=$&gate_low
-meas tran gate_rise when v(xslices.g0)=$&half rise=1 from=$&gate_low
-meas tran gate_fall when v(xslices.g0)=$&half fall=1 from=$&gate_rise
-meas tran gate_peak max v(xslices.g0) from=$&t0 to=$&t1
+meas tran gate_rise when v(xslices.g0)=$&gate_half rise=1 from=$&gate_low
+meas tran gate_fall when v(xslices.g0)=$&gate_half fall=1 from=$&gate_rise
 meas tran gate_fall_high when v(xslices.g0)=$&high fall=1 from=$&gate_rise
 meas tran gate_fall_low when v(xslices.g0)=$&low fall=1 from=$&gate_fall_high
 meas tran i_vddpa avg i(vvddpa) from=$&t0 to=$&t1
@@ -72,7 +76,7 @@ let pdc_pa_mw = -1e3*i_vddpa*v(vddpa)[0]
 
 echo "span $&tearly $&t0 $&t1 $&period" > model_full.seg
 echo "windows $&lo_rise $&w0_open $&w0_close $&w1_open $&w1_close" >> model_full.seg
-echo "gate $&gate_low $&gate_high $&gate_rise $&gate_fall $&gate_peak $&vdd_level $&gate_fall_high $&gate_fall_low" >> model_full.seg
+echo "gate $&gate_low $&gate_high $&gate_rise $&gate_fall $&gate_max $&vdd_level $&gate_fall_high $&gate_fall_low $&gate_min" >> model_full.seg
 echo "pdc_pa_mw $&pdc_pa_mw" >> model_full.seg
 
 * output voltage on a uniform 1 ps grid

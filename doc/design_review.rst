@@ -21,7 +21,7 @@ The plan was reviewed before design work started, by readings that hunted for or
      - The replica run starts the model from rest, so the first sample ramps from zero and reads about -58 dBc at k = 1 against -84 dBc for a settled ramp.
      - blocks replicas
      - One baseband period of lead-in, then the next period is recorded. The measurement refuses a record whose two periods disagree.
-     - Planned: the replicas row, and a measurement test with a record started from rest, which must fail. ``measure::settled`` already exists for it.
+     - ``replicas`` at every corner over four samples runs one period of lead-in from rest and records the next two. ``replicas::spectrum`` refuses a record whose two periods differ by more than 1e-3 of its peak, and test spectrum-2.1 (a record started from rest) fails it.
    * - R3
      - At slow_cold a slice alone has only about 0.2 V of cascode overdrive, so a 25 um2 cascode gives 1.2 to 2 % rms per slice and many seed sets fail the 3 % row.
      - blocks slice_match
@@ -31,7 +31,7 @@ The plan was reviewed before design work started, by readings that hunted for or
      - At slow_cold the resonated drain asks 85 to 140 mA of switch current at turn-off, more than the stage can pass, so it current-limits and a conductance-only model reads 3 to 7 dB high.
      - blocks pout, drain_efficiency and model_agreement at slow_cold
      - A current line in the budget (120 slice-alone currents cover 1.3 times the peak switch current), vcas close to vdd, and a model that limits each slice to its slice-alone current.
-     - ``pa_full`` at every corner prints the stack's peak current, the cascode's Vds and its overdrive at turn-off. Planned: model_agreement at slow_cold.
+     - ``pa_full`` at every corner prints the stack's peak current, the cascode's Vds and its overdrive at turn-off. ``model`` at every corner (model_agreement) runs the model with each slice's limit from ``benches/slice_char.sp``, and tests model-1.1 to model-1.3 hold the limited array against the match's impedances.
    * - R5
      - Data launched on the 270 degree sample edge arrives within a few ps of a chain clock edge, so placement decides the capture cycle, and an ideal launch hides it.
      - blocks ali_steps on silicon
@@ -51,7 +51,7 @@ The plan was reviewed before design work started, by readings that hunted for or
      - No planted circuit fault moved a model figure, and the CPU table was summed wrongly.
      - costs margin
      - A slice sizing slip run through the model must move the replica figure. The CPU cap is 200 minutes.
-     - Planned with the model: the fault's command. The README reports the CPU minutes of each bench.
+     - ``tests/faults/pa_slice_switch_length.patch``, the switch length entered as 3 µm in place of 0.3 µm in the schematic and the layout script, fails model_pout_typical, the model's power at tt (-2.2 dBm against +6 in a model bench run of the patched copy). It moves the model's power and not its replica figure, because the slip is in every slice alike. The README reports the CPU minutes of each bench.
    * - N1
      - With a dead divide-by-two at fs = 150 MHz every slice still turns on in a cycle of its own, so a count of distinct cycles passes while replica 1 rises to about -46 dBc. The bench stepped only I.
      - voids ali_steps_150
@@ -131,7 +131,7 @@ The plan was read again once the first circuit had run at every corner, and its 
      - The function measurement took I - jQ as ideal because the circuit gave it, so a spectrally inverted transmitter passed.
      - a row passes on a wrong circuit or fails a right one
      - The I/Q sense is written once, in the README and in ``measure::ideal_phasor`` and ``measure::wanted_offset``, and the function measurement and its test waveforms are derived from it.
-     - tests sense-1.1, sense-1.2 (a baseband tone lands at the wanted offset and not at its image) and post-function-4.1 (a transmitter of the other sense fails).
+     - tests sense-1.1, sense-1.2 (a baseband tone lands at the wanted offset and not at its image) and post-function-4.1 (a transmitter of the other sense fails). The replica measurement takes its wanted tone from ``measure::wanted_offset``, and test worst-3.1 (a swapped Q sign) fails it.
    * - M6
      - No bench instantiated the nipali subcircuit, so a wiring slip in it was seen by no row.
      - a row passes on a wrong circuit
@@ -158,7 +158,7 @@ The design was read again once it had run at every corner on the extracted row. 
      - The drain sees about 40 ohm, the class-E load for about +11.6 dBm at 1.0 V (0.577 Vdd²/R), while +6 dBm at 0.95 V needs about 130 ohm. The array is asked for two to three times the current that the binding row needs, and tt gives +10.1 dBm from 40 mW of vddpa (sign-off run).
      - blocks dc_power
      - Aim the output at +7.5 to +9 dBm at tt and +6.5 dBm or more at slow_hot, with the drain resistance chosen by a load search on the model and confirmed by pa_full. R19 sets the point.
-     - Planned: the model's load search (``make loadsearch``) and ``pa_full`` at every corner.
+     - ``make loadsearch`` records the model's power, vddpa power and efficiency against the primary, the secondary and the stack width at tt and slow_hot (``runs/model/loadsearch.csv``). Planned: the chosen point, confirmed by ``pa_full`` at every corner.
    * - R15
      - 7.2 mm of hv cascode, current-limited at 6.2 to 7.3 µA per µm at the slow corners (``runs/output/vth/vth.txt``), puts 3.52 pF on the drain, twelve times the class-E shunt capacitance for 40 ohm (0.30 pF). The switch turns on with 1.88 V on the drain at tt (``final`` in ``runs/output/power/tune.txt``), and discharging that capacitance alone costs about 15 mW.
      - blocks drain_efficiency at slow_hot and dc_power
@@ -183,7 +183,7 @@ The design was read again once it had run at every corner on the extracted row. 
      - With the stack halved as in R15 the stage loses power at slow_hot. It is current-limited there (the drain never falls below 0.34 V, ``final`` in ``runs/output/power/tune.txt``), so its power scales as I²R from +6.75 dBm at 40 ohm. Half the current at 70 to 100 ohm gives +3 to +5 dBm, and at 100 ohm the swing already reaches 0.88 V of the 0.95 V supply.
      - blocks pout at slow_hot
      - Keep about the stack's gate area and raise the drain resistance to the edge of voltage limiting at slow_hot, near 50 to 60 ohm (about +7.7 dBm there and +9 dBm at tt). The model's load search picks the point and pa_full confirms it.
-     - Planned: the model's load search (``make loadsearch``) and ``pa_full`` at every corner.
+     - ``make loadsearch`` records the model's power, vddpa power and efficiency against the primary, the secondary and the stack width at tt and slow_hot (``runs/model/loadsearch.csv``). Planned: the chosen point, confirmed by ``pa_full`` at every corner.
    * - R20
      - By the matching budget the cascode and the switch each carry 1.5 to 2 % of slice spread at slow_hot. Half the width at the same length multiplies each by 1.41, to 3.0 to 4.0 % together before the modulator adds any. With the area kept, the power budget of 60 mW recomputes by hand to 72 to 83 mW (modulators 20 to 26, vddpa 27 to 32, chain clocks about 5).
      - blocks slice_match or dc_power

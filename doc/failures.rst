@@ -177,3 +177,13 @@ Runt ALI clock at slow_hot
 --------------------------
 
 With the narrower windows, ali_step at slow_hot still counted one or two sub-switches in their own cycle, and some taps took 0.4 to 3.3 ns from 10 to 90 %. A rerun of the bench's deck with the peak of each clock per cycle showed cka_i peaking at 0.92 to 0.95 V of the 1.08 V supply, while cka_q and ckl_i reached it. With its clock short of the rail a tspc_dff discharges qb only part of the way, and tap 1 rose to 0.74 V in its own cycle and reached the supply one cycle later. cka_i is gated from ck90, which one inverter makes from lo_q_c, and lo_q_c falls slowly through the 5 um nmos of the c side, so ck90's high phase came out short. Larger cka drivers loaded the gate and made cka_i lower. The ck90 inverter now has a 36 um pmos against a 12 um nmos, which brings cka_i to 1.03 V and two steps into their own cycle at slow_hot (runs/clocking/tap_timing/README.txt). The flop at the slow corners still needs a clock pulse nearer the rail, or a stronger qb stack, before every step comes in its own cycle.
+
+Model windows at the modulator inputs
+-------------------------------------
+
+The first model took its windows from the 50 % crossings of cki and ckq in the model bench's transistor run, and read 1.09 dB above the transistors at slow_hot and 0.92 dB at slow_cold. The gate pulse of a slice at full code is 273 ps wide at slow_hot against 220 ps from the opening of W0 to the closing of W1 at the modulator inputs, because the output NAND of the modulator releases its gate late, so the switch conducted for 65 % of the cycle and not the 53 % that the model assumed. The model now takes the opening of W0 and the closing of W1 from the switch gate itself, and the gate's own rise and fall times, and reads 0.30 to 0.53 dB high at every corner (doc/model.rst, runs/model/variants.txt).
+
+Model drain with the gate-level tables
+--------------------------------------
+
+Tables of each slice's conductance and limit against its gate level, measured with the modulators' supply lowered, brought the model's vddpa power within 4 to 11 % of the transistors' but put its output power 0.4 to 1.1 dB high, 1.11 dB at slow_hot. The model is efficient where the circuit is not: in the transistors the drain peaks just as the switch turns on, and the model's drain peaks about a tenth of a cycle earlier, so it turns on against less charge. The output power moves by about 0.7 dB for 20 % of drain capacitance. The tables were left out, so the conduction follows the gate's trapezoid linearly, and the variants are recorded in runs/model/variants.txt.

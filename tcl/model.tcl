@@ -216,6 +216,86 @@ proc model::spice_number {text} {
     return [measure::number $text "value $text"]
 }
 
+# The circuit on transistors at full code (benches/model_full.sp): its output
+# power and vddpa power, and the windows and gate edges that the model takes
+#
+# Returns a dict with pout_dbm, pdc_pa_mw, windows (four {open close} in
+# carrier cycles at the switch gate, W0 opening at 0), edge_rise and
+# edge_fall (0 to 100 % of the gate's own swing, in carrier cycles) and
+# timing, a dict of the measured times for the bench to print.
+
+proc model::circuit {} {
+    variable carrier
+    set period [expr {1.0 / $carrier}]
+    set folder [setting DIR]
+    set deck [run_deck benches/model_full.sp model_full.sp]
+    set previous [pwd]
+    cd $folder
+    try {
+        ngspice $deck
+    } finally {
+        cd $previous
+    }
+
+    set segments [dict create]
+    set channel [open [file join $folder model_full.seg] r]
+    foreach line [split [string trim [read $channel]] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        dict set segments [lindex $fields 0] [lmap value [lrange $fields 1 end] {
+            measure::number $value "model_full.seg [lindex $fields 0]"
+        }]
+    }
+    close $channel
+    foreach {key count} {span 4 windows 5 gate 9 pdc_pa_mw 1} {
+        if {![dict exists $segments $key] || [llength [dict get $segments $key]] != $count} {
+            error "model_full.seg has no $key line of $count values"
+        }
+    }
+    lassign [dict get $segments span] t_early t0 t1
+    lassign [dict get $segments windows] lo_rise w0_open w0_close w1_open w1_close
+    lassign [dict get $segments gate] gate_low gate_high gate_rise gate_fall gate_peak vdd_level \
+        gate_fall_high gate_fall_low gate_min
+
+    set record [measure::read_wrdata [file join $folder model_full.txt]]
+    set time [dict get $record time]
+    set values [dict get $record v(rfout)]
+    set pout [measure::load_dbm [measure::phasor $time $values $t0 $t1 $carrier] 50]
+
+    # The tank must have settled: the four cycles before the measured eight
+    # give the same power within 0.05 dB
+    set early [measure::load_dbm [measure::phasor $time $values $t_early $t0 $carrier] 50]
+    if {abs($early - $pout) > 0.05} {
+        error "transistors not settled: [format %.3f $early] dBm before the window, [format %.3f $pout] dBm in it"
+    }
+
+    # Windows as the circuit times them at the switch gate. At full code the
+    # gate pulse runs from the opening of W0 to the closing of W1, both
+    # through the modulator, and the inner edges are the window inputs' own,
+    # delayed by the modulator's mean delay.
+    set delay [expr {$gate_rise - $w0_open}]
+    set w0_close_gate [expr {($w0_close + $delay - $gate_rise) / $period}]
+    set w1_open_gate [expr {fmod(($w1_open + $delay - $gate_rise) / $period + 2.0, 1.0)}]
+    set w1_close_gate [expr {$w1_open_gate + fmod(($gate_fall - $w1_open - $delay) / $period + 2.0, 1.0)}]
+    set edge_rise [expr {($gate_high - $gate_low) / 0.6 / $period}]
+    set edge_fall [expr {($gate_fall_low - $gate_fall_high) / 0.6 / $period}]
+    set windows [list [list 0.0 $w0_close_gate] [list $w1_open_gate $w1_close_gate] \
+        [list 0.5 [expr {0.5 + $w0_close_gate}]] \
+        [list [expr {$w1_open_gate + 0.5}] [expr {$w1_close_gate + 0.5}]]]
+
+    dict create pout_dbm $pout pdc_pa_mw [lindex [dict get $segments pdc_pa_mw] 0] \
+        windows $windows edge_rise $edge_rise edge_fall $edge_fall \
+        timing [dict create \
+            w0_width_ps [expr {$w0_close_gate * $period * 1e12}] \
+            w1_width_ps [expr {($w1_close_gate - $w1_open_gate) * $period * 1e12}] \
+            w1_start_deg [expr {$w1_open_gate * 360.0}] \
+            gate_rise_ps [expr {$edge_rise * $period * 1e12}] \
+            gate_fall_ps [expr {$edge_fall * $period * 1e12}] \
+            gate_pulse_ps [expr {($gate_fall - $gate_rise) * 1e12}] \
+            window_pulse_ps [expr {($w1_close - $w0_open) * 1e12}] \
+            gate_peak_pct [expr {100.0 * $gate_peak / $vdd_level}] \
+            gate_min_pct [expr {100.0 * $gate_min / $vdd_level}]]
+}
+
 # Run the model
 #
 # settings: a dict of the model's scalar parameters (fs, lead_samples, ...);

@@ -1,0 +1,108 @@
+Real-number model
+=================
+
+The model (``model/nipali_model.sv``) is the array of 120 slices on one drain, driving the lumped match into 50 ohm, written as real-number SystemVerilog and integrated in time at a fixed step. It runs the records that are too long for ngspice: the replica spectrum of a baseband tone, the AM-AM curve and the load search. Verilator builds it for the benches (``make model``), and the tests run the same source in Icarus and compare the two records.
+
+Equations
+---------
+
+Each slice conducts while its gate is high, as an on-conductance in series with a current limit:
+
+.. math::
+
+   i_s = c_s(t) \min(G_s v_d,\; I_s)
+
+where :math:`G_s` and :math:`I_s` are the slice's own, from the characterisation below, and :math:`c_s(t)` is its gate's share of the swing. The gate of a window is a trapezoid whose 50 % points are the window's edges at the switch gate, with the rise and fall times of the gate from 0 to 100 %. A slice whose I and Q taps are both set takes the larger of its two windows, as the NAND-NAND-NAND does.
+
+The match is the netlist of ``spice/match.spice``: primary :math:`L_1` from vddpa to the drain and secondary :math:`L_2` into the load, coupled by :math:`M = k\sqrt{L_1 L_2}`, each with its series loss :math:`R = \omega L / Q` for Q = 10, and the shunt capacitor :math:`C_o` across the 50 ohm load:
+
+.. math::
+
+   L_1 \dot i_1 + M \dot i_2 &= V_{PA} - v_d - R_1 i_1 \\
+   M \dot i_1 + L_2 \dot i_2 &= -v_o - R_2 i_2 \\
+   C_o \dot v_o &= i_2 - v_o / R_L \\
+   C_d(v_d, n) \dot v_d &= i_1 - \textstyle\sum_s i_s
+
+The drain capacitance :math:`C_d` is a table against the drain voltage, the fifteen rows with every slice off plus the 150 fF bus wire of ``front``, and each conducting slice adds its own table (negative, about -50 fF per slice below 0.3 V), because its switch holds the switch-cascode node, which then no longer follows the drain. Below about 0.4 V the cascodes' channels are on and their gates and the switch-cascode nodes load the drain, so the table rises from about 4 pF at 1 V to about 20 pF at 0 V.
+
+The state is integrated with the second-order backward difference formula at 128 steps per carrier cycle (3.26 ps). Only the drain row of the system changes with the switch and with the drain capacitance, so each step is one rank-one update of a fixed inverse. The switch is solved as ohmic first, and where that would exceed its limit it carries the limit. A trapezoidal rule would ring on the switch's 10 ps time constant, and backward Euler would damp the tank to an effective Q near 10.
+
+Timing
+------
+
+Windows W0 to W3 are given in carrier cycles from the start of a cycle, so W0 opens at 0. A path's sign picks W0 or W2 for I and W1 or W3 for Q. The taps follow the circuit: tap 0 of a unit turns at the load edge, ``load_cycle`` carrier cycles into its sample, and tap k one ALI step later (every cycle at 300 MHz, every other one at 150 MHz). I taps change at 0.375 of the cycle, inside W1 or W3, and Q taps at 0.625, inside W2 or W0. The signs change one step ahead of the load edge. Unit u conducts for u below the code's magnitude.
+
+Characterisation
+----------------
+
+``benches/slice_char.sp`` runs on the netlist that signoff simulates, so the slices are the extracted row, at the bench's corner and mismatch draw. It holds fifteen rows as separate instances with the real bias cell, each row's drain through its own ammeter, so every one of the 120 slices has its own draw. Each slice is switched alone on its I tap with its window held open:
+
+- :math:`G_s` is its current at 0.1 V on the drain divided by 0.1 V, where the switch turns on in a class-E cycle;
+- :math:`I_s` is its current at vddpa on the drain, where the cascode limits it;
+- the drain capacitance of each row comes from an AC analysis at 2.4 GHz at eleven drain voltages from 0 to 3 V, with every slice off and with slice 0 on;
+- the match's shunt capacitor at the corner comes from the same AC analysis.
+
+At tt a slice carries 0.78 mA at its limit and 2.96 mS, and at slow_hot 0.38 mA and 1.76 mS (model bench runs of this revision). The characterisation takes about 25 s of CPU, or about 45 s with the mismatch libraries.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Bench
+     - What runs
+     - Figures
+   * - model
+     - the characterisation, then ``benches/model_full.sp`` (quadgen, bias, the chains and the extracted row at m = 15 held at full code with positive signs, fs = 300 MHz, on transistors), then the model at full code with the windows and gate edges measured in that run
+     - transistor_pout_dbm, model_pout_dbm, pout_error_db (model_agreement), model's and transistors' vddpa power, window and gate timing
+   * - replicas
+     - the characterisation with the corner's mismatch draw, then the model with the full-scale complex tone at fBB = 1.171875 MHz and fs = 150 MHz: one baseband period of lead-in from rest and two periods recorded
+     - worst_spur_dbc (replicas, replicas_stretch), with its order k, side and offset
+
+The windows of the replicas bench are the ideal 25 % windows with 0.05-cycle edges, since it runs no quadgen. Replicas come from the stepping and the slice weights, and a window common to every slice scales them all alike.
+
+The replica measurement (``tcl/replicas.tcl``) takes the record's two periods, refuses a record whose periods differ by more than 1e-3 of its peak (a record started from rest), takes a radix-2 FFT of the second period, and returns the worst bin within 3 fBB of fc ± k fs for k = 1 to 7 in dBc of the wanted tone. The wanted tone is where ``measure::wanted_offset`` puts it, fc - fBB for the project's I/Q sense, and a larger tone on the other side fails the measurement. A record made at fs/2 shows its ALI staircase image at k = 4, about -54 dBc for an ideal ramp, where a record at fs has about -96 dBc.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - transistors, full code, positive signs
+     - +10.10 dBm
+     - +8.49 dBm
+     - +7.36 dBm
+     - +11.18 dBm
+   * - model
+     - +10.64 dBm
+     - +8.84 dBm
+     - +7.68 dBm
+     - +11.48 dBm
+   * - pout_error_db (model_agreement, 1 dB or less)
+     - 0.53
+     - 0.34
+     - 0.33
+     - 0.30
+   * - vddpa power, model against transistors
+     - 46.5 / 39.2 mW
+     - 32.3 / 25.9 mW
+     - 26.8 / 22.9 mW
+     - 69.6 / 57.8 mW
+
+These come from the model bench at each corner on the extracted row (``runs/model/variants.txt``, variant ``linear_gate``, which is the model as it stands). The model reads 0.3 to 0.5 dB high on power and 17 to 25 % high on vddpa power, so its drain efficiency is a few points optimistic and its load search must be confirmed on pa_full. Tables of the switch's conductance and limit against its gate level, from the same characterisation with the modulators' supply lowered, brought the vddpa power within 4 to 11 % but put the power 0.4 to 1.1 dB high (variant ``as_run`` of ``runs/model/variants.txt``, from the model of commit 0d5d11b). The power moves by about 0.7 dB for 20 % of drain capacitance, because the drain is at its peak when the switch turns on (doc/output_stage.rst), so the drain table is the term to refine next.
+
+The replica figures are in the README's table of results, from ``signoff run``.
+
+Curves
+------
+
+``make amam`` writes ``doc/amam.csv`` and ``doc/amam.png``: amplitude and phase of the output at held codes along I, along Q and on the diagonal, at both sample rates, from the nominal characterisation at tt with the ideal windows. ``make replicas`` writes ``doc/spectrum.csv`` and ``doc/spectrum.png``: the spectrum of the full-scale tone at 150 and 300 MHz, as the largest bin of each 9.4 MHz. ``make loadsearch`` writes ``runs/model/loadsearch.csv``: output power, vddpa power and drain efficiency against the primary, the secondary and a stack width scale at tt and slow_hot. The printed lines of each are kept beside it in ``runs/model``.
