@@ -34,6 +34,9 @@ run.tcl puts `runs/header_CORNER.sp` (the kit's corner libraries, the temperatur
 | output/match/slices_drawn.txt | slices bench on the drawn row, six samples at each corner | doc/output_stage.rst, doc/failures.rst |
 | layout/ | DRC and LVS iterations, net capacitance and the drawn row's runs | doc/layout.rst, doc/failures.rst |
 | crossings/ | crossed corners, `make crossings` | README.md, doc/design_review.rst |
+| model/variants | the model against the transistors of the model bench at four corners, with variants of its drain and gate | doc/model.rst, doc/failures.rst |
+| model/codes | a transistor run of full code, (11, 4), (4, 11) and (2, 1) for the model bench, stopped for its CPU | signoff/pending |
+| model/amam.txt, spectrum.txt, loadsearch | printed lines of `make amam` and `make replicas`, and the load search with its CSV | doc/model.rst, doc/design_review.rst |
 | cpu/ | CPU of each bench at tt, its own README | README.md, doc/output_stage.rst |
 
 ## Tuning and mismatch scripts
@@ -47,3 +50,11 @@ tune.sp is fifteen units at full code as one modulator and one slice at m = 120,
 `tclsh runs/output/power/split.tcl quadgen|modulator [CORNER]` copies `build/netlist/quadgen.spice` with a 0 V source in the vdd and in the vss pin of every gate, or `build/layout/slices.spice` with one source for each group of modulator devices, into `build/split/`. It then writes the windows bench (quadgen) or the pa_full bench (modulators) around the copy at the corner, runs ngspice and prints the table by group. A gate that falls in no group, a missing netlist or a failed measurement stops it with an error.
 
 The kept tables were made by hand-edited copies of the generated netlists at commit 66c3b82. Run on the netlists and benches of that commit, split.tcl gave both tables exactly. On this revision at tt it gave quadgen 62.45 mW over the bench interval against 60.23 mW. The window sizing (variant H in clocking/window_sizing) doubled the select and merge NAND2s and widened the nmos of the large phase inverters and the pmos of the spines, so the sign muxes and phase inverters went from 14.45 to 15.86 mW (the select NAND2s from 0.51 to 1.02 mW, the merge NAND2s from 1.44 to 1.82 mW) and the spines from 11.88 to 12.43 mW. Every other group moved by 0.41 mW or less in either column. The modulators gave 26.34 and 26.51 mW for the two signs against 26.38 and 26.42 mW, and none of their groups moved by more than 0.08 mW. Their runs differ only in the quadgen netlist and the secondary, now 1.35 nH. The tables of this revision stand in the txt files below the kept ones.
+
+## Model
+
+`tclsh runs/model/variants.tcl PREFIX` reads the parameter file and the transistor figures that the model bench left at each corner under `build/PREFIX_CORNER/spec/model/CORNER` (from `signoff sim signoff/nipali.toml model --corner CORNER --out build/PREFIX_CORNER`), reruns the model with lines of that file left out or scaled, and prints each variant beside the transistors. variants.txt was printed on the bench runs of commit 0d5d11b, whose model and characterisation also carried the gate-level tables. The variant `linear_gate` is the model of this revision.
+
+codes.sp is the transistor deck that the model bench would have run for the comparison of (4, 11) and a low code with the model, five unit groups over 76 carrier cycles. It was stopped after 8.1 CPU minutes at tt (codes.txt).
+
+The CSV and PNG of `make amam` and `make replicas` are in doc/, and loadsearch.csv here. Each make target keeps what signoff printed beside them.
