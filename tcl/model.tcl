@@ -269,13 +269,16 @@ proc model::circuit {} {
     }
 
     # Windows as the circuit times them at the switch gate. At full code the
-    # gate pulse runs from the opening of W0 to the closing of W1, both
-    # through the modulator, and the inner edges are the window inputs' own,
-    # delayed by the modulator's mean delay.
-    set delay [expr {$gate_rise - $w0_open}]
-    set w0_close_gate [expr {($w0_close + $delay - $gate_rise) / $period}]
-    set w1_open_gate [expr {fmod(($w1_open + $delay - $gate_rise) / $period + 2.0, 1.0)}]
-    set w1_close_gate [expr {$w1_open_gate + fmod(($gate_fall - $w1_open - $delay) / $period + 2.0, 1.0)}]
+    # gate pulse runs from the opening of W0 to the closing of W1, so the
+    # modulator's delay is known for a rising and for a falling gate, and
+    # every window at the gate is its input window with those delays on its
+    # opening and its closing edge. A delay is less than a carrier cycle, so
+    # the edges are paired within one.
+    set rise_delay [expr {fmod($gate_rise - $w0_open + 2.0 * $period, $period)}]
+    set fall_delay [expr {fmod($gate_fall - $w1_close + 2.0 * $period, $period)}]
+    set w0_close_gate [expr {($w0_close + $fall_delay - $gate_rise) / $period}]
+    set w1_open_gate [expr {fmod(($w1_open + $rise_delay - $gate_rise) / $period + 2.0, 1.0)}]
+    set w1_close_gate [expr {$w1_open_gate + ($w1_close - $w1_open + $fall_delay - $rise_delay) / $period}]
     set edge_rise [expr {($gate_high - $gate_low) / 0.6 / $period}]
     set edge_fall [expr {($gate_fall_low - $gate_fall_high) / 0.6 / $period}]
     set windows [list [list 0.0 $w0_close_gate] [list $w1_open_gate $w1_close_gate] \
