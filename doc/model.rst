@@ -12,7 +12,7 @@ Each slice conducts while its gate is high, as an on-conductance in series with 
 
    i_s = c_s(t) \min(G_s v_d,\; I_s)
 
-where :math:`G_s` and :math:`I_s` are the slice's own, from the characterisation below, and :math:`c_s(t)` is its gate's share of the swing. The gate of a window is a trapezoid whose 50 % points are the window's edges at the switch gate, with the rise and fall times of the gate from 0 to 100 %. A slice whose I and Q taps are both set takes the larger of its two windows, as the NAND-NAND-NAND does.
+where :math:`G_s` and :math:`I_s` are the slice's own, from the characterisation below, and :math:`c_s(t)` is its gate's share of the swing. The gate of a window is a trapezoid whose 50 % points are the window's edges at the switch gate, with the rise and fall times of the gate from 0 to 100 % of its own swing. A slice whose I and Q taps are both set takes the larger of its two windows, as the NAND-NAND-NAND does.
 
 The match is the netlist of ``spice/match.spice``: primary :math:`L_1` from vddpa to the drain and secondary :math:`L_2` into the load, coupled by :math:`M = k\sqrt{L_1 L_2}`, each with its series loss :math:`R = \omega L / Q` for Q = 10, and the shunt capacitor :math:`C_o` across the 50 ohm load:
 
@@ -30,7 +30,7 @@ The state is integrated with the second-order backward difference formula at 128
 Timing
 ------
 
-Windows W0 to W3 are given in carrier cycles from the start of a cycle, so W0 opens at 0. A path's sign picks W0 or W2 for I and W1 or W3 for Q. The taps follow the circuit: tap 0 of a unit turns at the load edge, ``load_cycle`` carrier cycles into its sample, and tap k one ALI step later (every cycle at 300 MHz, every other one at 150 MHz). I taps change at 0.375 of the cycle, inside W1 or W3, and Q taps at 0.625, inside W2 or W0. The signs change one step ahead of the load edge. Unit u conducts for u below the code's magnitude.
+Windows W0 to W3 are given in carrier cycles from the start of a cycle, so W0 opens at 0. The model and load-search benches take them from ``benches/model_full.sp``, the circuit on transistors at full code: the window inputs' 50 % crossings at cki and ckq, and the gate of slice 0, whose pulse runs from the opening of W0 to the closing of W1. That gives the modulator's delay for a rising and for a falling gate, and each window at the gate is its input window with those two delays on its edges. At slow_hot the gate pulse is 277 ps against 220 ps at the modulator inputs, because the modulator releases the gate late. A path's sign picks W0 or W2 for I and W1 or W3 for Q. The taps follow the circuit: tap 0 of a unit turns at the load edge, ``load_cycle`` carrier cycles into its sample, and tap k one ALI step later (every cycle at 300 MHz, every other one at 150 MHz). I taps change at 0.375 of the cycle, inside W1 or W3, and Q taps at 0.625, inside W2 or W0. The signs change one step ahead of the load edge. Unit u conducts for u below the code's magnitude.
 
 Characterisation
 ----------------
@@ -56,7 +56,7 @@ Benches
      - Figures
    * - model
      - the characterisation, then ``benches/model_full.sp`` (quadgen, bias, the chains and the extracted row at m = 15 held at full code with positive signs, fs = 300 MHz, on transistors), then the model at full code with the windows and gate edges measured in that run
-     - transistor_pout_dbm, model_pout_dbm, pout_error_db (model_agreement), model's and transistors' vddpa power, window and gate timing
+     - transistor_pout_dbm, model_pout_dbm, pout_error_db (model_agreement), model_pout_dbm again for model_pout_typical at tt, the model's and the transistors' vddpa power, window and gate timing
    * - replicas
      - the characterisation with the corner's mismatch draw, then the model with the full-scale complex tone at fBB = 1.171875 MHz and fs = 150 MHz: one baseband period of lead-in from rest and two periods recorded
      - worst_spur_dbc (replicas, replicas_stretch), with its order k, side and offset
@@ -105,4 +105,4 @@ The replica figures are in the README's table of results, from ``signoff run``.
 Curves
 ------
 
-``make amam`` writes ``doc/amam.csv`` and ``doc/amam.png``: amplitude and phase of the output at held codes along I, along Q and on the diagonal, at both sample rates, from the nominal characterisation at tt with the ideal windows. ``make replicas`` writes ``doc/spectrum.csv`` and ``doc/spectrum.png``: the spectrum of the full-scale tone at 150 and 300 MHz, as the largest bin of each 9.4 MHz. ``make loadsearch`` writes ``runs/model/loadsearch.csv``: output power, vddpa power and drain efficiency against the primary, the secondary and a stack width scale at tt and slow_hot. The printed lines of each are kept beside it in ``runs/model``.
+``make amam`` writes ``doc/amam.csv`` and ``doc/amam.png``: amplitude and phase of the output at held codes along I, along Q and on the diagonal, at both sample rates, from the nominal characterisation at tt with the circuit's windows. The output compresses above about six units, and on the diagonal its phase turns by 28 degrees from code 1 to code 9 and back by 3 degrees to code 15. Both rates give the same held codes. ``make replicas`` writes ``doc/spectrum.csv`` and ``doc/spectrum.png``: the spectrum of the full-scale tone at 150 and 300 MHz, as the largest bin of each 9.4 MHz. ``make loadsearch`` writes ``runs/model/loadsearch.csv``: output power, vddpa power and drain efficiency against the primary, the secondary and a stack width scale at tt and slow_hot, with the circuit's windows at the present point, and the drain impedance that each match presents with the array's capacitance at vddpa. At the present point (0.9 nH, 1.35 nH, the stack as drawn) the drain sees 39.6 ohm at tt, and the model gives +10.60 dBm and 24.3 % against +10.10 dBm and 26.1 % from the transistors of the same run, and +7.38 dBm and 20.3 % against +7.36 dBm and 23.8 % at slow_hot (``runs/model/loadsearch.txt``). pa_full, which takes the lower of both signs, gives 25.6 % at tt and 17.7 % at slow_hot in the sign-off run. The printed lines of each are kept beside it in ``runs/model``.
