@@ -67,7 +67,7 @@ module nipali_model;
   int code_i[CODES];
   int code_q[CODES];
   int codes = 0;
-  bit record_drain = 0;            // also write the drain voltage and switch current
+  bit record_drain = 0;            // also write the drain, the switch and the primary
   longint lead_samples = 8;
   longint record_samples = 2;
   reg [8*256-1:0] record_path = "model.txt";
@@ -389,7 +389,7 @@ module nipali_model;
     if (fd == 0) begin
       $fatal(1, "cannot write %s", record_path);
     end
-    if (record_drain) $fdisplay(fd, " time v(rfout) v(drain) i(switch)");
+    if (record_drain) $fdisplay(fd, " time v(rfout) v(drain) i(switch) i(primary)");
     else $fdisplay(fd, " time v(rfout)");
     energy_pa = 0.0;
     counted = 0;
@@ -453,8 +453,8 @@ module nipali_model;
         counted++;
         if ((n + 1) % decimate == 0) begin
           if (record_drain)
-            $fdisplay(fd, " %.12e %.9e %.9e %.9e", real'(n + 1 - first) * dt, x[2], x[3],
-                      g * x[3] < l ? g * x[3] : l);
+            $fdisplay(fd, " %.12e %.9e %.9e %.9e %.9e", real'(n + 1 - first) * dt, x[2], x[3],
+                      g * x[3] < l ? g * x[3] : l, x[0]);
           else
             $fdisplay(fd, " %.12e %.9e", real'(n + 1 - first) * dt, x[2]);
         end

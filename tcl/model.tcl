@@ -219,10 +219,11 @@ proc model::spice_number {text} {
 # The circuit on transistors at full code (benches/model_full.sp): its output
 # power and vddpa power, and the windows and gate edges that the model takes
 #
-# Returns a dict with pout_dbm, pdc_pa_mw, windows (four {open close} in
-# carrier cycles at the switch gate, W0 opening at 0), edge_rise and
-# edge_fall (0 to 100 % of the gate's own swing, in carrier cycles) and
-# timing, a dict of the measured times for the bench to print.
+# Returns a dict with pout_dbm, pdc_pa_mw, codes (each later code {i q} with
+# {first_cycle last_cycle phasor}), windows (four {open close} in carrier
+# cycles at the switch gate, W0 opening at 0), edge_rise and edge_fall (0 to
+# 100 % of the gate's own swing, in carrier cycles) and timing, a dict of the
+# measured times for the bench to print.
 
 proc model::circuit {} {
     variable carrier
@@ -241,9 +242,14 @@ proc model::circuit {} {
     set channel [open [file join $folder model_full.seg] r]
     foreach line [split [string trim [read $channel]] \n] {
         set fields [regexp -all -inline {\S+} $line]
-        dict set segments [lindex $fields 0] [lmap value [lrange $fields 1 end] {
+        set values [lmap value [lrange $fields 1 end] {
             measure::number $value "model_full.seg [lindex $fields 0]"
         }]
+        if {[lindex $fields 0] eq "code"} {
+            dict lappend segments codes $values
+        } else {
+            dict set segments [lindex $fields 0] $values
+        }
     }
     close $channel
     foreach {key count} {span 4 windows 5 gate 9 pdc_pa_mw 1} {
@@ -260,6 +266,20 @@ proc model::circuit {} {
     set time [dict get $record time]
     set values [dict get $record v(rfout)]
     set pout [measure::load_dbm [measure::phasor $time $values $t0 $t1 $carrier] 50]
+
+    # the later codes, each over its own whole cycles from 100 ps
+    set codes {}
+    if {[dict exists $segments codes]} {
+        foreach code [dict get $segments codes] {
+            if {[llength $code] != 4} {
+                error "model_full.seg: a code line needs i, q and its first and last cycle"
+            }
+            lassign $code i q start end
+            lappend codes [list [expr {int($i)}] [expr {int($q)}]] [list $start $end \
+                [measure::phasor $time $values [expr {100e-12 + $start * $period}] \
+                    [expr {100e-12 + $end * $period}] $carrier]]
+        }
+    }
 
     # The tank must have settled: the four cycles before the measured eight
     # give the same power within 0.05 dB
@@ -285,7 +305,7 @@ proc model::circuit {} {
         [list 0.5 [expr {0.5 + $w0_close_gate}]] \
         [list [expr {$w1_open_gate + 0.5}] [expr {$w1_close_gate + 0.5}]]]
 
-    dict create pout_dbm $pout pdc_pa_mw [lindex [dict get $segments pdc_pa_mw] 0] \
+    dict create pout_dbm $pout pdc_pa_mw [lindex [dict get $segments pdc_pa_mw] 0] codes $codes \
         windows $windows edge_rise $edge_rise edge_fall $edge_fall \
         timing [dict create \
             w0_width_ps [expr {$w0_close_gate * $period * 1e12}] \
