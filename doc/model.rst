@@ -98,7 +98,9 @@ Figures
      - 26.8 / 22.9 mW
      - 69.6 / 57.8 mW
 
-These come from the model bench at each corner on the extracted row (``runs/model/variants.txt``, variant ``linear_gate``, which is the model as it stands). The model reads 0.3 to 0.5 dB high on power and 17 to 25 % high on vddpa power, so its drain efficiency is a few points optimistic and its load search must be confirmed on pa_full. Tables of the switch's conductance and limit against its gate level, from the same characterisation with the modulators' supply lowered, brought the vddpa power within 4 to 11 % but put the power 0.4 to 1.1 dB high (variant ``as_run`` of ``runs/model/variants.txt``, from the model of commit 0d5d11b). The power moves by about 0.7 dB for 20 % of drain capacitance, because the drain is at its peak when the switch turns on (doc/output_stage.rst), so the drain table is the term to refine next.
+These come from the model bench at each corner on the extracted row (``runs/model/variants.txt``, variant ``linear_gate``). The model reads high on power and on vddpa power, so its drain efficiency is optimistic and its load search must be confirmed on pa_full. Tables of the switch's conductance and limit against its gate level, from the same characterisation with the modulators' supply lowered, brought the vddpa power within 4 to 11 % but put the power 0.4 to 1.1 dB high (variant ``as_run``, from the model of commit 0d5d11b).
+
+The drain and the primary current over one cycle at slow_hot show where the model departs (``runs/model/turn_on.txt``). At turn-on the gate reaches 87 % of its swing within 0.12 cycle, yet the transistors' drain falls from 1.70 V only to 1.46 V by then, and the stack carries about 14 mA (the primary current less 4 pF times the drain's slope), against the 45 mA of the array's limit that the model draws at once. The model's drain is at 0.81 V by then. The likely cause is the switch-cascode node of each slice, about 0.5 V below vcas when the switch turns on, which the switch must empty before the cascode conducts fully. The model has no such node, so it turns on against a drain that it pulls down faster, and its drain peaks about a tenth of a cycle early. A node of that kind between a cascode and a switch, each from its own characterisation, is the next step for the model.
 
 The replica figures are in the README's table of results, from ``signoff run``.
 
