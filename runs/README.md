@@ -34,8 +34,9 @@ run.tcl puts `runs/header_CORNER.sp` (the kit's corner libraries, the temperatur
 | output/match/slices_drawn.txt | slices bench on the drawn row, six samples at each corner | doc/output_stage.rst, doc/failures.rst |
 | layout/ | DRC and LVS iterations, net capacitance and the drawn row's runs | doc/layout.rst, doc/failures.rst |
 | crossings/ | crossed corners, `make crossings` | README.md, doc/design_review.rst |
-| model/variants | the model against the transistors of the model bench at four corners, with variants of its drain and gate | doc/model.rst, doc/failures.rst |
-| model/codes | a transistor run of full code, (11, 4), (4, 11) and (2, 1) for the model bench, stopped for its CPU | signoff/pending |
+| model/variants, attempts.txt | the model against the transistors of the model bench at four corners: the attempts on model_agreement and variants of its drain and gate | doc/model.rst, doc/failures.rst, signoff/pending |
+| model/codes | full code, (11, 4), (4, 11) and (2, 1) with directly driven taps: how fast each code settles | benches/model_full.sp |
+| model/turn_on | drain and primary current over one cycle at slow_hot, transistors against the model | doc/model.rst |
 | model/amam.txt, spectrum.txt, loadsearch | printed lines of `make amam` and `make replicas`, and the load search with its CSV | doc/model.rst, doc/design_review.rst |
 | cpu/ | CPU of each bench at tt, its own README | README.md, doc/output_stage.rst |
 
@@ -55,6 +56,6 @@ The kept tables were made by hand-edited copies of the generated netlists at com
 
 `tclsh runs/model/variants.tcl PREFIX` reads the parameter file and the transistor figures that the model bench left at each corner under `build/PREFIX_CORNER/spec/model/CORNER` (from `signoff sim signoff/nipali.toml model --corner CORNER --out build/PREFIX_CORNER`), reruns the model with lines of that file left out or scaled, and prints each variant beside the transistors. variants.txt was printed on the bench runs of commit 0d5d11b, whose model and characterisation also carried the gate-level tables. The variant `linear_gate` is the model of this revision.
 
-codes.sp is the transistor deck that the model bench would have run for the comparison of (4, 11) and a low code with the model, five unit groups over 76 carrier cycles. It was stopped after 8.1 CPU minutes at tt (codes.txt).
+codes.sp is the transistor deck of the model bench's codes with longer spans, so that codes.txt shows each code settling within about four cycles of its change. The same codes stepped through the ALI chains in five unit groups over 76 cycles were stopped after 8.1 CPU minutes at tt. `tclsh runs/model/turn_on.tcl FOLDER RECORD` prints one cycle of the drain and the primary current from the transistors and the model (turn_on.txt names the runs).
 
 The CSV and PNG of `make amam` and `make replicas` are in doc/, and loadsearch.csv here. Each make target keeps what signoff printed beside them.
