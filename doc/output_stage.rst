@@ -40,7 +40,7 @@ Sizing
 
 The cascode has 30 µm² of gate for matching, and its W/L of 120 at L = 0.5 µm gives the current that the slow corners need. The switch length of 0.3 µm keeps the kit's 2 nm length draw at 0.7 %, and its width of 5 µm sets the output power at slow_hot (4 µm gave +5.8 dBm there). Neither changed in this revision.
 
-The modulator was made smaller to save power. Its window inputs went from 3 µm to 2 µm and its gate driver from 4 µm to 3 µm. In the tuning bench (``runs/output/power/tune.txt``) the 3 µm driver gives the same output power at slow_hot as the 4 µm one (+6.48 against +6.46 dBm, ``m_last3`` and ``sh_w8p`` at slow_hot) and takes 4.2 mW less at tt. The 2 µm window input costs about 0.14 dB at slow_hot with 98 ps windows. At tt it saves 2.0 mW in the modulators and 3.6 mW in the bench's window buffers (``c3`` against ``s1`` at tt), and 1.5 mW in quadgen in pa_full. We did not go down to 1.5 µm, which cost 0.4 dB at slow_hot (``cc5_sh`` and ``c1`` at slow_hot). The window input sits on the top nmos of its NAND because it arrives last. The data devices stayed at 3 µm in that revision, because with 1.5 µm the nmos stack left a 57 ps gate pulse at slow_hot (``m_dat15`` at slow_hot).
+The modulator was made smaller to save power. Its window inputs went from 3 µm to 2 µm and its gate driver from 4 µm to 3 µm. In the tuning bench (``runs/output/power/tune.txt``) the 3 µm driver gives the same output power at slow_hot as the 4 µm one (+6.48 against +6.46 dBm, ``m_last3`` and ``sh_w8p`` at slow_hot). At tt the 2 µm window input saves 2.0 mW in the modulators and 3.5 mW in the bench's window buffers (``c3`` against ``s1`` at tt), and 1.5 mW in quadgen in pa_full. We did not go down to 1.5 µm, which cost 0.13 to 0.28 dB at slow_hot (``cc5_sh`` and ``c1`` at slow_hot). The window input sits on the top nmos of its NAND because it arrives last. The data devices stayed at 3 µm in that revision, because with 1.5 µm the nmos stack left a 57 ps gate pulse at slow_hot (``m_dat15`` at slow_hot).
 
 The slice matching revision then resized the input NANDs for the gate pulse of a single window (see Slice matching below). The window nmos went from 2 µm to 3 µm, the data nmos to 6 µm in two fingers and the data pmos down to 1 µm. The data nmos holds ``a_mid`` at vss while its tap is set, so its width costs no switching power, and the data pmos only holds ``a`` high while the tap is clear, so 1 µm is enough and takes load off ``a``. The window pmos and the output NAND are unchanged.
 
@@ -343,4 +343,4 @@ The slices bench at each corner on the drawn row, with the six mismatch samples 
      - 6
      - 3.3 min
 
-slice_match is met at fast_cold only. At slow_hot the cascode and switch alone already read 1.5 to 2 % each (``study.txt``), so the modulator has little of the 3 % left there. The modulator's spread falls only with the square root of its gate area, and its output pmos and window nmos are the devices that load the spines and widen the gate pulse, so the sizes that would meet 3 % at the slow corners cost more power than the DC power row has.
+slice_match is met at fast_cold only. On the extracted row at slow_hot the cascode alone reads 1.5 to 2.2 % and the switch alone 3.1 to 6.4 % over two seeds (``study.txt``), so the stack alone already takes the 3 % there. The modulator's spread falls only with the square root of its gate area, and its output pmos and window nmos are the devices that load the spines and widen the gate pulse, so the sizes that would meet 3 % at the slow corners cost more power than the DC power row has.
