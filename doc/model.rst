@@ -80,25 +80,40 @@ Figures
    * - transistors, full code, positive signs
      - +10.10 dBm
      - +8.49 dBm
-     - +7.36 dBm
+     - +7.35 dBm
      - +11.18 dBm
    * - model
-     - +10.64 dBm
-     - +8.84 dBm
-     - +7.68 dBm
-     - +11.48 dBm
+     - +10.67 dBm
+     - +9.07 dBm
+     - +8.38 dBm
+     - +11.50 dBm
    * - pout_error_db (model_agreement, 1 dB or less)
-     - 0.53
-     - 0.34
-     - 0.33
-     - 0.30
+     - 0.56
+     - 0.58
+     - 1.03 (missed)
+     - 0.31
    * - vddpa power, model against transistors
-     - 46.5 / 39.2 mW
-     - 32.3 / 25.9 mW
-     - 26.8 / 22.9 mW
-     - 69.6 / 57.8 mW
+     - 47.3 / 39.3 mW
+     - 33.2 / 25.8 mW
+     - 28.3 / 22.7 mW
+     - 70.5 / 57.7 mW
+   * - (4, 11) against (11, 4), angle, model against transistors
+     - -52.3 / -43.9 deg
+     - -58.3 / -53.2 deg
+     - -56.7 / -51.8 deg
+     - -46.1 / -38.3 deg
+   * - (2, 1) against (11, 4), magnitude, model against transistors
+     - 0.258 / 0.266
+     - 0.175 / 0.197
+     - 0.177 / 0.191
+     - 0.429 / 0.403
+   * - code_error_pct (function_model_codes, 10 % or less)
+     - 19.2 (missed)
+     - 15.5 (missed)
+     - 9.3
+     - 13.6 (missed)
 
-These come from the model bench at each corner on the extracted row (``runs/model/variants.txt``, variant ``linear_gate``). The model reads high on power and on vddpa power, so its drain efficiency is optimistic and its load search must be confirmed on pa_full. Tables of the switch's conductance and limit against its gate level, from the same characterisation with the modulators' supply lowered, brought the vddpa power within 4 to 11 % but put the power 0.4 to 1.1 dB high (variant ``as_run``, from the model of commit 0d5d11b).
+These come from the model bench at each corner on the extracted row, in runs of this revision through ``signoff sim`` that give the sign-off run's figures. The model reads high on power and on vddpa power, so its drain efficiency is optimistic and its load search must be confirmed on pa_full. Its phases against the code differ from the transistors' by 5 to 8 degrees for (4, 11), about what a decode slip of one unit in both paths moves it (6.6 degrees), and by up to 11 degrees for (2, 1), whose magnitude such a slip would halve. The attempts on model_agreement are in ``runs/model/attempts.txt``. Tables of the switch's conductance and limit against its gate level, from the same characterisation with the modulators' supply lowered, brought the vddpa power within 4 to 11 % but put the power 0.4 to 1.1 dB high (variant ``as_run`` in ``runs/model/variants.txt``, from the model of commit 0d5d11b).
 
 The drain and the primary current over one cycle at slow_hot show where the model departs (``runs/model/turn_on.txt``). At turn-on the gate reaches 87 % of its swing within 0.12 cycle, yet the transistors' drain falls from 1.70 V only to 1.46 V by then, and the stack carries about 14 mA (the primary current less 4 pF times the drain's slope), against the 45 mA of the array's limit that the model draws at once. The model's drain is at 0.81 V by then. The likely cause is the switch-cascode node of each slice, about 0.5 V below vcas when the switch turns on, which the switch must empty before the cascode conducts fully. The model has no such node, so it turns on against a drain that it pulls down faster, and its drain peaks about a tenth of a cycle early. A node of that kind between a cascode and a switch, each from its own characterisation, is the next step for the model.
 

@@ -1,6 +1,6 @@
 # nipali
 
-nipali is a 2.4 GHz Cartesian class-E RF DAC with 8x analog linear interpolation (ALI) on IHP SG13G2. It is the output stage of the Bluetooth transmitter of a wearable patch. It takes 2x5-bit sign-magnitude I/Q codes at fs = 150 or 300 MHz and drives 50 ohm through a lumped transformer. Fifteen thermometer units of eight slices each share one drain node. When a unit's enable changes, its ALI chain turns its eight slices on or off one per ALI step, so the envelope ramps across the sample instead of jumping. That keeps the sampling replicas low without a fast interpolation filter in the baseband.
+nipali is a 2.4 GHz Cartesian class-E RF DAC with 8x analog linear interpolation (ALI) on IHP SG13G2. It is the output stage of the Bluetooth transmitter of a wearable patch. It takes 2x5-bit sign-magnitude I/Q codes at fs = 150 or 300 MHz and drives 50 ohm through a lumped transformer. Fifteen thermometer units of eight slices each share one drain node. When a unit's enable changes, its ALI chain turns its eight slices on or off one per ALI step, so the envelope ramps across the sample instead of jumping. That keeps the sampling replicas low without a fast interpolation filter in the baseband. A real-number model of the array and its match, characterised from the drawn slices at each corner and mismatch draw, carries the replica spectrum, the AM-AM curve and the load search (doc/model.rst).
 
 ## Block diagram
 
@@ -22,7 +22,9 @@ quadgen carries only 50 % phases through its buffers and its sign selection and 
 
 Every figure below comes from `signoff run signoff/nipali.toml` on this revision. The same figures came out of the working-tree run and of the clean-clone CI run (see CPU). Its benches simulate the extracted row of slices, with quadgen, the chains and the bias from their schematics, so each figure is marked extracted. The drawn row alone comes from `signoff/slices.toml`. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C; slow_cold and slow_hot are ss at 1.08 V and 0.95 V, at -20 and 85 C; fast_cold is ff at 1.32 V and 1.05 V and -20 C. Where a row takes several values at a corner (mismatch samples or both speeds) the worst is given. A missed figure is marked, and its row stands in `signoff/pending` with its reason.
 
-The stage gives +6 dBm or more at every corner. At the slow corners the windows are still 116 to 151 ps wide, with W3 the widest, so the I and Q windows overlap in the negative pass and the codes with 11 units in W3 come out stronger. That costs drain efficiency at slow_hot and the phasor error at both slow corners. At the slow corners the chain flops' outputs also rise over more than a cycle, so not every sub-switch turns on in its own cycle (doc/clocking.rst). The model, the input path and their rows are not built yet.
+The stage gives +6 dBm or more at every corner. At the slow corners the windows are still 116 to 151 ps wide, with W3 the widest, so the I and Q windows overlap in the negative pass and the codes with 11 units in W3 come out stronger. That costs drain efficiency at slow_hot and the phasor error at both slow corners. At the slow corners the chain flops' outputs also rise over more than a cycle, so not every sub-switch turns on in its own cycle (doc/clocking.rst). The input path and its rows are not built yet.
+
+The model holds the replicas at -74.3 dBc or below at every corner over four mismatch samples, against -65 dBc, and meets its agreement with the transistors within 1 dB except at slow_hot, where it reads 1.03 dB high. It turns the stack on at once, where the transistors' stack current rises over about a tenth of a cycle, and it turns (4, 11) 5 to 8 degrees further from (11, 4) than the transistors, so function_model_codes is missed (doc/model.rst).
 
 | Row | Specification | tt | slow_cold | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -48,9 +50,16 @@ The stage gives +6 dBm or more at every corner. At the slow corners the windows 
 | tap_after_close, project row, both speeds | 15 ps or more | 2.9 ps (missed) | -107.1 ps (missed) | -146.5 ps (missed) | -0.6 ps (missed) | ali_step |
 | tap_before_open, project row, both speeds | 15 ps or more | -20.9 ps (missed) | -144.7 ps (missed) | -101.3 ps (missed) | 17.7 ps | ali_step |
 | slice_match_drawn, drawn row alone, no mismatch | 3 % or less | 0.04 % | | 0.16 % (slow_hot) | 0.02 % | slices (signoff/slices.toml) |
-| model_agreement, replicas, logic rows | | not built | | | | |
+| model_agreement, model against transistors at full code | 1 dB or less | 0.56 dB | 0.58 dB | 1.03 dB (missed) | 0.31 dB | model |
+| model_pout_typical, project row, on the model | +6 dBm or more, tt only | +10.67 dBm | | | | model |
+| function_model_codes, project row, (4, 11) and (2, 1) against the model | 10 % or less | 19.2 % (missed) | 15.5 % (missed) | 9.3 % | 13.6 % (missed) | model |
+| replicas, on the model, four mismatch samples | -65 dBc or less | -82.2 dBc | -74.3 dBc | -75.8 dBc | -83.2 dBc | replicas |
+| replicas_stretch | -72 dBc or less | -82.2 dBc | -74.3 dBc | -75.8 dBc | -83.2 dBc | replicas |
+| logic rows | | not built | | | | |
 
-The drawn row passes the kit's KLayout DRC with no error and matches its schematic in LVS (`signoff run signoff/slices.toml`, SIGNOFF PASS), and its planted drain-via fault is caught by LVS. With the sign slip of tests/faults/quadgen_sign_mux.patch the function bench at tt misses its row, as it must.
+The model and replicas rows come from the real-number model, with every slice characterised on the extracted row at its corner and draw, so they are marked model. model_agreement compares it with the transistors of the same run, full code with positive signs.
+
+The drawn row passes the kit's KLayout DRC with no error and matches its schematic in LVS (`signoff run signoff/slices.toml`, SIGNOFF PASS), and its planted drain-via fault is caught by LVS. With the sign slip of tests/faults/quadgen_sign_mux.patch the function bench at tt misses its row, as it must, and with the switch length slip of tests/faults/pa_slice_switch_length.patch (3 um in place of 0.3 um) the model gives -2.2 dBm at tt and misses model_pout_typical.
 
 At the crossed corners (`make crossings`, runs/crossings/README.md, run on this revision) every block works and the array gives +6 dBm or more. ss with bcs passives behaves as slow_hot (+6.73 dBm, 17.7 %, six sub-switches in their own cycle), and ff at 1.08 V and 85 C, sf, fs and ff with wcs passives miss slice_match, window_agreement and the tap rows as tt does.
 
@@ -84,7 +93,7 @@ Run the project's tests and the sign-off of every configuration in signoff/:
 
     make test
 
-`make` netlists the xschem leaf cells into build/netlist/, draws slices in Magic, extracts it with `signoff extract` and merges its fingers into build/layout/slices.spice. `make typical` ends with status 0 once pa_full has simulated, and prints each row as met or missed. `signoff sim signoff/nipali.toml BENCH --corner CORNER` runs one bench at one corner while designing. `make plots` redraws doc/slices_layout.png from the GDS with KLayout. `make crossings` runs each block's shortest bench at the crossed corners and keeps the results in runs/crossings (outside CI).
+`make` netlists the xschem leaf cells into build/netlist/, draws slices in Magic, extracts it with `signoff extract` and merges its fingers into build/layout/slices.spice. `make typical` ends with status 0 once pa_full has simulated, and prints each row as met or missed. `signoff sim signoff/nipali.toml BENCH --corner CORNER` runs one bench at one corner while designing. `make plots` redraws doc/slices_layout.png from the GDS with KLayout. `make crossings` runs each block's shortest bench at the crossed corners and keeps the results in runs/crossings (outside CI). `make amam` and `make replicas` redraw the model's AM-AM curve and replica spectrum at tt (doc/amam.csv, doc/amam.png, doc/spectrum.csv, doc/spectrum.png), and `make loadsearch` records the model's load search at tt and slow_hot (runs/model/loadsearch.csv); each keeps what signoff printed under runs/model and runs outside CI.
 
 ## CPU
 
@@ -111,13 +120,14 @@ function at fast_cold and ali_step at fast_cold and 150 MHz took more than the 1
 | xschem/ | leaf cells: quadgen (written by quadgen_gen.tcl) and its gate cells inv, nand2, nor2 and tinv, tspc_dff, ali_chain, modulator, pa_slice, bias |
 | spice/ | slices, unit, the front end and nipali, and the lumped match |
 | layout/ | the Magic script of slices, the finger merge of its extraction, its plot and a capacitance listing |
-| benches/ | ngspice decks: pa_full, stress, slices, ali_step, function, windows, top, and the bench stimulus |
-| tcl/ | the measurement procedures and the post-processing that signoff runs after a deck |
-| tests/ | tests of the measurements and the finger merge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| benches/ | ngspice decks: pa_full, stress, slices, ali_step, function, windows, top, the bench stimulus, the slices' characterisation and the model's transistor run; the command benches model and replicas, and the curves of benches/curves.toml |
+| model/ | the real-number model of the array and the match |
+| tcl/ | the measurement procedures, the replica measurement, the post-processing that signoff runs after a deck and the model's characterisation and runs |
+| tests/ | tests of the measurements, the replica measurement, the model and the finger merge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | the design of each part, the layout, the design review and the design failures |
 | runs/ | decks and printed figures of the design runs that the documents cite, and the crossed corners |
 
 ## Tools
 
-The build needs xschem, ngspice 45, Magic, KLayout, tclsh with tcllib, GNU make and patch, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Sign-off is the machine's `signoff` command, which judges every row of the specification from the benches here and also draws on it for the extraction of slices. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The build needs xschem, ngspice 45, Magic, KLayout, Verilator and Icarus Verilog, tclsh with tcllib, GNU make and patch, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The plots come from gnuplot (Debian's gnuplot-nox). Sign-off is the machine's `signoff` command, which judges every row of the specification from the benches here and also draws on it for the extraction of slices. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
