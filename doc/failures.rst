@@ -181,7 +181,7 @@ With the narrower windows, ali_step at slow_hot still counted one or two sub-swi
 Model windows at the modulator inputs
 -------------------------------------
 
-The first model took its windows from the 50 % crossings of cki and ckq in the model bench's transistor run, and read 1.09 dB above the transistors at slow_hot and 0.92 dB at slow_cold. The gate pulse of a slice at full code is 273 ps wide at slow_hot against 220 ps from the opening of W0 to the closing of W1 at the modulator inputs, because the output NAND of the modulator releases its gate late, so the switch conducted for 65 % of the cycle and not the 53 % that the model assumed. The model now takes the opening of W0 and the closing of W1 from the switch gate itself, and the gate's own rise and fall times, and reads 0.30 to 0.53 dB high at every corner (doc/model.rst, runs/model/variants.txt).
+The first model took its windows from the 50 % crossings of cki and ckq in the model bench's transistor run, and read 1.09 dB above the transistors at slow_hot and 0.92 dB at slow_cold. The gate pulse of a slice at full code is 273 ps wide at slow_hot against 220 ps from the opening of W0 to the closing of W1 at the modulator inputs, because the output NAND of the modulator releases its gate late, so the switch conducted for 65 % of the cycle and not the 53 % that the model assumed. The model then took the opening of W0 and the closing of W1 from the switch gate itself, and the gate's own rise and fall times, and read 0.30 to 0.53 dB high at every corner (runs/model/variants.txt). Its inner edges were still delayed by the gate's rise delay alone, so W0 closed early and the model's gate dipped between W0 and W1 at full code, which the circuit's gate does not do (runs/model/turn_on.txt). With the fall delay on every closing edge the model reads 0.31 to 0.58 dB high, and 1.03 dB at slow_hot (doc/model.rst).
 
 Model drain with the gate-level tables
 --------------------------------------
