@@ -45,8 +45,6 @@ proc model::run_deck {deck name} {
 # leaves a failed measure is a failed run.
 
 proc model::ngspice {deck} {
-    variable root
-    set folder [setting DIR]
     set log [file rootname $deck].log
     set code [catch {exec ngspice -b $deck << "" > $log 2>@1} message]
     set channel [open $log r]
@@ -68,8 +66,8 @@ proc model::ngspice {deck} {
 # and output capacitances
 #
 # Returns a dict with vdd, vddpa, slices (a list of {gon ilim} in order
-# 8r+k), drain (a list of {volts farads}, the fifteen rows'
-# drain capacitance with the bus wire and every slice off), drain_on (what
+# 8r+k), drain (a list of {volts farads}, the fifteen rows' drain
+# capacitance with the bus wire and every slice off), drain_on (what
 # one slice adds when it conducts, {volts farads}) and cout (the match's
 # shunt capacitor).
 
