@@ -4,8 +4,10 @@ nipali ali_step: I and Q steps up and down in all four windows at fs = {fs_mhz} 
 .include spice/nipali.spice
 .include spice/match.spice
 .include benches/stimulus.spice
-* KLU solves this deck faster than the default Sparse 1.3
-.options method=gear klu
+* KLU solves this deck faster than the default Sparse 1.3. Both gmin
+* steppings fail here before source stepping finds the operating point, so
+* the deck goes straight to source stepping.
+.options klu gminsteps=0
 
 * speed and sample timing
 .param period = {1/2.4e9}
@@ -19,10 +21,10 @@ vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vddpa}
 vmark_stride mark_stride 0 {stride}
 vmark_sample mark_sample 0 {sample*1e9}
-* A 10 ps limit took more CPU than 5 ps, with more rejected steps
-.tran 1p {t_stop} 0 5p
+* step limit a quarter of the 25 ps carrier edge
+.tran 1p {t_stop} 0 6.25p
 
-xcarrier lo_i lo_q sclk 0 carrier fs_mhz={fs_mhz}
+xcarrier lo_i lo_q sclk 0 carrier_behavioral fs_mhz={fs_mhz}
 vfsel fsel_source 0 {fsel_level}
 rfsel fsel_source fsel 50
 
@@ -42,24 +44,36 @@ rsign_i sign_i_source sign_i_in 50
 rsign_q sign_q_source sign_q_in 50
 vhigh high_source 0 {vdd}
 rhigh high_source high 50
-vlow low_source 0 0
-rlow low_source low 50
 
 * the input path's output flops and buffers on transistors
+* The held and off enables never change, so they take no launch stage.
 xlaunch_sign_i sign_i_in sclk sign_i vdd 0 launch
 xlaunch_sign_q sign_q_in sclk sign_q vdd 0 launch
-xlaunch_held_i high sclk held_i vdd 0 launch
-xlaunch_held_q high sclk held_q vdd 0 launch
 xlaunch_step_i step sclk ti_step vdd 0 launch
 xlaunch_step_q step sclk tq_step vdd 0 launch
-xlaunch_low low sclk low_path vdd 0 launch
+
+* A stepping unit whose other path idles takes that path's taps from the
+* idle chains of the off units.
+.subckt stepping_i ti ckl_i cka_i q7 q6 q5 q4 q3 q2 q1 q0 cki ckq vcas drain vdd vss
+xchain_i ti ckl_i cka_i i7 i6 i5 i4 i3 i2 i1 i0 vdd vss ali_chain
+xslices i7 i6 i5 i4 i3 i2 i1 i0 q7 q6 q5 q4 q3 q2 q1 q0 cki ckq vcas drain vdd vss slices
+.ends stepping_i
+
+.subckt stepping_q tq ckl_q cka_q i7 i6 i5 i4 i3 i2 i1 i0 cki ckq vcas drain vdd vss
+xchain_q tq ckl_q cka_q q7 q6 q5 q4 q3 q2 q1 q0 vdd vss ali_chain
+xslices i7 i6 i5 i4 i3 i2 i1 i0 q7 q6 q5 q4 q3 q2 q1 q0 cki ckq vcas drain vdd vss slices
+.ends stepping_q
 
 * seven held units, a stepping unit for each path, six off
+* The six off units and the idle path of each stepping unit make seven idle
+* chains of each path, one instance at m = 7.
 xfront lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q ckl_i ckl_q vcas drain vdd 0 front
-xheld held_i held_q ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=7
-xstep_i ti_step low_path ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit
-xstep_q low_path tq_step ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit
-xoff 0 0 ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=6
+xheld high high ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=7
+xstep_i ti_step ckl_i cka_i idle_q7 idle_q6 idle_q5 idle_q4 idle_q3 idle_q2 idle_q1 idle_q0 cki ckq vcas drain vdd 0 stepping_i
+xstep_q tq_step ckl_q cka_q idle_i7 idle_i6 idle_i5 idle_i4 idle_i3 idle_i2 idle_i1 idle_i0 cki ckq vcas drain vdd 0 stepping_q
+xidle_i 0 ckl_i cka_i idle_i7 idle_i6 idle_i5 idle_i4 idle_i3 idle_i2 idle_i1 idle_i0 vdd 0 ali_chain m=7
+xidle_q 0 ckl_q cka_q idle_q7 idle_q6 idle_q5 idle_q4 idle_q3 idle_q2 idle_q1 idle_q0 vdd 0 ali_chain m=7
+xoff idle_i7 idle_i6 idle_i5 idle_i4 idle_i3 idle_i2 idle_i1 idle_i0 idle_q7 idle_q6 idle_q5 idle_q4 idle_q3 idle_q2 idle_q1 idle_q0 cki ckq vcas drain vdd 0 slices m=6
 xmatch drain vddpa rfout 0 match
 rload rfout 0 50
 

@@ -1,11 +1,13 @@
-nipali function: the four rotations of (11, 4), then (4, 11), at fs = 300 MHz
+nipali function: (4, 11), then the four rotations of (11, 4), at fs = 300 MHz
 
 .include spice/unit.spice
 .include spice/nipali.spice
 .include spice/match.spice
 .include benches/stimulus.spice
-* KLU solves this deck faster than the default Sparse 1.3
-.options method=gear klu
+* KLU solves this deck faster than the default Sparse 1.3. Both gmin
+* steppings fail here before source stepping finds the operating point, so
+* the deck goes straight to source stepping.
+.options klu gminsteps=0
 
 .param period = {1/2.4e9}
 .param sample = {1/300e6}
@@ -16,20 +18,23 @@ nipali function: the four rotations of (11, 4), then (4, 11), at fs = 300 MHz
 
 vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vddpa}
-.tran 1p {t_sclk + 15.5*sample} 0 5p
+* step limit a quarter of the 25 ps carrier edge
+.tran 1p {t_sclk + 13.5*sample} 0 6.25p
 
-xcarrier lo_i lo_q sclk 0 carrier fs_mhz=300
+xcarrier lo_i lo_q sclk 0 carrier_behavioral fs_mhz=300
 vfsel fsel_source 0 {vdd}
 rfsel fsel_source fsel 50
 
-* samples 0 to 14: (11,4) x3, (0+,11), (-4,11) x2, (-11,0+), (-11,-4) x2, (0-,-11), (4,-11) x2, (4,0-), (4,11) x2
+* samples 0 to 12: (4,11) x2, (11,4) x2, (0+,11), (-4,11) x2, (-11,0+), (-11,-4) x2, (0-,-11), (4,-11) x2
+* (4, 11) goes first, because the step from it to (11, 4) keeps both signs
+* and needs no zero sample.
 * Units 0 to 3 form group a and units 4 to 10 group b; 11 to 14 stay off.
-vbits_a_i bits_a_i 0 pwl(0 {vdd} {t_data+3*sample} {vdd} {t_data+3*sample+30p} 0 {t_data+4*sample} 0 {t_data+4*sample+30p} {vdd} {t_data+9*sample} {vdd} {t_data+9*sample+30p} 0 {t_data+10*sample} 0 {t_data+10*sample+30p} {vdd})
-vbits_a_q bits_a_q 0 pwl(0 {vdd} {t_data+6*sample} {vdd} {t_data+6*sample+30p} 0 {t_data+7*sample} 0 {t_data+7*sample+30p} {vdd} {t_data+12*sample} {vdd} {t_data+12*sample+30p} 0 {t_data+13*sample} 0 {t_data+13*sample+30p} {vdd})
-vbits_b_i bits_b_i 0 pwl(0 {vdd} {t_data+3*sample} {vdd} {t_data+3*sample+30p} 0 {t_data+6*sample} 0 {t_data+6*sample+30p} {vdd} {t_data+9*sample} {vdd} {t_data+9*sample+30p} 0)
-vbits_b_q bits_b_q 0 pwl(0 0 {t_data+3*sample} 0 {t_data+3*sample+30p} {vdd} {t_data+6*sample} {vdd} {t_data+6*sample+30p} 0 {t_data+9*sample} 0 {t_data+9*sample+30p} {vdd} {t_data+12*sample} {vdd} {t_data+12*sample+30p} 0 {t_data+13*sample} 0 {t_data+13*sample+30p} {vdd})
-vbits_sign_i bits_sign_i 0 pwl(0 0 {t_data+4*sample} 0 {t_data+4*sample+30p} {vdd} {t_data+10*sample} {vdd} {t_data+10*sample+30p} 0)
-vbits_sign_q bits_sign_q 0 pwl(0 0 {t_data+7*sample} 0 {t_data+7*sample+30p} {vdd} {t_data+13*sample} {vdd} {t_data+13*sample+30p} 0)
+vbits_a_i bits_a_i 0 pwl(0 {vdd} {t_data+4*sample} {vdd} {t_data+4*sample+30p} 0 {t_data+5*sample} 0 {t_data+5*sample+30p} {vdd} {t_data+10*sample} {vdd} {t_data+10*sample+30p} 0 {t_data+11*sample} 0 {t_data+11*sample+30p} {vdd})
+vbits_a_q bits_a_q 0 pwl(0 {vdd} {t_data+7*sample} {vdd} {t_data+7*sample+30p} 0 {t_data+8*sample} 0 {t_data+8*sample+30p} {vdd})
+vbits_b_i bits_b_i 0 pwl(0 0 {t_data+2*sample} 0 {t_data+2*sample+30p} {vdd} {t_data+4*sample} {vdd} {t_data+4*sample+30p} 0 {t_data+7*sample} 0 {t_data+7*sample+30p} {vdd} {t_data+10*sample} {vdd} {t_data+10*sample+30p} 0)
+vbits_b_q bits_b_q 0 pwl(0 {vdd} {t_data+2*sample} {vdd} {t_data+2*sample+30p} 0 {t_data+4*sample} 0 {t_data+4*sample+30p} {vdd} {t_data+7*sample} {vdd} {t_data+7*sample+30p} 0 {t_data+10*sample} 0 {t_data+10*sample+30p} {vdd})
+vbits_sign_i bits_sign_i 0 pwl(0 0 {t_data+5*sample} 0 {t_data+5*sample+30p} {vdd} {t_data+11*sample} {vdd} {t_data+11*sample+30p} 0)
+vbits_sign_q bits_sign_q 0 pwl(0 0 {t_data+8*sample} 0 {t_data+8*sample+30p} {vdd})
 rbits_a_i bits_a_i therm_a_i 50
 rbits_a_q bits_a_q therm_a_q 50
 rbits_b_i bits_b_i therm_b_i 50
@@ -54,22 +59,22 @@ run
 * steps after its load edge, which is up to 5.3 cycles after sclk, so an
 * earlier window would still see the last taps of the zero.
 let period = 1/2.4e9
-let w0 = 100p + 21*period
-let w1 = 100p + 27*period
-echo "c11p4 11 4 $&w0 $&w1" > function.seg
-let w0 = 100p + 45*period
-let w1 = 100p + 51*period
-echo "cm4p11 -4 11 $&w0 $&w1" >> function.seg
-let w0 = 100p + 69*period
-let w1 = 100p + 75*period
-echo "cm11m4 -11 -4 $&w0 $&w1" >> function.seg
-let w0 = 100p + 93*period
-let w1 = 100p + 99*period
-echo "c4m11 4 -11 $&w0 $&w1" >> function.seg
-let w0 = 100p + 117*period
-let w1 = 100p + 123*period
+let w0 = 100p + 13*period
+let w1 = 100p + 19*period
 * (4, 11) is set aside from the error figure and paired with (11, 4)
-echo "c4p11 4 11 $&w0 $&w1 aside" >> function.seg
+echo "c4p11 4 11 $&w0 $&w1 aside" > function.seg
+let w0 = 100p + 29*period
+let w1 = 100p + 35*period
+echo "c11p4 11 4 $&w0 $&w1" >> function.seg
+let w0 = 100p + 53*period
+let w1 = 100p + 59*period
+echo "cm4p11 -4 11 $&w0 $&w1" >> function.seg
+let w0 = 100p + 77*period
+let w1 = 100p + 83*period
+echo "cm11m4 -11 -4 $&w0 $&w1" >> function.seg
+let w0 = 100p + 101*period
+let w1 = 100p + 107*period
+echo "c4m11 4 -11 $&w0 $&w1" >> function.seg
 echo "pair c11p4 c4p11" >> function.seg
 set wr_singlescale
 set wr_vecnames

@@ -20,3 +20,22 @@ rsclk sclk_source sclk 50
 xflop flop_q sclk d vdd vdd vss sg13g2_dfrbpq_1
 xbuffer q flop_q vdd vss sg13g2_buf_2
 .ends launch
+
+* The same carrier from B sources. A pulse source sets a breakpoint at each
+* of its corners, eight a carrier period, and ngspice restarts from a tenth
+* of its step at every one, so the long benches use this one.
+.subckt carrier_behavioral lo_i lo_q sclk vss params: fs_mhz=300 start=100p
+.param period = {1/2.4e9}
+.param edge = 25p
+.param sample = {1e-6/fs_mhz}
+.param start_q = {start + period/4}
+.param start_sclk = {start + period*25/360}
+.func phase(t, t0, cycle) {t - t0 - cycle*floor((t - t0)/cycle)}
+.func wave(t, t0, cycle) {t < t0 ? 0 : vdd*max(0, min(1, min(phase(t, t0, cycle)/edge, (cycle/2 + edge - phase(t, t0, cycle))/edge)))}
+blo_i lo_i_source vss v = wave(time, start, period)
+blo_q lo_q_source vss v = wave(time, start_q, period)
+bsclk sclk_source vss v = wave(time, start_sclk, sample)
+rlo_i lo_i_source lo_i 50
+rlo_q lo_q_source lo_q 50
+rsclk sclk_source sclk 50
+.ends carrier_behavioral

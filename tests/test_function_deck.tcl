@@ -97,7 +97,7 @@ test function-deck-1.2 {windows from the third cycle of the second sample open e
 
 test function-deck-1.3 {a window past the next code's load edge is late} -body {
     set text [read_file [file join $root benches function.sp]]
-    early_or_late [string map {"100p + 51*period" "100p + 53*period"} $text]
+    early_or_late [string map {"100p + 59*period" "100p + 61*period"} $text]
 } -result {{cm4p11 late}}
 
 test function-deck-1.4 {a deck without its sequence fails} -body {
