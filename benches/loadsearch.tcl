@@ -15,6 +15,9 @@ source [file join $here tcl model.tcl]
 set folder [model::setting DIR]
 set characterisation [model::characterise]
 set circuit [model::circuit]
+if {![dict get $circuit settled]} {
+    error "transistors not settled at the present point, so there is nothing to compare"
+}
 set timing [dict create edge_rise [dict get $circuit edge_rise] edge_fall [dict get $circuit edge_fall]]
 set windows [dict get $circuit windows]
 set match [model::match]

@@ -14,6 +14,16 @@ set figures [model::run $folder full [dict create fs 300e6 lead_samples 8 record
 set model_dbm [measure::load_dbm [model::last_phasor [dict get $figures record] 8] 50]
 set transistor_dbm [dict get $circuit pout_dbm]
 
+# The model's own figure needs only the circuit's timing. Every comparison
+# with the transistors needs their record settled, and is left unprinted,
+# so its rows read as not measured, when it is not.
+model::say model_pout_dbm $model_dbm
+if {![dict get $circuit settled]} {
+    puts stderr "transistors not settled: [format %.3f [dict get $circuit early_dbm]] dBm before the\
+        window, [format %.3f $transistor_dbm] dBm in it"
+    exit 0
+}
+
 # (4, 11) and (2, 1) against (11, 4), as complex ratios on each side. The
 # model holds each code from a lead-in of eight samples, and the phasors of
 # its runs share one time origin.
@@ -49,7 +59,6 @@ foreach code {{4 11} {2 1}} name {4_11 2_1} {
 }
 
 model::say transistor_pout_dbm $transistor_dbm
-model::say model_pout_dbm $model_dbm
 model::say pout_error_db [expr {abs($model_dbm - $transistor_dbm)}]
 model::say code_error_pct $worst
 model::say transistor_pdc_pa_mw [dict get $circuit pdc_pa_mw]

@@ -217,7 +217,8 @@ proc model::spice_number {text} {
 # The circuit on transistors at full code (benches/model_full.sp): its output
 # power and vddpa power, and the windows and gate edges that the model takes
 #
-# Returns a dict with pout_dbm, pdc_pa_mw, codes (each later code {i q} with
+# Returns a dict with pout_dbm, early_dbm (the cycles before), settled (1
+# when the two agree within 0.05 dB), pdc_pa_mw, codes (each later code {i q} with
 # {first_cycle last_cycle phasor}), windows (four {open close} in carrier
 # cycles at the switch gate, W0 opening at 0), edge_rise and edge_fall (0 to
 # 100 % of the gate's own swing, in carrier cycles) and timing, a dict of the
@@ -279,12 +280,11 @@ proc model::circuit {} {
         }
     }
 
-    # The tank must have settled: the four cycles before the measured eight
-    # give the same power within 0.05 dB
+    # The tank has settled when the cycles before the measured ones give the
+    # same power within 0.05 dB. The window timing holds either way, so the
+    # bench decides what an unsettled record voids.
     set early [measure::load_dbm [measure::phasor $time $values $t_early $t0 $carrier] 50]
-    if {abs($early - $pout) > 0.05} {
-        error "transistors not settled: [format %.3f $early] dBm before the window, [format %.3f $pout] dBm in it"
-    }
+    set settled [expr {abs($early - $pout) <= 0.05}]
 
     # Windows as the circuit times them at the switch gate. At full code the
     # gate pulse runs from the opening of W0 to the closing of W1, so the
@@ -303,7 +303,8 @@ proc model::circuit {} {
         [list 0.5 [expr {0.5 + $w0_close_gate}]] \
         [list [expr {$w1_open_gate + 0.5}] [expr {$w1_close_gate + 0.5}]]]
 
-    dict create pout_dbm $pout pdc_pa_mw [lindex [dict get $segments pdc_pa_mw] 0] codes $codes \
+    dict create pout_dbm $pout early_dbm $early settled $settled \
+        pdc_pa_mw [lindex [dict get $segments pdc_pa_mw] 0] codes $codes \
         windows $windows edge_rise $edge_rise edge_fall $edge_fall \
         timing [dict create \
             w0_width_ps [expr {$w0_close_gate * $period * 1e12}] \

@@ -35,11 +35,11 @@ The model holds the replicas at -74.3 dBc or below at every corner over four mis
 | cascode_vds | 3.3 V or less | 1.69 V | 1.50 V | 1.39 V | 1.97 V | stress |
 | switch_vds | 1.32 V or less | 0.65 V | 0.49 V | 0.56 V | 0.71 V | stress |
 | slice_match, six mismatch samples | 3 % or less | 3.63 % (missed) | 6.56 % (missed) | 8.11 % (missed) | 2.46 % | slices |
-| ali_steps_150 | 8 | 8 | 1 (missed) | 1 (missed) | 8 | ali_step |
-| ali_steps_300 | 8 | 8 | 6 (missed) | 6 (missed) | 8 | ali_step |
-| function_typical, phasor error | 10 % or less, tt only | 8.45 % | | | | function |
-| function | 10 % or less | 8.45 % | 11.77 % (missed) | 13.12 % (missed) | 5.54 % | function |
-| function_pair, project row | 25 to 55 degrees | 43.7 | 52.8 | 51.4 | 38.5 | function |
+| ali_steps_150 | 8 | 8 | 2 (missed) | 1 (missed) | 8 | ali_step |
+| ali_steps_300 | 8 | 8 | 4 (missed) | 6 (missed) | 8 | ali_step |
+| function_typical, phasor error | 10 % or less, tt only | 8.52 % | | | | function |
+| function | 10 % or less | 8.52 % | 11.86 % (missed) | 12.96 % (missed) | 5.59 % | function |
+| function_pair, project row | 25 to 55 degrees | 44.0 | 53.0 | 51.4 | 38.2 | function |
 | top_pout, project row | +6 dBm or more, tt only | +10.06 dBm | | | | top |
 | top_units_i, top_units_q, project rows | 15, tt only | 15 and 15 | | | | top |
 | window_width, project row | 98 ps or more | 107.7 ps | 118.3 ps | 116.4 ps | 106.3 ps | windows |
@@ -47,8 +47,8 @@ The model holds the replicas at -74.3 dBc or below at every corner over four mis
 | window_rail, project row | 95 % or more | 103.9 % | 98.7 % | 95.2 % | 103.9 % | windows |
 | sign_edge, project row, both speeds | 2.5 cycles or more | 2.72 | 2.98 | 2.99 | 2.57 | ali_step |
 | load_edge, project row, both speeds | 6 cycles or less | 5.03 | 5.32 | 5.34 | 4.86 | ali_step |
-| tap_after_close, project row, both speeds | 15 ps or more | 2.9 ps (missed) | -107.1 ps (missed) | -146.5 ps (missed) | -0.6 ps (missed) | ali_step |
-| tap_before_open, project row, both speeds | 15 ps or more | -20.9 ps (missed) | -144.7 ps (missed) | -101.3 ps (missed) | 17.7 ps | ali_step |
+| tap_after_close, project row, both speeds | 15 ps or more | 2.7 ps (missed) | -107.5 ps (missed) | -145.6 ps (missed) | -0.4 ps (missed) | ali_step |
+| tap_before_open, project row, both speeds | 15 ps or more | -21.3 ps (missed) | -140.5 ps (missed) | -102.3 ps (missed) | 17.6 ps | ali_step |
 | slice_match_drawn, drawn row alone, no mismatch | 3 % or less | 0.04 % | | 0.16 % (slow_hot) | 0.02 % | slices (signoff/slices.toml) |
 | model_agreement, model against transistors at full code | 1 dB or less | 0.56 dB | 0.58 dB | 1.03 dB (missed) | 0.31 dB | model |
 | model_pout_typical, project row, on the model | +6 dBm or more, tt only | +10.67 dBm | | | | model |
