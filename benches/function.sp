@@ -4,9 +4,10 @@ nipali function: (4, 11), then the four rotations of (11, 4), at fs = 300 MHz
 .include spice/nipali.spice
 .include spice/match.spice
 .include benches/stimulus.spice
-* KLU solves this deck faster than the default Sparse 1.3. Both gmin
-* steppings fail here before source stepping finds the operating point, so
-* the deck goes straight to source stepping.
+* KLU solves this deck faster than the default Sparse 1.3, and the default
+* trapezoidal rule takes fewer steps than gear (runs/cpu). Both gmin steppings
+* fail here before source stepping finds the operating point, so the deck goes
+* straight to source stepping.
 .options klu gminsteps=0
 
 .param period = {1/2.4e9}

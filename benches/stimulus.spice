@@ -21,9 +21,10 @@ xflop flop_q sclk d vdd vdd vss sg13g2_dfrbpq_1
 xbuffer q flop_q vdd vss sg13g2_buf_2
 .ends launch
 
-* The same carrier from B sources. A pulse source sets a breakpoint at each
-* of its corners, eight a carrier period, and ngspice restarts from a tenth
-* of its step at every one, so the long benches use this one.
+* The same carrier from B sources, which set no breakpoints. At each corner
+* of a pulse source, eight in a carrier period, ngspice cuts its step to a
+* tenth and its order to one, so the long benches use this carrier
+* (tests/test_stimulus.tcl holds the two equal).
 .subckt carrier_behavioral lo_i lo_q sclk vss params: fs_mhz=300 start=100p
 .param period = {1/2.4e9}
 .param edge = 25p

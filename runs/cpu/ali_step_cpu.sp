@@ -1,11 +1,16 @@
-nipali ali_step: I and Q steps up and down in all four windows at fs = {fs_mhz} MHz
+nipali ali_step CPU: the ali_step bench with its solver settings and unit grouping as parameters
 
 .include spice/unit.spice
 .include spice/nipali.spice
 .include spice/match.spice
 .include benches/stimulus.spice
-* KLU solves this deck faster than the default Sparse 1.3
-.options method=gear klu
+* Variants, each set with --at (runs/cpu/README.md)
+.csparam trap = {trap}
+.csparam gminsteps = {gminsteps}
+.csparam behavioral = {behavioral}
+.csparam merged = {merged}
+.csparam launched = {launched}
+.options klu
 
 * speed and sample timing
 .param period = {1/2.4e9}
@@ -19,9 +24,13 @@ vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vddpa}
 vmark_stride mark_stride 0 {stride}
 vmark_sample mark_sample 0 {sample*1e9}
-.tran 1p {t_stop} 0 4p
+.tran 1p {t_stop} 0 {step_limit}
 
+.if (behavioral == 1)
+xcarrier lo_i lo_q sclk 0 carrier_behavioral fs_mhz={fs_mhz}
+.else
 xcarrier lo_i lo_q sclk 0 carrier fs_mhz={fs_mhz}
+.endif
 vfsel fsel_source 0 {fsel_level}
 rfsel fsel_source fsel 50
 
@@ -47,24 +56,58 @@ rlow low_source low 50
 * the input path's output flops and buffers on transistors
 xlaunch_sign_i sign_i_in sclk sign_i vdd 0 launch
 xlaunch_sign_q sign_q_in sclk sign_q vdd 0 launch
-xlaunch_held_i high sclk held_i vdd 0 launch
-xlaunch_held_q high sclk held_q vdd 0 launch
 xlaunch_step_i step sclk ti_step vdd 0 launch
 xlaunch_step_q step sclk tq_step vdd 0 launch
-xlaunch_low low sclk low_path vdd 0 launch
+
+* held and idle enables through launch stages, or straight from the sources
+.if (launched == 1)
+xlaunch_held_i high sclk held_i vdd 0 launch
+xlaunch_held_q high sclk held_q vdd 0 launch
+xlaunch_low low sclk idle vdd 0 launch
+.else
+vheld_i held_i high 0
+vheld_q held_q high 0
+vidle idle 0 0
+.endif
+
+* A stepping unit whose other path idles takes that path's taps from the
+* idle chains of the off units.
+.subckt stepping_i ti ckl_i cka_i q7 q6 q5 q4 q3 q2 q1 q0 cki ckq vcas drain vdd vss
+xchain_i ti ckl_i cka_i i7 i6 i5 i4 i3 i2 i1 i0 vdd vss ali_chain
+xslices i7 i6 i5 i4 i3 i2 i1 i0 q7 q6 q5 q4 q3 q2 q1 q0 cki ckq vcas drain vdd vss slices
+.ends stepping_i
+
+.subckt stepping_q tq ckl_q cka_q i7 i6 i5 i4 i3 i2 i1 i0 cki ckq vcas drain vdd vss
+xchain_q tq ckl_q cka_q q7 q6 q5 q4 q3 q2 q1 q0 vdd vss ali_chain
+xslices i7 i6 i5 i4 i3 i2 i1 i0 q7 q6 q5 q4 q3 q2 q1 q0 cki ckq vcas drain vdd vss slices
+.ends stepping_q
 
 * seven held units, a stepping unit for each path, six off
 xfront lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q ckl_i ckl_q vcas drain vdd 0 front
 xheld held_i held_q ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=7
-xstep_i ti_step low_path ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit
-xstep_q low_path tq_step ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit
+.if (merged == 1)
+xstep_i ti_step ckl_i cka_i idle_q7 idle_q6 idle_q5 idle_q4 idle_q3 idle_q2 idle_q1 idle_q0 cki ckq vcas drain vdd 0 stepping_i
+xstep_q tq_step ckl_q cka_q idle_i7 idle_i6 idle_i5 idle_i4 idle_i3 idle_i2 idle_i1 idle_i0 cki ckq vcas drain vdd 0 stepping_q
+xidle_i idle ckl_i cka_i idle_i7 idle_i6 idle_i5 idle_i4 idle_i3 idle_i2 idle_i1 idle_i0 vdd 0 ali_chain m=7
+xidle_q idle ckl_q cka_q idle_q7 idle_q6 idle_q5 idle_q4 idle_q3 idle_q2 idle_q1 idle_q0 vdd 0 ali_chain m=7
+xoff idle_i7 idle_i6 idle_i5 idle_i4 idle_i3 idle_i2 idle_i1 idle_i0 idle_q7 idle_q6 idle_q5 idle_q4 idle_q3 idle_q2 idle_q1 idle_q0 cki ckq vcas drain vdd 0 slices m=6
+.else
+xstep_i ti_step idle ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit
+xstep_q idle tq_step ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit
 xoff 0 0 ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=6
+.endif
 xmatch drain vddpa rfout 0 match
 rload rfout 0 50
 
 .control
 set num_threads=1
-save v(mark_stride) v(mark_sample) v(vdd) v(sclk) v(lo_i) v(ti_step) v(tq_step) v(sign_i) v(sign_q)
+if trap = 0
+  option method=gear
+end
+if gminsteps = 0
+  option gminsteps=0
+end
+save v(mark_stride) v(mark_sample) v(vdd) v(ti_step) v(tq_step) v(sign_i) v(sign_q)
 + v(cka_i) v(cka_q) v(ckl_i) v(ckl_q) v(cki) v(ckq) v(xfront.xquadgen.cks_i) v(xfront.xquadgen.cks_q)
 + v(xstep_i.i0) v(xstep_i.i1) v(xstep_q.q0) v(xstep_q.q1)
 + v(xstep_i.xslices.g0) v(xstep_i.xslices.g1) v(xstep_i.xslices.g2) v(xstep_i.xslices.g3)
@@ -72,6 +115,8 @@ save v(mark_stride) v(mark_sample) v(vdd) v(sclk) v(lo_i) v(ti_step) v(tq_step) 
 + v(xstep_q.xslices.g0) v(xstep_q.xslices.g1) v(xstep_q.xslices.g2) v(xstep_q.xslices.g3)
 + v(xstep_q.xslices.g4) v(xstep_q.xslices.g5) v(xstep_q.xslices.g6) v(xstep_q.xslices.g7)
 run
+let timepoints = length(time)
+print timepoints
 
 let period = 1/2.4e9
 let stride = v(mark_stride)[0]

@@ -1,75 +1,0 @@
-nipali function: the four rotations of (11, 4), then (4, 11), at fs = 300 MHz
-
-.include spice/unit.spice
-.include spice/nipali.spice
-.include spice/match.spice
-.include benches/stimulus.spice
-* KLU solves this deck faster than the default Sparse 1.3
-.options method=gear klu
-
-.param period = {1/2.4e9}
-.param sample = {1/300e6}
-.param t_sclk = {100p + period*25/360}
-* Bit n of a stream arrives 300 ps after sclk edge n, in the middle of the
-* 200 to 455 ps that the input path's output flops and buffers take.
-.param t_data = {t_sclk + 300p}
-
-vvdd vdd 0 {vdd}
-vvddpa vddpa 0 {vddpa}
-.tran 1p {t_sclk + 15*sample} 0 10p
-
-xcarrier lo_i lo_q sclk 0 carrier fs_mhz=300
-vfsel fsel_source 0 {vdd}
-rfsel fsel_source fsel 50
-
-* samples 0 to 14: (11,4) x3, (0+,11), (-4,11) x2, (-11,0+), (-11,-4) x2, (0-,-11), (4,-11) x2, (4,0-), (4,11) x2
-* Units 0 to 3 form group a and units 4 to 10 group b; 11 to 14 stay off.
-vbits_a_i bits_a_i 0 pwl(0 {vdd} {t_data+3*sample} {vdd} {t_data+3*sample+30p} 0 {t_data+4*sample} 0 {t_data+4*sample+30p} {vdd} {t_data+9*sample} {vdd} {t_data+9*sample+30p} 0 {t_data+10*sample} 0 {t_data+10*sample+30p} {vdd})
-vbits_a_q bits_a_q 0 pwl(0 {vdd} {t_data+6*sample} {vdd} {t_data+6*sample+30p} 0 {t_data+7*sample} 0 {t_data+7*sample+30p} {vdd} {t_data+12*sample} {vdd} {t_data+12*sample+30p} 0 {t_data+13*sample} 0 {t_data+13*sample+30p} {vdd})
-vbits_b_i bits_b_i 0 pwl(0 {vdd} {t_data+3*sample} {vdd} {t_data+3*sample+30p} 0 {t_data+6*sample} 0 {t_data+6*sample+30p} {vdd} {t_data+9*sample} {vdd} {t_data+9*sample+30p} 0)
-vbits_b_q bits_b_q 0 pwl(0 0 {t_data+3*sample} 0 {t_data+3*sample+30p} {vdd} {t_data+6*sample} {vdd} {t_data+6*sample+30p} 0 {t_data+9*sample} 0 {t_data+9*sample+30p} {vdd} {t_data+12*sample} {vdd} {t_data+12*sample+30p} 0 {t_data+13*sample} 0 {t_data+13*sample+30p} {vdd})
-vbits_sign_i bits_sign_i 0 pwl(0 0 {t_data+4*sample} 0 {t_data+4*sample+30p} {vdd} {t_data+10*sample} {vdd} {t_data+10*sample+30p} 0)
-vbits_sign_q bits_sign_q 0 pwl(0 0 {t_data+7*sample} 0 {t_data+7*sample+30p} {vdd} {t_data+13*sample} {vdd} {t_data+13*sample+30p} 0)
-rbits_a_i bits_a_i therm_a_i 50
-rbits_a_q bits_a_q therm_a_q 50
-rbits_b_i bits_b_i therm_b_i 50
-rbits_b_q bits_b_q therm_b_q 50
-rbits_sign_i bits_sign_i sign_i 50
-rbits_sign_q bits_sign_q sign_q 50
-
-xfront lo_i lo_q sclk fsel sign_i sign_q cki ckq cka_i cka_q ckl_i ckl_q vcas drain vdd 0 front
-xgroup_a therm_a_i therm_a_q ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=4
-xgroup_b therm_b_i therm_b_q ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=7
-xoff 0 0 ckl_i ckl_q cka_i cka_q cki ckq vcas drain vdd 0 unit m=4
-xmatch drain vddpa rfout 0 match
-rload rfout 0 50
-
-.control
-set num_threads=1
-save v(rfout)
-run
-
-* second sample of each code, from its third carrier cycle to the next sample's first
-let period = 1/2.4e9
-let w0 = 100p + 18*period
-let w1 = 100p + 24*period
-echo "c11p4 11 4 $&w0 $&w1" > function.seg
-let w0 = 100p + 42*period
-let w1 = 100p + 48*period
-echo "cm4p11 -4 11 $&w0 $&w1" >> function.seg
-let w0 = 100p + 66*period
-let w1 = 100p + 72*period
-echo "cm11m4 -11 -4 $&w0 $&w1" >> function.seg
-let w0 = 100p + 90*period
-let w1 = 100p + 96*period
-echo "c4m11 4 -11 $&w0 $&w1" >> function.seg
-let w0 = 100p + 114*period
-let w1 = 100p + 120*period
-* (4, 11) is set aside from the error figure and paired with (11, 4)
-echo "c4p11 4 11 $&w0 $&w1 aside" >> function.seg
-echo "pair c11p4 c4p11" >> function.seg
-set wr_singlescale
-set wr_vecnames
-wrdata function.txt v(rfout)
-.endc
-.end

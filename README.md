@@ -123,7 +123,7 @@ function at fast_cold and ali_step at fast_cold and 150 MHz took more than the 1
 | benches/ | ngspice decks: pa_full, stress, slices, ali_step, function, windows, top, the bench stimulus, the slices' characterisation and the model's transistor run; the command benches model and replicas, and the curves of benches/curves.toml |
 | model/ | the real-number model of the array and the match |
 | tcl/ | the measurement procedures, the replica measurement, the post-processing that signoff runs after a deck and the model's characterisation and runs |
-| tests/ | tests of the measurements, the replica measurement, the model and the finger merge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | tests of the measurements, the replica measurement, the model, the bench stimulus and the finger merge, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | the design of each part, the layout, the design review and the design failures |
 | runs/ | decks and printed figures of the design runs that the documents cite, and the crossed corners |
