@@ -20,7 +20,7 @@ quadgen carries only 50 % phases through its buffers and its sign selection and 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nipali.toml` on this revision. The same figures came out of the working-tree run and of the clean-clone CI run (see CPU). Its benches simulate the extracted row of slices, with quadgen, the chains and the bias from their schematics, so each figure is marked extracted. The drawn row alone comes from `signoff/slices.toml`. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C; slow_cold and slow_hot are ss at 1.08 V and 0.95 V, at -20 and 85 C; fast_cold is ff at 1.32 V and 1.05 V and -20 C. Where a row takes several values at a corner (mismatch samples or both speeds) the worst is given. A missed figure is marked, and its row stands in `signoff/pending` with its reason.
+Every figure below comes from `signoff run signoff/nipali.toml` in the clean-clone CI run of this revision (see CPU). Its benches simulate the extracted row of slices, with quadgen, the chains and the bias from their schematics, so each figure is marked extracted. The drawn row alone comes from `signoff/slices.toml`. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C; slow_cold and slow_hot are ss at 1.08 V and 0.95 V, at -20 and 85 C; fast_cold is ff at 1.32 V and 1.05 V and -20 C. Where a row takes several values at a corner (mismatch samples or both speeds) the worst is given. A missed figure is marked, and its row stands in `signoff/pending` with its reason.
 
 The stage gives +6 dBm or more at every corner. At the slow corners the windows are still 116 to 151 ps wide, with W3 the widest, so the I and Q windows overlap in the negative pass and the codes with 11 units in W3 come out stronger. That costs drain efficiency at slow_hot and the phasor error at both slow corners. At the slow corners the chain flops' outputs also rise over more than a cycle, so not every sub-switch turns on in its own cycle (doc/clocking.rst). The input path and its rows are not built yet.
 
@@ -97,21 +97,21 @@ Run the project's tests and the sign-off of every configuration in signoff/:
 
 ## CPU
 
-CI ran on a clean clone of commit 012ddbe, whose benches and design are those of this revision, with ../shared beside it and an empty HOME (`.ci/run`): 36 minutes of wall time on 8 cores and 160 CPU minutes in all (`/usr/bin/time` on `.ci/run`), against the 190 allowed, and it ended with nipali SIGNOFF OPEN and slices SIGNOFF PASS. The table gives each bench's runs in that CI run, timed from each run folder's first to its last file. For its first 27 minutes two design simulations ran beside it on the same eight cores, so these wall minutes stand above the CPU minutes of a run alone (together 169 against the 160 measured).
+CI ran on a clean clone of commit 9e055dd, whose design and benches are those of this revision (later commits changed comments, records and documents, and added the stimulus test), with ../shared beside it and an empty HOME (`.ci/run`): 32.6 minutes of wall time on 8 cores and 180 CPU minutes in all (`/usr/bin/time` on `.ci/run`), against the 190 allowed. It ended with nipali SIGNOFF OPEN, every failure on the pending list, and slices SIGNOFF PASS, and both planted faults of nipali were caught. The table gives each bench's runs in that CI run, timed from each run folder's first to its last file, so with eight runs side by side these wall minutes stand above each run's CPU. One run at a time, the longest ali_step run took 5.3 CPU minutes and the longest function run 6.6 (runs/cpu/README.md).
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| pa_full | 4 | 17.1 | 5.2 (fast_cold) |
-| stress | 4 | 16.1 | 4.7 (fast_cold) |
-| slices | 24 | 16.6 | 0.8 |
-| ali_step | 8 | 58.8 | 11.2 (fast_cold, 150 MHz) |
-| function | 4 | 41.4 | 11.9 (fast_cold) |
-| function with the planted sign slip | 1 | 9.4 | 9.4 (tt) |
-| windows | 4 | 4.2 | 1.1 (fast_cold) |
-| top | 1 | 5.1 | 5.1 |
+| pa_full | 4 | 18.1 | 5.4 (fast_cold) |
+| stress | 4 | 16.1 | 4.6 (fast_cold) |
+| slices | 24 | 18.4 | 0.9 |
+| ali_step | 8 | 38.1 | 6.7 (fast_cold, 150 MHz) |
+| function | 4 | 26.1 | 7.1 (fast_cold) |
+| model | 4 | 17.0 | 5.0 (fast_cold) |
+| replicas | 16 | 39.7 | 4.1 (slow_hot) |
+| windows | 4 | 3.6 | 1.1 (fast_cold) |
+| top | 1 | 4.6 | 4.6 |
+| faults (sign slip at function_typical, switch length slip at model_pout_typical), with their builds | 2 | 6.1, side by side | |
 | slices configuration (DRC, LVS, extraction, its row and its fault) | | about 1 | |
-
-function at fast_cold and ali_step at fast_cold and 150 MHz took more than the 10 minutes allowed for one run in that CI run, which stands in `signoff/pending` as cpu_budget. The single-run CPU at tt, measured one run at a time on an earlier revision, is in runs/cpu/README.md.
 
 ## Files
 
