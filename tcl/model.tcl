@@ -62,6 +62,19 @@ proc model::ngspice {deck} {
     return $text
 }
 
+# A deck of the project run from the bench's folder
+
+proc model::simulate {deck name} {
+    set path [run_deck $deck $name]
+    set previous [pwd]
+    cd [setting DIR]
+    try {
+        ngspice $path
+    } finally {
+        cd $previous
+    }
+}
+
 # Every slice of fifteen rows: on-conductance, current limit, and the drain
 # and output capacitances
 #
@@ -72,17 +85,8 @@ proc model::ngspice {deck} {
 # shunt capacitor).
 
 proc model::characterise {} {
-    set folder [setting DIR]
-    set deck [run_deck benches/slice_char.sp slice_char.sp]
-    set previous [pwd]
-    cd $folder
-    try {
-        ngspice $deck
-    } finally {
-        cd $previous
-    }
-
-    return [read_characterisation [file join $folder slice_char.txt]]
+    simulate benches/slice_char.sp slice_char.sp
+    return [read_characterisation [file join [setting DIR] slice_char.txt]]
 }
 
 # The figures that slice_char.sp printed, as model::characterise returns them
@@ -228,14 +232,7 @@ proc model::circuit {} {
     variable carrier
     set period [expr {1.0 / $carrier}]
     set folder [setting DIR]
-    set deck [run_deck benches/model_full.sp model_full.sp]
-    set previous [pwd]
-    cd $folder
-    try {
-        ngspice $deck
-    } finally {
-        cd $previous
-    }
+    simulate benches/model_full.sp model_full.sp
 
     set segments [dict create]
     set channel [open [file join $folder model_full.seg] r]
