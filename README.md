@@ -76,7 +76,7 @@ lo_q lags lo_i by a quarter period, and a positive Q code conducts in the window
 | vdd | supply | core, 1.08 to 1.32 V |
 | vddpa | supply | PA, 0.95 to 1.05 V, through the match to the drain |
 | vss | ground | |
-| lo_i, lo_q | input | 50 % LO at 2.4 GHz, lo_q lags lo_i by 90 degrees |
+| lo_i, lo_q | input | 50 % LO at 2.4 GHz, lo_q lags lo_i by 90 degrees. Take every code to zero at least two samples before the LO stops, and restart the LO before a code rises. A static LO leaves one window open, so a unit that is still enabled draws DC from vddpa. |
 | sclk | input | sample clock, rising 25 degrees after a rising lo_i edge |
 | fsel | input | 1 selects fs = 300 MHz (an ALI step every carrier cycle), 0 selects 150 MHz (every other cycle) |
 | therm_i[14:0], therm_q[14:0] | input | unit enables from the input path's output flops, launched on sclk |
