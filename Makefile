@@ -10,7 +10,7 @@ CORNER ?= tt
 LEAVES := tspc_dff ali_chain quadgen modulator pa_slice bias
 NETLISTS := $(patsubst %,$(NETLIST)/%.spice,$(LEAVES)) $(NETLIST)/slices.spice
 
-.PHONY: all netlist tools layout model plots test typical crossings amam replicas loadsearch clean
+.PHONY: all netlist tools layout model plots test typical crossings efficiency amam replicas loadsearch clean
 .DELETE_ON_ERROR:
 
 all: tools netlist layout model
@@ -111,6 +111,18 @@ crossings: all
 	  | tee -a runs/crossings/figures.txt; \
 	test -s build/crossings/blocks/spec/table.md && test -s build/crossings/ali_step/spec/table.md
 	cat build/crossings/blocks/spec/table.md build/crossings/ali_step/spec/table.md > runs/crossings/table.md
+
+# pa_full at every crossing of the core supply, the PA supply and the
+# temperature range on ff, tt and ss, outside CI; the printed figures and the
+# table are kept in runs/efficiency, missed rows too.
+EFFICIENCY := ff_high,tt_high,ss_high,ff_low,tt_low,ss_low
+
+efficiency: all
+	signoff sim runs/efficiency/crossings.toml pa_full --corner $(EFFICIENCY) \
+	  --at temp=-20,85 --at vddpa=0.95,1.05 -j $(JOBS) --out build/efficiency/crossings \
+	  | tee runs/efficiency/figures.txt; \
+	test -s build/efficiency/crossings/spec/values.csv
+	tclsh runs/efficiency/table.tcl build/efficiency/crossings/spec/values.csv > runs/efficiency/table.md
 
 # The model's curves at tt (amam, replicas) and its load search at tt and
 # slow_hot, through benches/curves.toml, outside CI. Each keeps its CSV, the

@@ -204,5 +204,10 @@ The design was read again once it had run at every corner on the extracted row. 
      - costs margin
      - A CPU table of every run and fault, with each run's target set by its longest corner, 182 minutes in all.
      - The README's CPU table from the clean-clone run. Its two runs above 10 minutes stand in ``signoff/pending`` as cpu_budget.
+   * - R24
+     - At ff, 1.32 V, 85 C and 0.95 V the stack draws charge that the load cannot use, so drain efficiency is 17.3 %.
+     - blocks drain_efficiency
+     - An hv shunt on a vdd tap holds ``vcas`` down near 1.32 V.
+     - drain_efficiency_fast_hot, and ``make efficiency``.
 
 Two smaller points came with this reading. Halving the cascode raises its share of the slice spread by about 1.4, so its length is to be chosen with the spread measured by device group at slow_hot (``runs/output/match/group.tcl``). The power split of quadgen now comes from ``runs/output/power/split.tcl``, which adds the ammeters to the generated netlist in place of a hand-edited copy. A switch between fs = 150 and 300 MHz, a code that changes every sample and a sign change through a zero sample with gated chains were worked by hand and showed no fault.

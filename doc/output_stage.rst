@@ -1,7 +1,7 @@
 Output stage
 ============
 
-The output stage turns the gate windows into RF current at the common drain. Each of the 120 slices is a modulator (three NAND2 gates) driving one sg13_lv switch under one sg13_hv cascode. The cascode gates share ``vcas`` from a resistive divider, and all drains meet at one node that the transformer primary feeds from ``vddpa``. The secondary drives the 50 ohm load.
+The output stage turns the gate windows into RF current at the common drain. Each of the 120 slices is a modulator (three NAND2 gates) driving one sg13_lv switch under one sg13_hv cascode. The cascode gates share ``vcas`` from the bias cell, and all drains meet at one node that the transformer primary feeds from ``vddpa``. The secondary drives the 50 ohm load.
 
 A slice conducts while its gate ``g = di·cki + dq·ckq`` is high. At full code that is W0 followed by W1, so the switch is on for half the carrier cycle, and a code with one path at zero uses one window alone. The primary resonates the drain capacitance of the array slightly above the carrier.
 
@@ -23,7 +23,7 @@ Cells
      - a = nand(di, cki) and b = nand(dq, ckq), window nmos 3 µm on the top of the stack and window pmos 2 µm, data nmos 6 µm in two fingers and data pmos 1 µm; g = nand(a, b) with 3 µm devices in two fingers
    * - bias
      - vdd vcas vss
-     - rppd 2 µm x 2.4 µm over rppd 1 µm x 120 µm, ratio 0.989; cap_cmim 128 x 40 µm x 40 µm (about 310 pF)
+     - rppd divider, 1 µm x 10 µm over 0.5 µm x 850 µm (ratio 0.994); shunt M1, sg13_hv_nmos 64 µm / 0.5 µm in 8 fingers with 2 µm x 2 µm of rppd at its source, its gate on a tap at 0.48 of vdd (rppd 0.5 µm x 104 µm over 0.5 µm x 96 µm); cap_cmim 128 x 40 µm x 40 µm (about 310 pF)
    * - slices
      - di[7] ... di[0] dq[7] ... dq[0] cki ckq vcas drain vdd vss
      - eight modulator and pa_slice pairs, each its own instance, and 30 fF of estimated drain bus wiring
@@ -44,7 +44,49 @@ The modulator was made smaller to save power. Its window inputs went from 3 µm 
 
 The slice matching revision then resized the input NANDs for the gate pulse of a single window (see Slice matching below). The window nmos went from 2 µm to 3 µm, the data nmos to 6 µm in two fingers and the data pmos down to 1 µm. The data nmos holds ``a_mid`` at vss while its tap is set, so its width costs no switching power, and the data pmos only holds ``a`` high while the tap is clear, so 1 µm is enough and takes load off ``a``. The window pmos and the output NAND are unchanged.
 
-The bias divider holds 0.9888 to 0.9891 of vdd over the four corners and draws 31 to 47 µA (``runs/output/bias/bias.txt``). The decoupling is about 35 times the cascodes' gate capacitance.
+Cascode bias
+------------
+
+``vcas`` comes from an rppd divider, R1 over R2, at 0.994 of vdd, and is decoupled by 310 pF of cap_cmim, about 35 times the cascodes' gate capacitance. Across R2 sits a shunt, the sg13_hv nmos M1 with 0.3 kohm of rppd in its source, whose gate is held at 0.48 of vdd by a second divider (R3 over R4). At 1.08 V the shunt is nearly off and ``vcas`` stays near 0.99 of vdd, which the slow corners need for their stack current. Towards 1.32 V the shunt conducts, and its current through R1 (2.6 kohm) holds ``vcas`` down. The divider's ratio sits above the 0.989 of a plain divider to make up for the few mV that M1 still takes at slow_hot.
+
+The shunt is there because at the top of the core supply the output is set by the load and not by the stack. With ``vcas`` at 0.989 of vdd, a fast stack at 1.32 V draws far more charge than the load turns into output, and since the switch turns on with about 2 V on the drain (see Load and operating mode) that charge is burnt in the stack every cycle. M1 is an hv device like the cascodes, so it pulls hardest where the cascodes are strongest, on fast transistors and when hot. Its source resistor keeps it from taking ``vcas`` further down than needed at ff and 85 C, where the stage still has output to spare.
+
+.. list-table:: ``vcas`` in volts from ``runs/output/bias/bias.txt`` (operating point of the bias cell alone, schematic)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Process, passives
+     - 1.08 V, -20 C
+     - 1.08 V, 85 C
+     - 1.2 V, 27 C
+     - 1.32 V, -20 C
+     - 1.32 V, 85 C
+     - Supply current
+   * - ss, wcs
+     - 1.073
+     - 1.070
+     - 1.190
+     - 1.307
+     - 1.267
+     - 12 to 30 µA
+   * - tt, typical
+     - 1.073
+     - 1.060
+     - 1.178
+     - 1.285
+     - 1.207
+     - 13 to 55 µA
+   * - ff, bcs
+     - 1.069
+     - 1.031
+     - 1.139
+     - 1.221
+     - 1.116
+     - 17 to 99 µA
+
+On ff the shunt already takes 54 mV from the divider at 1.2 V and 27 C and 102 mV at 1.2 V and 85 C, where the stack has current to spare. In pa_full ``vcas`` reads 5 to 13 mV below these figures, because the cascodes' turn-on charge comes out of the 310 pF and R1 refills it over about 0.8 µs, far longer than the bench.
+
+At every crossing of the supplies and the temperature range on ff, tt and ss, pa_full gives 21.3 % drain efficiency or more, except ss at 1.08 V and 85 C (17.7 % with 0.95 V of PA supply and 17.3 % with 1.05 V), where the negative windows overlap as at slow_hot (``make efficiency``, ``runs/efficiency/table.md``, extracted row). At ff, 85 C, 1.32 V and 0.95 V the stage gives +9.38 dBm and 23.4 %. There the switch still turns on with 2.0 V on the drain, against 2.1 V with ``vcas`` at 0.989 of vdd, and the drain falls to 0.15 V (a rerun of that pa_full folder with the drain and slice 0's gate written out, not kept).
 
 Stack current and drain
 -----------------------

@@ -12,7 +12,7 @@ nipali is a 2.4 GHz Cartesian class-E RF DAC with 8x analog linear interpolation
                           v                                                                v
  therm_i[u] --> ali_chain (I) --> taps i[7:0] --+                                 unit u (x15)
  therm_q[u] --> ali_chain (Q) --> taps q[7:0] --+--> slices: 8 x (modulator + pa_slice) --> drain
- vdd --> bias (rppd divider, cap_cmim) --> vcas ------------------------^                     |
+ vdd --> bias (rppd divider, shunt, cap_cmim) --> vcas -----------------^                     |
  vddpa --> match (transformer, Q = 10) <-------------------------------------------------------+--> rfout (50 ohm)
 ```
 

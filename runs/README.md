@@ -19,7 +19,10 @@ run.tcl puts `runs/header_CORNER.sp` (the kit's corner libraries, the temperatur
 | clocking/window_sizing/README.txt | quadgen window sizing, three rounds, windows bench | README.md, doc/clocking.rst, doc/failures.rst, signoff/pending |
 | clocking/tap_timing/README.txt | chain clock timing against the windows, ali_step | doc/clocking.rst, doc/failures.rst, signoff/pending |
 | clocking/strobe_timing/README.txt | strobe flops and enable latches at the slow corners | doc/failures.rst |
-| output/bias | bias divider at the four corners | doc/output_stage.rst |
+| output/bias | ``vcas`` and the bias cell's supply current at ss, tt and ff, at 1.08, 1.2 and 1.32 V and -20, 27 and 85 C | doc/output_stage.rst |
+| output/bias/draws.txt | slices at tt on the previous bias cell, on the same with four unconnected devices, and on the present cell: each sample's mismatch draw follows the netlist's device order | doc/failures.rst, signoff/pending |
+| output/efficiency/rerun | pa_full run folders of signoff rerun with the bias divider fed from its own source, at ff and 1.32 V and at tt | doc/failures.rst |
+| efficiency/ | pa_full at every crossing of the supplies and the temperature range on ff, tt and ss, `make efficiency`; before.txt and before.md with the previous bias cell | doc/failures.rst, doc/output_stage.rst, README.md |
 | output/vth | hv threshold and slice-alone current | doc/output_stage.rst, doc/failures.rst, doc/design_review.rst |
 | output/sizing/full | first output stage sizing bench, fifteen units at full code | doc/failures.rst |
 | output/sizing/zdrain_final.sp | drain impedance with the array off (its printed lines were not kept) | doc/output_stage.rst |
@@ -51,6 +54,12 @@ tune.sp is fifteen units at full code as one modulator and one slice at m = 120,
 `tclsh runs/output/power/split.tcl quadgen|modulator [CORNER]` copies `build/netlist/quadgen.spice` with a 0 V source in the vdd and in the vss pin of every gate, or `build/layout/slices.spice` with one source for each group of modulator devices, into `build/split/`. It then writes the windows bench (quadgen) or the pa_full bench (modulators) around the copy at the corner, runs ngspice and prints the table by group. A gate that falls in no group, a missing netlist or a failed measurement stops it with an error.
 
 The kept tables were made by hand-edited copies of the generated netlists at commit 66c3b82. Run on the netlists and benches of that commit, split.tcl gave both tables exactly. On this revision at tt it gave quadgen 62.45 mW over the bench interval against 60.23 mW. The window sizing (variant H in clocking/window_sizing) doubled the select and merge NAND2s and widened the nmos of the large phase inverters and the pmos of the spines, so the sign muxes and phase inverters went from 14.45 to 15.86 mW (the select NAND2s from 0.51 to 1.02 mW, the merge NAND2s from 1.44 to 1.82 mW) and the spines from 11.88 to 12.43 mW. Every other group moved by 0.41 mW or less in either column. The modulators gave 26.34 and 26.51 mW for the two signs against 26.38 and 26.42 mW, and none of their groups moved by more than 0.08 mW. Their runs differ only in the quadgen netlist and the secondary, now 1.35 nH. The tables of this revision stand in the txt files below the kept ones.
+
+## Efficiency crossings
+
+`make efficiency` runs pa_full through `runs/efficiency/crossings.toml`, which adds ff, tt and ss at 1.08 and 1.32 V of core supply to the sign-off configuration, at -20 and 85 C and at 0.95 and 1.05 V of PA supply. It keeps what signoff printed in figures.txt and the output power and drain efficiency of each crossing in table.md (`runs/efficiency/table.tcl`). before.txt and before.md are the same run on the bias cell of the previous revision, a plain divider at 0.989 of vdd.
+
+`tclsh runs/output/efficiency/rerun.tcl FOLDER VARIANT vbias=VOLTS` copies a pa_full run folder that `signoff sim` left, feeds the bias divider alone from its own source, reruns ngspice and tcl/post.tcl there and prints the figures. rerun.txt names the folders it was run on.
 
 ## Model
 
