@@ -51,7 +51,7 @@ The plan was reviewed before design work started, by readings that hunted for or
      - No planted circuit fault moved a model figure, and the CPU table was summed wrongly.
      - costs margin
      - A slice sizing slip run through the model must move the replica figure. The CPU cap is 200 minutes.
-     - ``tests/faults/pa_slice_switch_length.patch``, the switch length entered as 3 µm in place of 0.3 µm in the schematic and the layout script, fails model_pout_typical, the model's power at tt (-2.2 dBm against +6 in a model bench run of the patched copy). It moves the model's power and not its replica figure, because the slip is in every slice alike. The README reports the CPU minutes of each bench.
+     - ``tests/faults/pa_slice_switch_length.patch``, the switch length entered as 3 µm in place of 0.3 µm in the schematic and the layout script, fails model_pout_typical, the model's power at tt (-1.7 dBm against +6 in the fault check of the sign-off run). It moves the model's power and not its replica figure, because the slip is in every slice alike. The README reports the CPU minutes of each bench.
    * - N1
      - With a dead divide-by-two at fs = 150 MHz every slice still turns on in a cycle of its own, so a count of distinct cycles passes while replica 1 rises to about -46 dBc. The bench stepped only I.
      - voids ali_steps_150

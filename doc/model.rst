@@ -78,42 +78,42 @@ Figures
      - slow_hot
      - fast_cold
    * - transistors, full code, positive signs
-     - +10.10 dBm
-     - +8.49 dBm
-     - +7.35 dBm
-     - +11.18 dBm
+     - +10.09 dBm
+     - +8.57 dBm
+     - +7.37 dBm
+     - +11.21 dBm
    * - model
-     - +10.67 dBm
-     - +9.07 dBm
-     - +8.38 dBm
-     - +11.50 dBm
+     - +10.66 dBm
+     - +9.13 dBm
+     - +8.40 dBm
+     - +11.58 dBm
    * - pout_error_db (model_agreement, 1 dB or less)
+     - 0.57
      - 0.56
-     - 0.58
-     - 1.03 (missed)
-     - 0.31
+     - 1.02 (missed)
+     - 0.37
    * - vddpa power, model against transistors
-     - 47.3 / 39.3 mW
-     - 33.2 / 25.8 mW
-     - 28.3 / 22.7 mW
-     - 70.5 / 57.7 mW
+     - 46.5 / 38.7 mW
+     - 33.6 / 26.1 mW
+     - 28.4 / 22.8 mW
+     - 61.9 / 51.5 mW
    * - (4, 11) against (11, 4), angle, model against transistors
-     - -52.3 / -43.9 deg
-     - -58.3 / -53.2 deg
-     - -56.7 / -51.8 deg
-     - -46.1 / -38.3 deg
+     - -51.9 / -44.1 deg
+     - -57.9 / -53.0 deg
+     - -56.7 / -51.7 deg
+     - -46.4 / -38.7 deg
    * - (2, 1) against (11, 4), magnitude, model against transistors
-     - 0.258 / 0.266
-     - 0.175 / 0.197
+     - 0.254 / 0.261
+     - 0.175 / 0.198
      - 0.177 / 0.191
-     - 0.429 / 0.403
+     - 0.363 / 0.352
    * - code_error_pct (function_model_codes, 10 % or less)
-     - 19.2 (missed)
-     - 15.5 (missed)
+     - 19.5 (missed)
+     - 16.8 (missed)
      - 9.3
-     - 13.6 (missed)
+     - 13.5 (missed)
 
-These come from the model bench at each corner on the extracted row, in runs of this revision through ``signoff sim`` that give the sign-off run's figures. The model reads high on power and on vddpa power, so its drain efficiency is optimistic and its load search must be confirmed on pa_full. Its phases against the code differ from the transistors' by 5 to 8 degrees for (4, 11), about what a decode slip of one unit in both paths moves it (6.6 degrees), and by up to 11 degrees for (2, 1), whose magnitude such a slip would halve. The attempts on model_agreement are in ``runs/model/attempts.txt``. Tables of the switch's conductance and limit against its gate level, from the same characterisation with the modulators' supply lowered, brought the vddpa power within 4 to 11 % but put the power 0.4 to 1.1 dB high (variant ``as_run`` in ``runs/model/variants.txt``, from the model of commit 0d5d11b).
+These come from the model bench at each corner on the extracted row, in the sign-off run of the clean-clone CI run of this revision. The model reads high on power and on vddpa power, so its drain efficiency is optimistic and its load search must be confirmed on pa_full. Its phases against the code differ from the transistors' by 5 to 8 degrees for (4, 11), about what a decode slip of one unit in both paths moves it (6.6 degrees), and by up to 11 degrees for (2, 1), whose magnitude such a slip would halve. The attempts on model_agreement are in ``runs/model/attempts.txt``. Tables of the switch's conductance and limit against its gate level, from the same characterisation with the modulators' supply lowered, brought the vddpa power within 4 to 11 % but put the power 0.4 to 1.1 dB high (variant ``as_run`` in ``runs/model/variants.txt``, from the model of commit 0d5d11b).
 
 The drain and the primary current over one cycle at slow_hot show where the model departs (``runs/model/turn_on.txt``). At turn-on the gate reaches 87 % of its swing within 0.12 cycle, yet the transistors' drain falls from 1.70 V only to 1.46 V by then, and the stack carries about 14 mA (the primary current less 4 pF times the drain's slope), against the 45 mA of the array's limit that the model draws at once. The model's drain is at 0.81 V by then. The likely cause is the switch-cascode node of each slice, about 0.5 V below vcas when the switch turns on, which the switch must empty before the cascode conducts fully. The model has no such node, so it turns on against a drain that it pulls down faster, and its drain peaks about a tenth of a cycle early. A node of that kind between a cascode and a switch, each from its own characterisation, is the next step for the model.
 
@@ -122,4 +122,4 @@ The replica figures are in the README's table of results, from ``signoff run``.
 Curves
 ------
 
-``make amam`` writes ``doc/amam.csv`` and ``doc/amam.png``: amplitude and phase of the output at held codes along I, along Q and on the diagonal, at both sample rates, from the nominal characterisation at tt with the circuit's windows. The output compresses above about six units, and on the diagonal its phase turns by 28 degrees from code 1 to code 9 and back by 3 degrees to code 15. Both rates give the same held codes. ``make replicas`` writes ``doc/spectrum.csv`` and ``doc/spectrum.png``: the spectrum of the full-scale tone at 150 and 300 MHz, as the largest bin of each 9.4 MHz. ``make loadsearch`` writes ``runs/model/loadsearch.csv``: output power, vddpa power and drain efficiency against the primary, the secondary and a stack width scale at tt and slow_hot, with the circuit's windows at the present point, and the drain impedance that each match presents with the array's capacitance at vddpa. At the present point (0.9 nH, 1.35 nH, the stack as drawn) the drain sees 39.6 ohm at tt, and the model gives +10.60 dBm and 24.3 % against +10.10 dBm and 26.1 % from the transistors of the same run, and +7.38 dBm and 20.3 % against +7.36 dBm and 23.8 % at slow_hot (``runs/model/loadsearch.txt``). pa_full, which takes the lower of both signs, gives 25.6 % at tt and 17.7 % at slow_hot in the sign-off run. The printed lines of each are kept beside it in ``runs/model``.
+``make amam`` writes ``doc/amam.csv`` and ``doc/amam.png``: amplitude and phase of the output at held codes along I, along Q and on the diagonal, at both sample rates, from the nominal characterisation at tt with the circuit's windows. The output compresses above about six units, and on the diagonal its phase turns by 28 degrees from code 1 to code 9 and back by 3 degrees to code 15. Both rates give the same held codes. ``make replicas`` writes ``doc/spectrum.csv`` and ``doc/spectrum.png``: the spectrum of the full-scale tone at 150 and 300 MHz, as the largest bin of each 9.4 MHz. ``make loadsearch`` writes ``runs/model/loadsearch.csv``: output power, vddpa power and drain efficiency against the primary, the secondary and a stack width scale at tt and slow_hot, with the circuit's windows at the present point, and the drain impedance that each match presents with the array's capacitance at vddpa. At the present point (0.9 nH, 1.35 nH, the stack as drawn) the drain sees 39.6 ohm at tt, and the model gives +10.60 dBm and 24.3 % against +10.10 dBm and 26.1 % from the transistors of the same run, and +7.38 dBm and 20.3 % against +7.36 dBm and 23.8 % at slow_hot (``runs/model/loadsearch.txt``). pa_full, which takes the lower of both signs, gave 25.6 % at tt and 17.7 % at slow_hot in the sign-off run of that revision. The curves and the load search were made on commit 96bd9dd, before the cascode bias got its shunt, and were not redrawn. At tt and 1.2 V ``vcas`` sits 9 mV below the plain divider's, and at slow_hot 2 mV above it (``runs/output/bias/bias.txt``). The printed lines of each are kept beside it in ``runs/model``.

@@ -49,7 +49,7 @@ Cascode bias
 
 ``vcas`` comes from an rppd divider, R1 over R2, at 0.994 of vdd, and is decoupled by 310 pF of cap_cmim, about 35 times the cascodes' gate capacitance. Across R2 sits a shunt, the sg13_hv nmos M1 with 0.3 kohm of rppd in its source, whose gate is held at 0.48 of vdd by a second divider (R3 over R4). At 1.08 V the shunt is nearly off and ``vcas`` stays near 0.99 of vdd, which the slow corners need for their stack current. Towards 1.32 V the shunt conducts, and its current through R1 (2.6 kohm) holds ``vcas`` down. The divider's ratio sits above the 0.989 of a plain divider to make up for the few mV that M1 still takes at slow_hot.
 
-The shunt is there because at the top of the core supply the output is set by the load and not by the stack. With ``vcas`` at 0.989 of vdd, a fast stack at 1.32 V draws far more charge than the load turns into output, and since the switch turns on with about 2 V on the drain (see Load and operating mode) that charge is burnt in the stack every cycle. M1 is an hv device like the cascodes, so it pulls hardest where the cascodes are strongest, on fast transistors and when hot. Its source resistor keeps it from taking ``vcas`` further down than needed at ff and 85 C, where the stage still has output to spare.
+The shunt is there because at the top of the core supply the output is set by the load and not by the stack. With ``vcas`` at 0.989 of vdd, a fast stack at 1.32 V draws far more charge than the load turns into output, and since the switch turns on with about 2 V on the drain (see Load and operating mode) that charge is burnt in the stack every cycle. M1 is an hv device like the cascodes, so it pulls hardest where the cascodes are strongest, on fast transistors and when hot. Its source resistor keeps it from taking ``vcas`` further down than needed at ff and 85 C, where the stage still has output to spare. M1's gate comes from vdd and not from ``vcas``, so the cell has no loop and needs no stability or start-up check.
 
 .. list-table:: ``vcas`` in volts from ``runs/output/bias/bias.txt`` (operating point of the bias cell alone, schematic)
    :header-rows: 1
@@ -86,7 +86,7 @@ The shunt is there because at the top of the core supply the output is set by th
 
 On ff the shunt already takes 54 mV from the divider at 1.2 V and 27 C and 102 mV at 1.2 V and 85 C, where the stack has current to spare. In pa_full ``vcas`` reads 5 to 13 mV below these figures, because the cascodes' turn-on charge comes out of the 310 pF and R1 refills it over about 0.8 µs, far longer than the bench.
 
-At every crossing of the supplies and the temperature range on ff, tt and ss, pa_full gives 21.3 % drain efficiency or more, except ss at 1.08 V and 85 C (17.7 % with 0.95 V of PA supply and 17.3 % with 1.05 V), where the negative windows overlap as at slow_hot (``make efficiency``, ``runs/efficiency/table.md``, extracted row). At ff, 85 C, 1.32 V and 0.95 V the stage gives +9.38 dBm and 23.4 %. There the switch still turns on with 2.0 V on the drain, against 2.1 V with ``vcas`` at 0.989 of vdd, and the drain falls to 0.15 V (a rerun of that pa_full folder with the drain and slice 0's gate written out, not kept).
+At every crossing of the supplies and the temperature range on ff, tt and ss, pa_full gives 21.3 % drain efficiency or more, except ss at 1.08 V and 85 C (17.7 % with 0.95 V of PA supply and 17.3 % with 1.05 V), where the negative windows overlap as at slow_hot (``make efficiency``, ``runs/efficiency/table.md``, extracted row). At ff, 85 C, 1.32 V and 0.95 V the stage gives +9.38 dBm and 23.4 %, and vddpa gives 35.1 mW in the positive pass against 46.1 mW with ``vcas`` at 0.989 of vdd. The switch still turns on with 2.0 V on the drain, against 2.1 V before, and the drain falls to 0.15 V (reruns of that pa_full folder with the drain and slice 0's gate written out, not kept).
 
 Stack current and drain
 -----------------------
@@ -238,7 +238,7 @@ stress runs the same array with three samples of full code, a zero sample and fo
 Results
 -------
 
-The figures of this section were made on the schematic netlists with the first quadgen, before the gate-level quadgen and the extracted row of slices came in. In the sign-off run of this revision, with the extracted row, pa_full gave +10.35 dBm and 29.7 % at tt and +11.59 dBm and 25.5 % at fast_cold, and drew 110.7 mW at tt (vddpa 36.8, quadgen 47.0, modulators 26.7 mW). The slices bench on the extracted row then read 3.00 to 4.24 % at tt, 2.17 to 3.15 % at fast_cold, and 16 to 54 % and 25 to 75 % at slow_cold and slow_hot, and the slice matching revision below brought it to 1.92 to 3.64 %, 1.40 to 2.46 %, 3.70 to 6.55 % and 3.99 to 8.11 %. In the sign-off run of the revision before, with the NAND2-mux quadgen and the 1.55 nH secondary, pa_full gave +10.47 dBm and 26.6 % at tt, +7.89 dBm and 19.8 % at slow_cold, +5.36 dBm and 11.4 % at slow_hot and +11.63 dBm and 23.2 % at fast_cold, and drew 129.3 mW at tt. In the sign-off run of the present revision, with the windows of runs/clocking/window_sizing (variant H) and the 1.35 nH secondary, pa_full gives +10.10 dBm and 25.6 % at tt, +8.36 dBm and 24.7 % at slow_cold, +6.75 dBm and 17.7 % at slow_hot and +11.18 dBm and 21.9 % at fast_cold, and draws 130.0 mW at tt (vddpa 40.0, quadgen 63.4, modulators 26.5 mW, in the negative pass). Each figure is the lower of the two passes. At slow_hot the positive pass gives +7.36 dBm and 23.8 %, and the negative pass, where W2 and W3 are 127 and 151 ps wide and overlap, gives +6.75 dBm and 17.7 %. The longer conduction in the negative pass probably costs the efficiency there, though the drain waveform at slow_hot was not read for this revision (doc/clocking.rst).
+The figures of this section were made on the schematic netlists with the first quadgen, before the gate-level quadgen and the extracted row of slices came in. In the sign-off run of this revision, with the extracted row, pa_full gave +10.35 dBm and 29.7 % at tt and +11.59 dBm and 25.5 % at fast_cold, and drew 110.7 mW at tt (vddpa 36.8, quadgen 47.0, modulators 26.7 mW). The slices bench on the extracted row then read 3.00 to 4.24 % at tt, 2.17 to 3.15 % at fast_cold, and 16 to 54 % and 25 to 75 % at slow_cold and slow_hot, and the slice matching revision below brought it to 1.92 to 3.64 %, 1.40 to 2.46 %, 3.70 to 6.55 % and 3.99 to 8.11 %. In the sign-off run of the revision before, with the NAND2-mux quadgen and the 1.55 nH secondary, pa_full gave +10.47 dBm and 26.6 % at tt, +7.89 dBm and 19.8 % at slow_cold, +5.36 dBm and 11.4 % at slow_hot and +11.63 dBm and 23.2 % at fast_cold, and drew 129.3 mW at tt. In the sign-off run of the present revision, with the windows of runs/clocking/window_sizing (variant H), the 1.35 nH secondary and the shunt in the cascode bias, pa_full gives +10.09 dBm and 26.0 % at tt, +8.44 dBm and 24.8 % at slow_cold, +6.77 dBm and 17.7 % at slow_hot and +11.21 dBm and 24.8 % at fast_cold, and draws 129.3 mW at tt (vddpa 39.4, quadgen 63.4, modulators 26.5 mW, in the negative pass). Each figure is the lower of the two passes. At slow_hot the positive pass gives +7.37 dBm and 23.9 %, and the negative pass, where W2 and W3 are 127 and 151 ps wide and overlap, gives +6.77 dBm and 17.7 %. The longer conduction in the negative pass probably costs the efficiency there, though the drain waveform at slow_hot was not read for this revision (doc/clocking.rst).
 
 All figures below are from the schematic netlists. pa_full at the slow corners is dead until quadgen's windows reach the spines there, so the slow corners are shown from the tuning bench with bench windows of about 98 ps instead. pa_full starts with ``vcas`` at its no-load value, and the 310 pF recovers with a time constant near 100 ns, which is longer than the bench. Its output power therefore reads a few tenths of a dB pessimistic at the slow corners once they run.
 

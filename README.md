@@ -24,44 +24,49 @@ Every figure below comes from `signoff run signoff/nipali.toml` in the clean-clo
 
 The stage gives +6 dBm or more at every corner. At the slow corners the windows are still 116 to 151 ps wide, with W3 the widest, so the I and Q windows overlap in the negative pass and the codes with 11 units in W3 come out stronger. That costs drain efficiency at slow_hot and the phasor error at both slow corners. At the slow corners the chain flops' outputs also rise over more than a cycle, so not every sub-switch turns on in its own cycle (doc/clocking.rst). The input path and its rows are not built yet.
 
-The model holds the replicas at -74.3 dBc or below at every corner over four mismatch samples, against -65 dBc, and meets its agreement with the transistors within 1 dB except at slow_hot, where it reads 1.03 dB high. It turns the stack on at once, where the transistors' stack current rises over about a tenth of a cycle, and it turns (4, 11) 5 to 8 degrees further from (11, 4) than the transistors, so function_model_codes is missed (doc/model.rst).
+The model holds the replicas at -75.6 dBc or below at every corner over four mismatch samples, against -65 dBc, and meets its agreement with the transistors within 1 dB except at slow_hot, where it reads 1.02 dB high. It turns the stack on at once, where the transistors' stack current rises over about a tenth of a cycle, and it turns (4, 11) 5 to 8 degrees further from (11, 4) than the transistors, so function_model_codes is missed (doc/model.rst).
 
 | Row | Specification | tt | slow_cold | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| pout, peak output power (fundamental) | +6 dBm or more | +10.10 dBm | +8.36 dBm | +6.75 dBm | +11.18 dBm | pa_full |
-| pout_stretch | +10 dBm or more | +10.10 dBm | missed | missed | +11.18 dBm | pa_full |
-| drain_efficiency | 20 % or more | 25.6 % | 24.7 % | 17.7 % (missed) | 21.9 % | pa_full |
-| dc_power, full code, fs = 300 MHz | 80 mW or less, tt only | 130.0 mW (missed) | | | | pa_full |
-| cascode_vds | 3.3 V or less | 1.69 V | 1.50 V | 1.39 V | 1.97 V | stress |
-| switch_vds | 1.32 V or less | 0.65 V | 0.49 V | 0.56 V | 0.71 V | stress |
-| slice_match, six mismatch samples | 3 % or less | 3.63 % (missed) | 6.56 % (missed) | 8.11 % (missed) | 2.46 % | slices |
+| pout, peak output power (fundamental) | +6 dBm or more | +10.09 dBm | +8.44 dBm | +6.77 dBm | +11.21 dBm | pa_full |
+| pout_stretch | +10 dBm or more | +10.09 dBm | missed | missed | +11.21 dBm | pa_full |
+| drain_efficiency | 20 % or more | 26.0 % | 24.8 % | 17.7 % (missed) | 24.8 % | pa_full |
+| drain_efficiency_fast_hot, project row, ff at 85 C, 1.32 V and 0.95 V | 20 % or more | | | | 23.4 % | pa_full |
+| dc_power, full code, fs = 300 MHz | 80 mW or less, tt only | 129.3 mW (missed) | | | | pa_full |
+| cascode_vds | 3.3 V or less | 1.69 V | 1.51 V | 1.40 V | 1.93 V | stress |
+| switch_vds | 1.32 V or less | 0.65 V | 0.49 V | 0.56 V | 0.69 V | stress |
+| slice_match, six mismatch samples | 3 % or less | 3.97 % (missed) | 6.14 % (missed) | 6.91 % (missed) | 2.76 % | slices |
 | ali_steps_150 | 8 | 8 | 2 (missed) | 1 (missed) | 8 | ali_step |
 | ali_steps_300 | 8 | 8 | 4 (missed) | 6 (missed) | 8 | ali_step |
-| function_typical, phasor error | 10 % or less, tt only | 8.52 % | | | | function |
-| function | 10 % or less | 8.52 % | 11.86 % (missed) | 12.96 % (missed) | 5.59 % | function |
-| function_pair, project row | 25 to 55 degrees | 44.0 | 53.0 | 51.4 | 38.2 | function |
-| top_pout, project row | +6 dBm or more, tt only | +10.06 dBm | | | | top |
+| function_typical, phasor error | 10 % or less, tt only | 8.49 % | | | | function |
+| function | 10 % or less | 8.49 % | 11.90 % (missed) | 12.92 % (missed) | 5.39 % | function |
+| function_pair, project row | 25 to 55 degrees | 44.3 | 52.8 | 51.3 | 38.7 | function |
+| top_pout, project row | +6 dBm or more, tt only | +10.05 dBm | | | | top |
 | top_units_i, top_units_q, project rows | 15, tt only | 15 and 15 | | | | top |
 | window_width, project row | 98 ps or more | 107.7 ps | 118.3 ps | 116.4 ps | 106.3 ps | windows |
 | window_agreement, project row | 3 ps or less | 13.7 ps (missed) | 17.9 ps (missed) | 34.3 ps (missed) | 11.0 ps (missed) | windows |
 | window_rail, project row | 95 % or more | 103.9 % | 98.7 % | 95.2 % | 103.9 % | windows |
 | sign_edge, project row, both speeds | 2.5 cycles or more | 2.72 | 2.98 | 2.99 | 2.57 | ali_step |
 | load_edge, project row, both speeds | 6 cycles or less | 5.03 | 5.32 | 5.34 | 4.86 | ali_step |
-| tap_after_close, project row, both speeds | 15 ps or more | 2.7 ps (missed) | -107.5 ps (missed) | -145.6 ps (missed) | -0.4 ps (missed) | ali_step |
+| tap_after_close, project row, both speeds | 15 ps or more | 2.7 ps (missed) | -107.5 ps (missed) | -145.6 ps (missed) | -0.5 ps (missed) | ali_step |
 | tap_before_open, project row, both speeds | 15 ps or more | -21.3 ps (missed) | -140.5 ps (missed) | -102.3 ps (missed) | 17.6 ps | ali_step |
-| slice_match_drawn, drawn row alone, no mismatch | 3 % or less | 0.04 % | | 0.16 % (slow_hot) | 0.02 % | slices (signoff/slices.toml) |
-| model_agreement, model against transistors at full code | 1 dB or less | 0.56 dB | 0.58 dB | 1.03 dB (missed) | 0.31 dB | model |
-| model_pout_typical, project row, on the model | +6 dBm or more, tt only | +10.67 dBm | | | | model |
-| function_model_codes, project row, (4, 11) and (2, 1) against the model | 10 % or less | 19.2 % (missed) | 15.5 % (missed) | 9.3 % | 13.6 % (missed) | model |
-| replicas, on the model, four mismatch samples | -65 dBc or less | -82.2 dBc | -74.3 dBc | -75.8 dBc | -83.2 dBc | replicas |
-| replicas_stretch | -72 dBc or less | -82.2 dBc | -74.3 dBc | -75.8 dBc | -83.2 dBc | replicas |
+| slice_match_drawn, drawn row alone, no mismatch | 3 % or less | 0.06 % | | 0.20 % (slow_hot) | 0.05 % | slices (signoff/slices.toml) |
+| model_agreement, model against transistors at full code | 1 dB or less | 0.57 dB | 0.56 dB | 1.02 dB (missed) | 0.37 dB | model |
+| model_pout_typical, project row, on the model | +6 dBm or more, tt only | +10.66 dBm | | | | model |
+| function_model_codes, project row, (4, 11) and (2, 1) against the model | 10 % or less | 19.5 % (missed) | 16.8 % (missed) | 9.3 % | 13.5 % (missed) | model |
+| replicas, on the model, four mismatch samples | -65 dBc or less | -78.1 dBc | -76.1 dBc | -75.6 dBc | -78.8 dBc | replicas |
+| replicas_stretch | -72 dBc or less | -78.1 dBc | -76.1 dBc | -75.6 dBc | -78.8 dBc | replicas |
 | logic rows | | not built | | | | |
 
 The model and replicas rows come from the real-number model, with every slice characterised on the extracted row at its corner and draw, so they are marked model. model_agreement compares it with the transistors of the same run, full code with positive signs.
 
-The drawn row passes the kit's KLayout DRC with no error and matches its schematic in LVS (`signoff run signoff/slices.toml`, SIGNOFF PASS), and its planted drain-via fault is caught by LVS. With the sign slip of tests/faults/quadgen_sign_mux.patch the function bench at tt misses its row, as it must, and with the switch length slip of tests/faults/pa_slice_switch_length.patch (3 um in place of 0.3 um) the model gives -2.2 dBm at tt and misses model_pout_typical.
+The drawn row passes the kit's KLayout DRC with no error and matches its schematic in LVS (`signoff run signoff/slices.toml`, SIGNOFF PASS), and its planted drain-via fault is caught by LVS. With the sign slip of tests/faults/quadgen_sign_mux.patch the function bench at tt misses its row, as it must, and with the switch length slip of tests/faults/pa_slice_switch_length.patch (3 um in place of 0.3 um) the model gives -1.7 dBm at tt and misses model_pout_typical.
 
-At the crossed corners (`make crossings`, runs/crossings/README.md, run on this revision) every block works and the array gives +6 dBm or more. ss with bcs passives behaves as slow_hot (+6.73 dBm, 17.7 %, six sub-switches in their own cycle), and ff at 1.08 V and 85 C, sf, fs and ff with wcs passives miss slice_match, window_agreement and the tap rows as tt does.
+The bias cell's four new devices come ahead of the slices in every netlist, so they shifted the mismatch draw of every sample. With the plain divider the same samples read slice_match at 3.63, 6.56, 8.11 and 2.46 % and the replicas at -82.2, -74.3, -75.8 and -83.2 dBc. The previous bias cell with four unconnected devices in the same places reads slice_match at tt within 0.01 % of this revision (runs/output/bias/draws.txt), while the share of the lower `vcas` in the replica figures was not measured.
+
+At every crossing of ff, tt and ss with the ends of both supplies and of the temperature range (`make efficiency`, runs/efficiency/table.md, extracted row), pa_full gives +6.77 dBm or more and 21.3 % drain efficiency or more, except ss at 1.08 V and 85 C, which reads 17.7 % and 17.3 % as slow_hot does. The cascode bias holds `vcas` down near 1.32 V, where a fast stack would otherwise draw charge that the load cannot use (doc/output_stage.rst).
+
+At the crossed corners (`make crossings`, runs/crossings/README.md, run on the revision before the cascode bias's shunt) every block works and the array gives +6 dBm or more. ss with bcs passives behaves as slow_hot (+6.73 dBm, 17.7 %, six sub-switches in their own cycle), and ff at 1.08 V and 85 C, sf, fs and ff with wcs passives miss slice_match, window_agreement and the tap rows as tt does.
 
 quadgen with its four spines draws 62.5 mW at tt (windows bench, its own supply), nearly all of it the charge of its loads (runs/output/power/quadgen_split.txt), so dc_power stays far from 80 mW.
 
@@ -93,7 +98,7 @@ Run the project's tests and the sign-off of every configuration in signoff/:
 
     make test
 
-`make` netlists the xschem leaf cells into build/netlist/, draws slices in Magic, extracts it with `signoff extract` and merges its fingers into build/layout/slices.spice. `make typical` ends with status 0 once pa_full has simulated, and prints each row as met or missed. `signoff sim signoff/nipali.toml BENCH --corner CORNER` runs one bench at one corner while designing. `make plots` redraws doc/slices_layout.png from the GDS with KLayout. `make crossings` runs each block's shortest bench at the crossed corners and keeps the results in runs/crossings (outside CI). `make amam` and `make replicas` redraw the model's AM-AM curve and replica spectrum at tt (doc/amam.csv, doc/amam.png, doc/spectrum.csv, doc/spectrum.png), and `make loadsearch` records the model's load search at tt and slow_hot (runs/model/loadsearch.csv); each keeps what signoff printed under runs/model and runs outside CI.
+`make` netlists the xschem leaf cells into build/netlist/, draws slices in Magic, extracts it with `signoff extract` and merges its fingers into build/layout/slices.spice. `make typical` ends with status 0 once pa_full has simulated, and prints each row as met or missed. `signoff sim signoff/nipali.toml BENCH --corner CORNER` runs one bench at one corner while designing. `make plots` redraws doc/slices_layout.png from the GDS with KLayout. `make crossings` runs each block's shortest bench at the crossed corners and keeps the results in runs/crossings, and `make efficiency` runs pa_full at the 24 crossings of ff, tt and ss with each end of both supplies and of the temperature range and keeps them in runs/efficiency (both outside CI). `make amam` and `make replicas` redraw the model's AM-AM curve and replica spectrum at tt (doc/amam.csv, doc/amam.png, doc/spectrum.csv, doc/spectrum.png), and `make loadsearch` records the model's load search at tt and slow_hot (runs/model/loadsearch.csv); each keeps what signoff printed under runs/model and runs outside CI.
 
 ## CPU
 

@@ -1,6 +1,6 @@
 # Crossed corners
 
-`make crossings` runs the shortest bench of each block (windows, slices with two mismatch samples, pa_full, and ali_step at fs = 300 MHz) at the crossed corners of runs/crossings/crossings.toml, on the sign-off netlists with the extracted row of slices. figures.txt holds the lines that `signoff sim` printed and table.md its two tables, both written by the make target. The run below was made on the revision whose sign-off figures the README gives.
+`make crossings` runs the shortest bench of each block (windows, slices with two mismatch samples, pa_full, and ali_step at fs = 300 MHz) at the crossed corners of runs/crossings/crossings.toml, on the sign-off netlists with the extracted row of slices. figures.txt holds the lines that `signoff sim` printed and table.md its two tables, both written by the make target. The run below was made on commit 96bd9dd, before the cascode bias got its shunt, and was not repeated on the present bias cell. pa_full at the supply and temperature crossings on the present bias is in runs/efficiency.
 
 | Row | ff_hot_low (ff, 1.08 V, 85 C) | sf (1.2 V, 27 C) | fs (1.2 V, 27 C) | ss_bcs (ss, 1.08 V, 85 C, bcs passives) | ff_wcs (ff, 1.32 V, -20 C, wcs passives) |
 |---|---|---|---|---|---|
