@@ -191,6 +191,6 @@ Tables of each slice's conductance and limit against its gate level, measured wi
 Drain efficiency at the top of the core supply
 ----------------------------------------------
 
-The sign-off corners pair 1.32 V of core supply with ff, 1.05 V and -20 C alone, where pa_full gave 21.9 %. Run at every crossing of the supplies and the temperature range, pa_full gave 17.3 % at ff, 85 C, 1.32 V and 0.95 V, 19.4 % at ff and -20 C with 0.95 V, 19.9 % at ff and 85 C with 1.05 V, and 19.0 % at tt, 85 C, 1.32 V and 0.95 V (runs/efficiency/before.md). With ``vcas`` at 0.989 of vdd the cascode gate stood at 1.29 V, and in the positive pass the fast stack drew 46.1 mW from vddpa for +9.26 dBm, against 29.3 mW for +8.89 dBm at 1.08 V (runs/efficiency/before.txt). Fed from its own 1.08 V source while every other block stayed at 1.32 V, the divider alone gave 24.8 % at the same output, so the cascode gate was enough to cause the loss. Over ``vcas`` from 1.06 to 1.29 V the efficiency at ff, 85 C and 0.95 V fell by about 3 % per 100 mV while the output stayed within 0.1 dB, and the output at tt fell from +10.10 to +9.67 dBm (runs/output/efficiency/rerun.txt).
+The figures of this note come from pa_full through signoff, with the extracted row of slices and the rest schematic. The sign-off corners pair 1.32 V of core supply with ff, 1.05 V and -20 C alone, where pa_full gave 21.9 %. Run at every crossing of the supplies and the temperature range, pa_full gave 17.3 % at ff, 85 C, 1.32 V and 0.95 V, 19.4 % at ff and -20 C with 0.95 V, 19.9 % at ff and 85 C with 1.05 V, and 19.0 % at tt, 85 C, 1.32 V and 0.95 V (runs/efficiency/before.md). With ``vcas`` at 0.989 of vdd the cascode gate stood at 1.29 V, and in the positive pass the fast stack drew 46.1 mW from vddpa for +9.26 dBm, against 29.3 mW for +8.89 dBm at 1.08 V (runs/efficiency/before.txt). Fed from its own 1.08 V source while every other block stayed at 1.32 V, the divider alone gave 24.8 % at the same output, so the cascode gate was enough to cause the loss. Over ``vcas`` from 1.06 to 1.29 V the efficiency at ff, 85 C and 0.95 V fell by about 3 % per 100 mV while the output stayed within 0.1 dB, and the output at tt fell from +10.10 to +9.67 dBm (runs/output/efficiency/rerun.txt).
 
 A plain divider scales with vdd, and the slow corners need 0.989 of 1.08 V. Diode stacks from ``vcas`` to vss were too soft. In scratch operating-point runs, which were not kept, every stack that left slow_hot its ``vcas`` still held 1.24 to 1.29 V at ff and 1.32 V. The shunt M1 now has its gate on a tap of vdd instead, so its current follows the supply and the hv threshold rather than ``vcas`` (doc/output_stage.rst, Cascode bias). At every crossing pa_full now gives 21.3 % or more, apart from ss at 1.08 V and 85 C, whose negative windows overlap as at slow_hot (runs/efficiency/table.md). slice_match now reads 3.97 % at tt against 3.63 %, and 2.76 % at fast_cold against 2.46 %. That comes from the mismatch draws and not from the lower ``vcas``. Each device's mismatch draw depends on the devices ahead of it in the netlist, so the four new devices of the bias cell shift every slice's draw. The previous bias cell with four unconnected devices in the same places reads 3.97 % at tt as well (runs/output/bias/draws.txt).

@@ -4,47 +4,25 @@
 # vcas moves while every other block stays on vdd. The copy works in
 # build/efficiency/VARIANT and its printed lines go to stdout.
 
+package require fileutil
+
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 lassign $argv folder variant change
-if {$change eq "" || ![file isfile [file join $folder run.sp]]} {
+if {![regexp {^vbias=(\S+)$} $change -> volts] || ![file isfile [file join $folder run.sp]]} {
     puts stderr "usage: tclsh runs/output/efficiency/rerun.tcl FOLDER VARIANT vbias=VOLTS"
     exit 2
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 set work [file join $root build efficiency $variant]
 file delete -force $work
 file mkdir $work
-foreach name {run.sp cells.spice} {
-    file copy [file join $folder $name] $work
-}
+file copy [file join $folder cells.spice] $work
 
-set deck [slurp [file join $work run.sp]]
-lassign [split $change =] key value
-switch -- $key {
-    vbias {
-        set count [regsub -line {^vbias vdd_bias 0 \{vdd\}$} $deck "vbias vdd_bias 0 $value" deck]
-        if {$count != 1} {
-            error "no bias source line in $folder/run.sp"
-        }
-    }
-    default {
-        error "unknown change $key"
-    }
+set deck [fileutil::cat [file join $folder run.sp]]
+if {[regsub -line {^vbias vdd_bias 0 \{vdd\}$} $deck "vbias vdd_bias 0 $volts" deck] != 1} {
+    error "no bias source line in $folder/run.sp"
 }
-spill [file join $work run.sp] $deck
+fileutil::writeFile [file join $work run.sp] $deck
 
 cd $work
 set env(PDK) ihp-sg13g2
@@ -56,7 +34,7 @@ if {[catch {exec ngspice -b run.sp > run.log 2>@1} message]} {
 cd $root
 set env(SIGNOFF_DIR) $work
 set figures [exec tclsh tcl/post.tcl pa_full]
-foreach line [split [slurp [file join $work run.log]] \n] {
+foreach line [split [fileutil::cat [file join $work run.log]] \n] {
     if {[regexp {^(pvddpa_pos_mw|vcas_avg|peak_current_ma|drain_max)\s*=} $line]} {
         puts "$variant: [string trim $line]"
     }

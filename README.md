@@ -44,7 +44,7 @@ The model holds the replicas at -75.6 dBc or below at every corner over four mis
 | top_pout, project row | +6 dBm or more, tt only | +10.05 dBm | | | | top |
 | top_units_i, top_units_q, project rows | 15, tt only | 15 and 15 | | | | top |
 | window_width, project row | 98 ps or more | 107.7 ps | 118.3 ps | 116.4 ps | 106.3 ps | windows |
-| window_agreement, project row | 3 ps or less | 13.7 ps (missed) | 17.9 ps (missed) | 34.3 ps (missed) | 11.0 ps (missed) | windows |
+| window_agreement, project row | 3 ps or less | 13.6 ps (missed) | 17.9 ps (missed) | 34.3 ps (missed) | 11.0 ps (missed) | windows |
 | window_rail, project row | 95 % or more | 103.9 % | 98.7 % | 95.2 % | 103.9 % | windows |
 | sign_edge, project row, both speeds | 2.5 cycles or more | 2.72 | 2.98 | 2.99 | 2.57 | ali_step |
 | load_edge, project row, both speeds | 6 cycles or less | 5.03 | 5.32 | 5.34 | 4.86 | ali_step |
