@@ -20,7 +20,7 @@ quadgen carries only 50 % phases through its buffers and its sign selection and 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nipali.toml` in the clean-clone CI runs of this revision (commits 06080c3 and 81300af, which gave the same figures, see CPU). Its benches simulate the extracted row of slices, with quadgen, the chains and the bias from their schematics, so each figure is marked extracted. The drawn row alone comes from `signoff/slices.toml`. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C; slow_cold and slow_hot are ss at 1.08 V and 0.95 V, at -20 and 85 C; fast_cold is ff at 1.32 V and 1.05 V and -20 C. Where a row takes several values at a corner (mismatch samples or both speeds) the worst is given. A missed figure is marked, and its row stands in `signoff/pending` with its reason.
+Every figure below comes from `signoff run signoff/nipali.toml` in the clean-clone CI runs of this revision (commit 06080c3, and 81300af with the same design, see CPU). Its benches simulate the extracted row of slices, with quadgen, the chains and the bias from their schematics, so each figure is marked extracted. The drawn row alone comes from `signoff/slices.toml`. The typical corner is tt, 1.2 V core, 1.0 V PA supply and 27 C; slow_cold and slow_hot are ss at 1.08 V and 0.95 V, at -20 and 85 C; fast_cold is ff at 1.32 V and 1.05 V and -20 C. Where a row takes several values at a corner (mismatch samples or both speeds) the worst is given. A missed figure is marked, and its row stands in `signoff/pending` with its reason.
 
 The stage gives +6 dBm or more at every corner. At the slow corners the windows are still 116 to 151 ps wide, with W3 the widest, so the I and Q windows overlap in the negative pass and the codes with 11 units in W3 come out stronger. That costs drain efficiency at slow_hot and the phasor error at both slow corners. At the slow corners the chain flops' outputs also rise over more than a cycle, so not every sub-switch turns on in its own cycle (doc/clocking.rst). The input path and its rows are not built yet.
 
@@ -102,7 +102,7 @@ Run the project's tests and the sign-off of every configuration in signoff/:
 
 ## CPU
 
-CI ran on a clean clone of commit 81300af, the design and benches of this revision, with ../shared beside it and an empty HOME (`.ci/run`): 39.4 minutes of wall time on 8 cores and 236 CPU minutes in all (`/usr/bin/time` on `.ci/run`), against the 190 allowed, so cpu_budget stands in `signoff/pending`. It ended with nipali SIGNOFF OPEN, every failure on the pending list, and slices SIGNOFF PASS, and both planted faults of nipali were caught. Its figures equal those of the earlier clean-clone run of 06080c3, which took 251 CPU minutes. The revision before the cascode bias's shunt (96bd9dd), run the same way on the same day as 06080c3, took 256.5 CPU minutes and 43.8 minutes of wall time, where it had taken 180 CPU minutes on an earlier day, so the machine ran about 1.4 times slower than then. One run at a time on that day, function at fast_cold took 9.3 CPU minutes and ali_step at fast_cold and 150 MHz 7.9 (`/usr/bin/time` on `signoff sim`), against 6.6 and 5.3 on the earlier day (runs/cpu/README.md). The table gives each bench's runs in the CI run of 81300af, timed from each run folder's first to its last file, so with eight runs side by side these wall minutes stand above each run's CPU.
+CI ran on a clean clone of commit 81300af, the design and benches of this revision, with ../shared beside it and an empty HOME (`.ci/run`): 39.4 minutes of wall time on 8 cores and 236 CPU minutes in all (`/usr/bin/time` on `.ci/run`), against the 190 allowed, so cpu_budget stands in `signoff/pending`. It ended with nipali SIGNOFF OPEN, every failure on the pending list, and slices SIGNOFF PASS, and both planted faults of nipali were caught. The figures read from it (output power, drain efficiency, DC power, slice_match, function, model_agreement and replicas) equal those of the earlier clean-clone run of 06080c3, which took 251 CPU minutes. The revision before the cascode bias's shunt (96bd9dd), run the same way on the same day as 06080c3, took 256.5 CPU minutes and 43.8 minutes of wall time, where it had taken 180 CPU minutes on an earlier day, so the machine ran about 1.4 times slower than then. One run at a time on that day, function at fast_cold took 9.3 CPU minutes and ali_step at fast_cold and 150 MHz 7.9 (`/usr/bin/time` on `signoff sim`), against 6.6 and 5.3 on the earlier day (runs/cpu/README.md). The table gives each bench's runs in the CI run of 81300af, timed from each run folder's first to its last file, so with eight runs side by side these wall minutes stand above each run's CPU.
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
